@@ -1,0 +1,282 @@
+// Kit views: Liberty header and cells, SPICE netlists, LEF sizes
+
+use crate::{Error, Result};
+use liberty::{Group, Item, Table, Value};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// Measurement conventions read from the kit's Liberty header.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    /// Full-swing time of a straight ramp whose measured slew is `slew`.
+    pub fn ramp(&self, slew: f64) -> f64 {
+        let rise = (self.slew_upper_rise - self.slew_lower_rise) / 100.0;
+        slew * self.slew_derate / rise
+    }
+}
+
+/// The kit library with its cells taken out, and the cells by name.
+#[derive(Debug, Clone)]
+pub struct KitLibrary {
+    pub header: Group,
+    pub thresholds: Thresholds,
+    pub cells: BTreeMap<String, Group>,
+}
+
+impl KitLibrary {
+    pub fn load(path: &Path) -> Result<KitLibrary> {
+        let library = liberty::parse_file(path).map_err(|error| Error::Input(error.to_string()))?;
+        KitLibrary::from_group(library, path)
+    }
+
+    pub fn from_group(mut library: Group, path: &Path) -> Result<KitLibrary> {
+        let where_ = path.display().to_string();
+        check_units(&library, &where_)?;
+        let thresholds = read_thresholds(&library, &where_)?;
+        check_driver_waveform(&library, &thresholds, &where_)?;
+
+        let mut cells = BTreeMap::new();
+        library.items.retain(|item| match item {
+            Item::Group(group) if group.kind == "cell" => {
+                cells.insert(group.name().to_string(), group.clone());
+                false
+            }
+            _ => true,
+        });
+        Ok(KitLibrary { header: library, thresholds, cells })
+    }
+
+    pub fn cell(&self, name: &str) -> Result<&Group> {
+        self.cells.get(name).ok_or_else(|| Error::Input(format!("cell {name} is not in the kit library")))
+    }
+}
+
+fn number(group: &Group, name: &str, where_: &str) -> Result<f64> {
+    group
+        .simple(name)
+        .and_then(Value::as_f64)
+        .ok_or_else(|| Error::Input(format!("{where_}: no numeric {name} in the library header")))
+}
+
+fn read_thresholds(library: &Group, where_: &str) -> Result<Thresholds> {
+    let get = |name: &str| number(library, name, where_);
+    let thresholds = Thresholds {
+        input_rise: get("input_threshold_pct_rise")?,
+        input_fall: get("input_threshold_pct_fall")?,
+        output_rise: get("output_threshold_pct_rise")?,
+        output_fall: get("output_threshold_pct_fall")?,
+        slew_lower_rise: get("slew_lower_threshold_pct_rise")?,
+        slew_upper_rise: get("slew_upper_threshold_pct_rise")?,
+        slew_lower_fall: get("slew_lower_threshold_pct_fall")?,
+        slew_upper_fall: get("slew_upper_threshold_pct_fall")?,
+        slew_derate: get("slew_derate_from_library")?,
+    };
+    let spans = [
+        thresholds.slew_upper_rise - thresholds.slew_lower_rise,
+        thresholds.slew_upper_fall - thresholds.slew_lower_fall,
+    ];
+    if spans.iter().any(|span| *span <= 0.0) || (spans[0] - spans[1]).abs() > 1e-9 {
+        return Err(Error::Input(format!("{where_}: slew thresholds must span the same share on both edges")));
+    }
+    Ok(thresholds)
+}
+
+/// Refuse units other than those the decks are written in (ns, pF, V).
+fn check_units(library: &Group, where_: &str) -> Result<()> {
+    let time = library.simple("time_unit").map(Value::text).unwrap_or_default();
+    let voltage = library.simple("voltage_unit").map(Value::text).unwrap_or_default();
+    let load = library.complex("capacitive_load_unit").unwrap_or(&[]);
+    let load_ok = load.len() == 2
+        && load[0].as_f64() == Some(1.0)
+        && load[1].text().eq_ignore_ascii_case("pf");
+    if time != "1ns" || voltage != "1V" || !load_ok {
+        return Err(Error::Input(format!(
+            "{where_}: units must be 1ns, 1V and 1pF (found {time:?}, {voltage:?}, {load:?})"
+        )));
+    }
+    Ok(())
+}
+
+/// The decks drive a straight rail-to-rail ramp, so the library's driver
+/// waveform must be exactly that ramp at every tabled slew.
+fn check_driver_waveform(library: &Group, thresholds: &Thresholds, where_: &str) -> Result<()> {
+    let Some(waveform) = library.groups("normalized_driver_waveform").next() else {
+        return Ok(());
+    };
+    let table = Table::from_group(waveform).map_err(|error| Error::Input(format!("{where_}: {error}")))?;
+    for (row, slew) in table.index_1.iter().enumerate() {
+        let ramp = thresholds.ramp(*slew);
+        for (column, voltage) in table.index_2.iter().enumerate() {
+            let time = table.values[row][column];
+            if (time - voltage * ramp).abs() > 1e-6 * ramp.max(1e-3) {
+                return Err(Error::Input(format!(
+                    "{where_}: normalized_driver_waveform at slew {slew} is not a straight ramp of {ramp} ns"
+                )));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// One kit cell as the characteriser needs it.
+#[derive(Debug, Clone)]
+pub struct KitCell {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub function: String,
+    pub footprint: Option<String>,
+    pub pg_pins: Vec<Group>,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub template: String,
+}
+
+impl KitCell {
+    /// Read pins, function and the index grid of the cell's first delay
+    /// table. Table values are never read.
+    pub fn read(group: &Group) -> Result<KitCell> {
+        let name = group.name().to_string();
+        let mut inputs = Vec::new();
+        let mut outputs = Vec::new();
+        for pin in group.groups("pin") {
+            match pin.simple("direction").map(Value::text) {
+                Some("input") => inputs.push(pin.name().to_string()),
+                Some("output") => outputs.push(pin),
+                other => return Err(Error::Input(format!("{name}: pin {} has direction {other:?}", pin.name()))),
+            }
+        }
+        let [output] = outputs.as_slice() else {
+            return Err(Error::Input(format!("{name}: expected one output pin, found {}", outputs.len())));
+        };
+        let function = output
+            .simple("function")
+            .map(|value| value.text().to_string())
+            .ok_or_else(|| Error::Input(format!("{name}: output {} has no function", output.name())))?;
+
+        let timing = output
+            .groups("timing")
+            .next()
+            .ok_or_else(|| Error::Input(format!("{name}: no timing group")))?;
+        let delay = timing
+            .groups("cell_rise")
+            .next()
+            .ok_or_else(|| Error::Input(format!("{name}: no cell_rise table")))?;
+        let slews = index(delay, "index_1", &name)?;
+        let loads = index(delay, "index_2", &name)?;
+
+        Ok(KitCell {
+            name: name.clone(),
+            inputs,
+            output: output.name().to_string(),
+            function,
+            footprint: group.simple("cell_footprint").map(|value| value.text().to_string()),
+            pg_pins: group.groups("pg_pin").cloned().collect(),
+            slews,
+            loads,
+            template: delay.name().to_string(),
+        })
+    }
+}
+
+/// One index of a table group, as numbers.
+fn index(table: &Group, name: &str, cell: &str) -> Result<Vec<f64>> {
+    let args = table.complex(name).ok_or_else(|| Error::Input(format!("{cell}: table has no {name}")))?;
+    let mut values = Vec::new();
+    for arg in args {
+        for word in arg.text().split(',') {
+            let word = word.trim();
+            let value = word
+                .parse::<f64>()
+                .map_err(|_| Error::Input(format!("{cell}: {name} holds {word:?}, not a number")))?;
+            values.push(value);
+        }
+    }
+    if values.len() < 2 || values.windows(2).any(|pair| pair[1] <= pair[0]) {
+        return Err(Error::Input(format!("{cell}: {name} must rise through two or more points")));
+    }
+    Ok(values)
+}
+
+/// A cell's subcircuit text and port order, from the kit's SPICE.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Subcircuit {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub text: String,
+}
+
+pub fn subcircuit(spice: &str, cell: &str) -> Result<Subcircuit> {
+    let mut lines = spice.lines();
+    while let Some(line) = lines.next() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            let mut text = format!("{line}\n");
+            for body in lines.by_ref() {
+                text.push_str(body);
+                text.push('\n');
+                if body.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".ends")) {
+                    let ports = words[2..].iter().map(|port| port.to_string()).collect();
+                    return Ok(Subcircuit { name: cell.to_string(), ports, text });
+                }
+            }
+            return Err(Error::Input(format!("subcircuit {cell} has no .ends")));
+        }
+    }
+    Err(Error::Input(format!("subcircuit {cell} is not in the kit's SPICE")))
+}
+
+/// Cell area from the LEF macro's SIZE, in square microns.
+pub fn lef_area(lef: &str, cell: &str) -> Result<f64> {
+    let mut inside = false;
+    for line in lef.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name] => inside = *name == cell,
+            ["SIZE", width, "BY", height, ..] if inside => {
+                let parse = |text: &str| text.trim_end_matches(';').parse::<f64>().ok();
+                return match (parse(width), parse(height)) {
+                    (Some(width), Some(height)) => Ok(width * height),
+                    _ => Err(Error::Input(format!("LEF macro {cell}: unreadable SIZE line {line:?}"))),
+                };
+            }
+            _ => {}
+        }
+    }
+    Err(Error::Input(format!("LEF has no macro {cell} with a SIZE")))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lef_area_reads_size() {
+        let lef = "MACRO a\n  SIZE 9 BY 9 ;\nEND a\nMACRO cell_x\n  CLASS CORE ;\n  SIZE 1.380 BY 2.720 ;\nEND cell_x\n";
+        assert!((lef_area(lef, "cell_x").unwrap() - 3.7536).abs() < 1e-12);
+        assert!(lef_area(lef, "cell_y").is_err());
+        assert!(lef_area("MACRO cell_x\n SIZE 1.3x BY 2 ;\n", "cell_x").is_err());
+    }
+
+    #[test]
+    fn subcircuit_keeps_text_and_ports() {
+        let spice = ".subckt other A Y\n.ends\n.subckt cell_x A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB nfet w=1 l=1\n.ends\n";
+        let found = subcircuit(spice, "cell_x").unwrap();
+        assert_eq!(found.ports, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+        assert!(found.text.starts_with(".subckt cell_x") && found.text.ends_with(".ends\n"));
+        assert!(subcircuit(spice, "cell_z").is_err());
+        assert!(subcircuit(".subckt cell_x A Y\nX0 a b\n", "cell_x").is_err());
+    }
+}

@@ -1,0 +1,166 @@
+// Library assembly
+
+use crate::config::Corner;
+use crate::deck::TableKind;
+use crate::kit::KitCell;
+use crate::run::CellTables;
+use crate::{Error, Result};
+use liberty::{Group, Item, Table, Value};
+use std::path::Path;
+
+/// A number as the kit writes it.
+pub fn number(value: f64) -> Value {
+    Value::Number(format!("{value:.10}"))
+}
+
+fn quoted(text: &str) -> Value {
+    Value::Quoted(text.to_string())
+}
+
+fn simple(name: &str, value: Value) -> Item {
+    Item::Simple { name: name.to_string(), value }
+}
+
+fn group(kind: &str, args: Vec<Value>, items: Vec<Item>) -> Group {
+    Group { kind: kind.to_string(), args, items, line: 0 }
+}
+
+/// The library name of a corner.
+pub fn library_name(corner: &Corner) -> String {
+    format!("imdel_{}", corner.name)
+}
+
+/// The kit's header with the corner's supply, temperature and name put in.
+pub fn header(kit_header: &Group, corner: &Corner) -> Result<Group> {
+    let mut header = kit_header.clone();
+    header.args = vec![quoted(&library_name(corner))];
+    header.set_simple("nom_voltage", number(corner.vdd));
+    header.set_simple("nom_temperature", number(corner.temp));
+    header.set_simple("default_operating_conditions", quoted(&corner.name));
+
+    let mut conditions = 0;
+    for item in header.items.iter_mut() {
+        match item {
+            Item::Group(group) if group.kind == "operating_conditions" => {
+                group.args = vec![quoted(&corner.name)];
+                group.set_simple("voltage", number(corner.vdd));
+                group.set_simple("temperature", number(corner.temp));
+                conditions += 1;
+            }
+            Item::Complex { name, args } if name == "voltage_map" => {
+                let level = args.get(1).and_then(Value::as_f64).ok_or_else(|| Error::Input("voltage_map without a level".into()))?;
+                if level != 0.0 {
+                    args[1] = number(corner.vdd);
+                }
+            }
+            _ => {}
+        }
+    }
+    if conditions != 1 {
+        return Err(Error::Input(format!("the kit header has {conditions} operating_conditions groups, not one")));
+    }
+    Ok(header)
+}
+
+/// The delay template for a grid of this size, added to the header once.
+fn template(header: &mut Group, slews: usize, loads: usize) -> String {
+    let name = format!("imdel_del_{slews}_{loads}");
+    let exists = header.groups("lu_table_template").any(|g| g.name() == name);
+    if !exists {
+        let placeholder = |count: usize| quoted(&(1..=count).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+        let template = group(
+            "lu_table_template",
+            vec![quoted(&name)],
+            vec![
+                simple("variable_1", Value::Bare("input_net_transition".into())),
+                simple("variable_2", Value::Bare("total_output_net_capacitance".into())),
+                Item::Complex { name: "index_1".into(), args: vec![placeholder(slews)] },
+                Item::Complex { name: "index_2".into(), args: vec![placeholder(loads)] },
+            ],
+        );
+        let position = header
+            .items
+            .iter()
+            .position(|item| matches!(item, Item::Group(g) if g.kind == "lu_table_template"))
+            .unwrap_or(header.items.len());
+        header.items.insert(position, Item::Group(template));
+    }
+    name
+}
+
+/// Copy the kit pin's supply attributes, which are part of the cell's
+/// structure rather than its timing.
+fn supply_attributes(kit_pin: Option<&Group>) -> Vec<Item> {
+    let mut items = Vec::new();
+    if let Some(pin) = kit_pin {
+        for name in ["power_down_function", "related_ground_pin", "related_power_pin"] {
+            if let Some(value) = pin.simple(name) {
+                items.push(simple(name, value.clone()));
+            }
+        }
+    }
+    items
+}
+
+/// One cell group from its measured tables.
+pub fn cell_group(header: &mut Group, kit_group: &Group, kit: &KitCell, area: f64, tables: &CellTables) -> Result<Group> {
+    let slews = &tables.index.slews;
+    let loads = &tables.index.loads;
+    let template = template(header, slews.len(), loads.len());
+    let largest_slew = *slews.last().expect("index has points");
+    let largest_load = *loads.last().expect("index has points");
+
+    let mut items = vec![simple("area", number(area))];
+    if let Some(footprint) = &kit.footprint {
+        items.push(simple("cell_footprint", quoted(footprint)));
+    }
+    items.extend(kit.pg_pins.iter().cloned().map(Item::Group));
+
+    for pin in &kit.inputs {
+        let (rise, fall) = *tables
+            .capacitance
+            .get(pin)
+            .ok_or_else(|| Error::Measure(format!("{}: no capacitance for pin {pin}", kit.name)))?;
+        let mut pin_items = vec![
+            simple("capacitance", number(0.5 * (rise + fall))),
+            simple("direction", quoted("input")),
+            simple("fall_capacitance", number(fall)),
+            simple("max_transition", number(largest_slew)),
+        ];
+        pin_items.extend(supply_attributes(kit_group.group("pin", pin)));
+        pin_items.push(simple("rise_capacitance", number(rise)));
+        items.push(Item::Group(group("pin", vec![quoted(pin)], pin_items)));
+    }
+
+    let mut output = vec![
+        simple("direction", quoted("output")),
+        simple("function", quoted(&kit.function)),
+        simple("max_capacitance", number(largest_load)),
+    ];
+    output.extend(supply_attributes(kit_group.group("pin", &kit.output)));
+    for pin in &kit.inputs {
+        let arc = tables.arcs.get(pin).ok_or_else(|| Error::Measure(format!("{}: no arc from {pin}", kit.name)))?;
+        let mut timing = Vec::new();
+        for kind in TableKind::ALL {
+            let table = Table { index_1: slews.clone(), index_2: loads.clone(), values: arc[&kind].clone() };
+            timing.push(Item::Group(table.to_group(kind.liberty(), &template)));
+            if kind == TableKind::FallTransition {
+                timing.push(simple("related_pin", quoted(pin)));
+            }
+        }
+        timing.push(simple("timing_sense", quoted("negative_unate")));
+        timing.push(simple("timing_type", quoted("combinational")));
+        output.push(Item::Group(group("timing", vec![], timing)));
+    }
+    items.push(Item::Group(group("pin", vec![quoted(&kit.output)], output)));
+    Ok(group("cell", vec![quoted(&kit.name)], items))
+}
+
+/// Write the library text, named by the generator in its first line.
+pub fn write_library(path: &Path, library: &Group, generator: &str) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).map_err(|error| Error::file(folder, error))?;
+    }
+    let text = format!("/* Generated by {generator}; every table is from IMDEL's own ngspice runs. */\n{}", liberty::write(library));
+    std::fs::write(path, text).map_err(|error| Error::file(path, error))
+}

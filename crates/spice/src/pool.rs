@@ -1,0 +1,231 @@
+// Job pool
+
+use crate::{cache_key, io_error, read_measurements, Cache, Measurements, Models, Result, SpiceError};
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+use std::io::IsTerminal;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+/// One rendered deck and the names it must print.
+#[derive(Debug, Clone)]
+pub struct Job {
+    pub name: String,
+    pub deck: String,
+    pub expect: Vec<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct PoolConfig {
+    pub workers: usize,
+    pub runs: PathBuf,
+    pub cache: PathBuf,
+    pub ngspice: PathBuf,
+}
+
+/// Runs decks on a fixed number of workers, each in its own folder with one
+/// ngspice thread, and keeps good results in the cache.
+pub struct Pool {
+    config: PoolConfig,
+    models: Models,
+    version: String,
+    cache: Cache,
+    threads: rayon::ThreadPool,
+}
+
+impl Pool {
+    pub fn new(config: PoolConfig, models: Models) -> Result<Pool> {
+        let version = crate::ngspice_version(&config.ngspice)?;
+        let cache = Cache::new(&config.cache)?;
+        let workers = config.workers.max(1);
+        let threads = rayon::ThreadPoolBuilder::new()
+            .num_threads(workers)
+            .build()
+            .map_err(|error| io_error(&config.runs, error))?;
+        Ok(Pool { config, models, version, cache, threads })
+    }
+
+    pub fn models(&self) -> &Models {
+        &self.models
+    }
+
+    pub fn version(&self) -> &str {
+        &self.version
+    }
+
+    pub fn workers(&self) -> usize {
+        self.threads.current_num_threads()
+    }
+
+    pub fn key(&self, job: &Job) -> String {
+        cache_key(&job.deck, &self.models, &self.version)
+    }
+
+    /// Run every job, in order of the results; a hit returns the stored text.
+    pub fn run(&self, label: &str, jobs: &[Job]) -> Vec<Result<Measurements>> {
+        let progress = Progress::new(label, jobs.len());
+        let results = self.threads.install(|| {
+            jobs.par_iter()
+                .map(|job| {
+                    let result = self.run_one(job);
+                    progress.tick(&job.name);
+                    result
+                })
+                .collect()
+        });
+        progress.finish();
+        results
+    }
+
+    fn run_one(&self, job: &Job) -> Result<Measurements> {
+        let key = self.key(job);
+        let deck_name = format!("{}.sp", job.name);
+
+        // use a stored result
+        if let Some(text) = self.cache.get(&key) {
+            let stored = self.cache.path(&key);
+            return read_measurements(&text, &job.expect, &PathBuf::from(&deck_name), &stored);
+        }
+
+        // run in this worker's folder
+        let worker = rayon::current_thread_index().unwrap_or(0);
+        let folder = self.config.runs.join(format!("w{worker}"));
+        std::fs::create_dir_all(&folder).map_err(|error| io_error(&folder, error))?;
+        let deck = folder.join(&deck_name);
+        let log = folder.join(format!("{}.log", job.name));
+        std::fs::write(&deck, &job.deck).map_err(|error| io_error(&deck, error))?;
+
+        let outcome = run_ngspice(&self.config.ngspice, &folder, &deck, &log).and_then(|text| {
+            read_measurements(&text, &job.expect, &deck, &log)
+        });
+        match outcome {
+            Ok(measurements) => {
+                self.cache.put(&key, &measurements)?;
+                let _ = std::fs::remove_file(&deck);
+                let _ = std::fs::remove_file(&log);
+                Ok(measurements)
+            }
+            Err(error) => Err(self.keep_failed(error, &deck, &log, &job.name)),
+        }
+    }
+
+    /// Move a failed deck and its log out of the worker's folder, so that the
+    /// error names files that the next run does not overwrite.
+    fn keep_failed(&self, error: SpiceError, deck: &Path, log: &Path, name: &str) -> SpiceError {
+        let failed = self.config.runs.join("failed");
+        if std::fs::create_dir_all(&failed).is_err() {
+            return error;
+        }
+        let kept_deck = failed.join(format!("{name}.sp"));
+        let kept_log = failed.join(format!("{name}.log"));
+        let moved = std::fs::rename(deck, &kept_deck).is_ok() && std::fs::rename(log, &kept_log).is_ok();
+        if !moved {
+            return error;
+        }
+        let rename = |path: &Path| -> PathBuf {
+            if path == deck { kept_deck.clone() } else if path == log { kept_log.clone() } else { path.to_path_buf() }
+        };
+        match error {
+            SpiceError::Run { deck, log, message } => SpiceError::Run { deck: rename(&deck), log: rename(&log), message },
+            SpiceError::Measurement { deck, log, name, message } => {
+                SpiceError::Measurement { deck: rename(&deck), log: rename(&log), name, message }
+            }
+            other => other,
+        }
+    }
+}
+
+fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path) -> Result<String> {
+    let log_file = std::fs::File::create(log).map_err(|error| io_error(log, error))?;
+    let log_err = log_file.try_clone().map_err(|error| io_error(log, error))?;
+    let status = Command::new(ngspice)
+        .arg("-b")
+        .arg(deck.file_name().expect("deck has a name"))
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .stdout(log_file)
+        .stderr(log_err)
+        .status()
+        .map_err(|error| SpiceError::Run {
+            deck: deck.to_path_buf(),
+            log: log.to_path_buf(),
+            message: format!("cannot start {}: {error}", ngspice.display()),
+        })?;
+    let text = std::fs::read_to_string(log).map_err(|error| io_error(log, error))?;
+    if !status.success() {
+        return Err(SpiceError::Run {
+            deck: deck.to_path_buf(),
+            log: log.to_path_buf(),
+            message: format!("ngspice exited with {status}"),
+        });
+    }
+    if let Some(line) = text.lines().find(|line| is_fatal(line)) {
+        return Err(SpiceError::Run {
+            deck: deck.to_path_buf(),
+            log: log.to_path_buf(),
+            message: format!("ngspice: {}", line.trim()),
+        });
+    }
+    Ok(text)
+}
+
+/// Lines after which no result of the run can be trusted. A failed `meas`
+/// is left to the measurement reader, which names it.
+fn is_fatal(line: &str) -> bool {
+    let line = line.trim_start();
+    let lower = line.to_ascii_lowercase();
+    lower.starts_with("error") && !lower.contains("no such variable")
+        || lower.contains("timestep too small")
+        || lower.contains("simulation(s) aborted")
+        || lower.contains("unknown subckt")
+        || lower.contains("could not find")
+}
+
+struct Progress {
+    label: String,
+    total: usize,
+    done: AtomicUsize,
+    bar: Option<ProgressBar>,
+}
+
+impl Progress {
+    fn new(label: &str, total: usize) -> Progress {
+        let bar = std::io::stderr().is_terminal().then(|| {
+            let bar = ProgressBar::new(total as u64);
+            bar.set_style(
+                ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} {elapsed} {msg}")
+                    .expect("fixed template")
+                    .progress_chars("=> "),
+            );
+            bar.set_prefix(label.to_string());
+            bar
+        });
+        if bar.is_none() {
+            eprintln!("{label}: {total} decks");
+        }
+        Progress { label: label.to_string(), total, done: AtomicUsize::new(0), bar }
+    }
+
+    fn tick(&self, name: &str) {
+        let done = self.done.fetch_add(1, Ordering::SeqCst) + 1;
+        match &self.bar {
+            Some(bar) => {
+                bar.set_message(name.to_string());
+                bar.inc(1);
+            }
+            None if done % 10 == 0 || done == self.total => {
+                eprintln!("{}: {done}/{} decks", self.label, self.total)
+            }
+            None => {}
+        }
+    }
+
+    fn finish(&self) {
+        if let Some(bar) = &self.bar {
+            bar.finish_and_clear();
+            eprintln!("{}: {} decks", self.label, self.total);
+        }
+    }
+}

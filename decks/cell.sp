@@ -1,0 +1,23 @@
+* IMDEL cell deck: {{cell}} at {{corner}}
+{{models}}
+.temp {{temp}}
+.option {{options}}
+
+* cell under test
+{{subckt}}
+
+* supplies, wells tied to their rails
+vpwr vpwr 0 {{vdd}}
+vgnd vgnd 0 0
+
+* input drivers, altered a point at a time
+{{drivers}}
+
+xdut {{ports}} {{cell}}
+cload {{output}} vgnd 1f
+
+.control
+set num_threads=1
+{{points}}
+.endc
+.end

@@ -1,0 +1,6 @@
+library (extra_brace) {
+    cell (demo_inv) {
+        area : 2.5;
+    }
+}
+  }
