@@ -103,12 +103,15 @@ pub fn timing(step: &StepSettings, thresholds: &Thresholds, slew: f64, load: f64
     let settle = (step.settle_ns * load / largest_load).max(step.settle_floor_ps * 1e-3);
     let first_edge = step.lead_ps * 1e-3;
     let window = ramp + settle;
+    let max_step = (ramp / step.ramp_divisions).min(step.max_step_ps * 1e-3);
     Timing {
         ramp,
         first_edge,
         second_edge: first_edge + window,
-        stop: first_edge + 2.0 * window,
-        max_step: (ramp / step.ramp_divisions).min(step.max_step_ps * 1e-3),
+        // ngspice 45 can end a transient with "timestep too small" when the stop
+        // time is a whole number of largest steps, so the stop is set half a step later
+        stop: first_edge + 2.0 * window + 0.5 * max_step,
+        max_step,
     }
 }
 
@@ -161,6 +164,15 @@ impl<'a> CellSetup<'a> {
             timing.max_step = max_step;
         }
         timing
+    }
+
+    /// A deck that loads the cell and its models, solves the operating point
+    /// and stops, for timing the model load.
+    pub fn load_only(&self, name: &str) -> Result<Job> {
+        let mut job = self.job(name, &[])?;
+        job.deck = job.deck.replace("set num_threads=1\n", "set num_threads=1\nop\necho \"loaded = 1\"\n");
+        job.expect = vec!["loaded".to_string()];
+        Ok(job)
     }
 
     /// Render one deck for the given points.
@@ -343,7 +355,7 @@ mod tests {
         assert!((timing.ramp - 0.1).abs() < 1e-12);
         assert!((timing.max_step - 0.002_f64.min(0.001)).abs() < 1e-12);
         assert!((timing.second_edge - (0.02 + 0.1 + 1.0)).abs() < 1e-12);
-        assert!((timing.stop - (0.02 + 2.0 * 1.1)).abs() < 1e-12);
+        assert!((timing.stop - (0.02 + 2.0 * 1.1 + 0.0005)).abs() < 1e-12);
     }
 
     #[test]

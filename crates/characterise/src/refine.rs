@@ -61,7 +61,7 @@ fn probes(index: &Index) -> Vec<(Place, f64, f64)> {
 }
 
 /// Compare every midpoint with interpolation of its grid neighbours.
-fn judge(cell: &str, corner: &str, pin: &str, index: &Index, probes: &[(Place, f64, f64)], values: &[Measured], settings: &GridSettings, marks: &mut Marks) {
+fn judge(cell: &str, corner: &str, pin: &str, probes: &[(Place, f64, f64)], values: &[Measured], settings: &GridSettings, marks: &mut Marks) {
     let mut grid = BTreeMap::new();
     for ((place, _, _), value) in probes.iter().zip(values) {
         if let Place::Grid(i, j) = place {
@@ -104,7 +104,6 @@ fn judge(cell: &str, corner: &str, pin: &str, index: &Index, probes: &[(Place, f
             }
         }
     }
-    let _ = index;
 }
 
 fn bump(marks: &mut BTreeMap<usize, f64>, key: usize, ratio: f64) {
@@ -189,7 +188,7 @@ fn pass(
         start = end;
         let index = &indices[&cell];
         let cell_marks = marks.entry(cell.clone()).or_default();
-        judge(&cell, &corner, &pin, index, &probes(index), &values, settings, cell_marks);
+        judge(&cell, &corner, &pin, &probes(index), &values, settings, cell_marks);
     }
     Ok(marks)
 }
@@ -218,7 +217,7 @@ mod tests {
         let index = Index { slews: vec![0.01, 0.1, 1.0], loads: vec![0.001, 0.01, 0.1] };
         let (probes, values) = values_of(&index, |s, l| 0.02 + 0.3 * s + 4.0 * l + 2.0 * s * l);
         let mut marks = Marks::default();
-        judge("c", "tt", "A", &index, &probes, &values, &settings(), &mut marks);
+        judge("c", "tt", "A", &probes, &values, &settings(), &mut marks);
         assert!(marks.misses.is_empty(), "{:?}", marks.misses);
         assert!(marks.worst_ratio < 1e-6);
     }
@@ -228,7 +227,7 @@ mod tests {
         let index = Index { slews: vec![0.01, 0.1, 1.0], loads: vec![0.001, 0.01, 0.1] };
         let (probes, values) = values_of(&index, |s, l| 0.2 + 0.5 * s * s + 4.0 * l);
         let mut marks = Marks::default();
-        judge("c", "tt", "A", &index, &probes, &values, &settings(), &mut marks);
+        judge("c", "tt", "A", &probes, &values, &settings(), &mut marks);
         assert!(marks.loads.is_empty());
         assert_eq!(marks.slews.keys().copied().collect::<Vec<_>>(), vec![1]);
     }
@@ -238,9 +237,39 @@ mod tests {
         let index = Index { slews: vec![0.01, 0.1, 1.0], loads: vec![0.001, 0.01, 0.1] };
         let (probes, values) = values_of(&index, |s, l| 0.2 + 0.3 * s + 40.0 * l * l);
         let mut marks = Marks::default();
-        judge("c", "tt", "A", &index, &probes, &values, &settings(), &mut marks);
+        judge("c", "tt", "A", &probes, &values, &settings(), &mut marks);
         assert!(marks.slews.is_empty());
         assert_eq!(marks.loads.keys().copied().collect::<Vec<_>>(), vec![1]);
+    }
+
+    #[test]
+    fn interval_keeps_its_worst_miss_in_either_order() {
+        let mut marks = BTreeMap::new();
+        bump(&mut marks, 2, 1.5);
+        bump(&mut marks, 2, 3.0);
+        assert_eq!(marks[&2], 3.0);
+        let mut marks = BTreeMap::new();
+        bump(&mut marks, 2, 3.0);
+        bump(&mut marks, 2, 1.5);
+        assert_eq!(marks[&2], 3.0);
+    }
+
+    #[test]
+    fn worst_ratio_is_the_largest_miss_in_either_order() {
+        let index = Index { slews: vec![0.0, 1.0], loads: vec![0.0, 1.0] };
+        let probes = probes(&index);
+        let centre = probes.iter().position(|(place, _, _)| matches!(place, Place::Centre(..))).unwrap();
+        let slew_middle = probes.iter().position(|(place, _, _)| matches!(place, Place::SlewMiddle(..))).unwrap();
+        for (first, second) in [(0.003, 0.006), (0.006, 0.003)] {
+            let mut values: Vec<Measured> = probes.iter().map(|_| measured(1.0)).collect();
+            values[centre] = measured(1.0 + first);
+            values[slew_middle] = measured(1.0 + second);
+            let mut marks = Marks::default();
+            judge("c", "tt", "A", &probes, &values, &settings(), &mut marks);
+            // 0.6 % over a 1.25 % bound of about 1 ns
+            let expected = 0.006 / ((1.006f64).max(1.003) * 0.0125);
+            assert!((marks.worst_ratio - expected).abs() < 0.01, "{} against {expected}", marks.worst_ratio);
+        }
     }
 
     #[test]

@@ -5,7 +5,7 @@ use crate::deck::{CellSetup, Decks, Measured, Point, TableKind};
 use crate::grid::{self, Index};
 use crate::kit::{self, KitCell, KitLibrary, Subcircuit};
 use crate::{Error, Result};
-use spice::{Job, Models, Pool, PoolConfig};
+use spice::{Models, Pool, PoolConfig};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -165,17 +165,68 @@ fn assemble(cell: &Cell, points: &[Point], measured: &[Measured]) -> Result<Cell
     Ok(CellTables { name: cell.kit.name.clone(), index: cell.index.clone(), arcs, capacitance })
 }
 
+/// Shorter largest steps to retry a deck with when ngspice stops it with
+/// "timestep too small". ngspice 45 can do that on a ramp's last breakpoint
+/// for some step sizes; the step study shows that a 1 % or 3 % shorter step
+/// moves no figure by more than 0.04 %.
+const RETRY_STEPS: [f64; 2] = [0.99, 0.97];
+
+fn is_step_failure(error: &Error) -> bool {
+    matches!(error, Error::Spice(spice::SpiceError::Run { message, .. }) if message.contains("Timestep too small"))
+}
+
 /// Run decks and read them back, one job a cell's slice of points.
 pub fn measure(project: &Project, pool: &Pool, label: &str, work: &[(&Cell, &Corner, String, Vec<Point>)]) -> Result<Vec<Vec<Measured>>> {
-    let mut jobs: Vec<Job> = Vec::new();
-    for (cell, corner, name, points) in work {
-        jobs.push(project.setup(cell, corner)?.job(name, points)?);
+    let mut outcomes: Vec<Option<Result<Vec<Measured>>>> = (0..work.len()).map(|_| None).collect();
+    let mut attempt_steps: Vec<Option<f64>> = vec![None];
+    attempt_steps.extend(RETRY_STEPS.iter().map(|factor| Some(*factor)));
+
+    for factor in attempt_steps {
+        let pending: Vec<usize> = (0..work.len())
+            .filter(|index| match &outcomes[*index] {
+                None => true,
+                Some(Err(error)) => is_step_failure(error),
+                Some(Ok(_)) => false,
+            })
+            .collect();
+        if pending.is_empty() {
+            break;
+        }
+        let mut jobs = Vec::new();
+        let mut plans = Vec::new();
+        for index in &pending {
+            let (cell, corner, name, points) = &work[*index];
+            let setup = project.setup(cell, corner)?;
+            let points: Vec<Point> = match factor {
+                None => points.clone(),
+                Some(factor) => points
+                    .iter()
+                    .map(|point| Point { max_step: Some(setup.timing(point).max_step * factor), ..point.clone() })
+                    .collect(),
+            };
+            let name = match factor {
+                None => name.clone(),
+                Some(factor) => format!("{name}_step{:.0}", factor * 100.0),
+            };
+            jobs.push(setup.job(&name, &points)?);
+            plans.push(points);
+        }
+        let label = match factor {
+            None => label.to_string(),
+            Some(factor) => format!("{label}, retried at {:.0} % step", factor * 100.0),
+        };
+        let results = pool.run(&label, &jobs);
+        for (((index, job), points), result) in pending.iter().zip(&jobs).zip(&plans).zip(results) {
+            let (cell, corner, _, _) = &work[*index];
+            let read = result.map_err(Error::from).and_then(|m| project.setup(cell, corner)?.read(job, points, &m));
+            outcomes[*index] = Some(read);
+        }
     }
-    let results = pool.run(label, &jobs);
+
     let mut out = Vec::new();
     let mut failures = Vec::new();
-    for ((cell, corner, _, points), (job, result)) in work.iter().zip(jobs.iter().zip(results)) {
-        match result.map_err(Error::from).and_then(|m| project.setup(cell, corner)?.read(job, points, &m)) {
+    for outcome in outcomes {
+        match outcome.expect("every deck ran") {
             Ok(measured) => out.push(measured),
             Err(error) => failures.push(error.to_string()),
         }

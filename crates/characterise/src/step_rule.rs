@@ -30,14 +30,14 @@ impl StudyRow {
     }
 }
 
-/// The study's points: the fastest and slowest slews of the cell's index,
-/// at its smallest, middle and largest loads, on every arc.
+/// The study's points: every slew of the cell's index, the fastest and
+/// slowest among them, at its smallest, middle and largest loads, on every arc.
 pub fn study_points(cell: &Cell) -> Vec<Point> {
-    let slews = [cell.index.slews[0], *cell.index.slews.last().expect("index has points")];
+    let slews = cell.index.slews.clone();
     let loads = [cell.index.loads[0], crate::grid::middle(&cell.index.loads), *cell.index.loads.last().expect("index has points")];
     let mut points = Vec::new();
     for pin in &cell.kit.inputs {
-        for slew in slews {
+        for slew in slews.iter().copied() {
             for load in loads {
                 points.push(Point::new(pin, slew, load));
             }

@@ -1,0 +1,80 @@
+// Library header and kit reading
+
+use characterise::config::Corner;
+use characterise::kit::{KitCell, KitLibrary};
+use characterise::library::header;
+use std::path::{Path, PathBuf};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/characterise").join(name)
+}
+
+fn kit() -> KitLibrary {
+    KitLibrary::load(&case("header.lib")).unwrap()
+}
+
+#[test]
+fn header_takes_the_corner_supply() {
+    let corner = Corner { name: "tt_025C_1v60".into(), vdd: 1.6, temp: 25.0 };
+    let written = header(&kit().header, &corner).unwrap();
+    assert_eq!(written.name(), "imdel_tt_025C_1v60");
+    assert_eq!(written.simple("nom_voltage").unwrap().as_f64(), Some(1.6));
+    assert_eq!(written.simple("default_operating_conditions").unwrap().text(), "tt_025C_1v60");
+    let conditions = written.group("operating_conditions", "tt_025C_1v60").expect("renamed conditions");
+    assert_eq!(conditions.simple("voltage").unwrap().as_f64(), Some(1.6));
+
+    let maps: Vec<(String, f64)> = written
+        .items
+        .iter()
+        .filter_map(|item| match item {
+            liberty::Item::Complex { name, args } if name == "voltage_map" => Some((args[0].text().to_string(), args[1].as_f64().unwrap())),
+            _ => None,
+        })
+        .collect();
+    assert_eq!(maps, vec![("VGND".into(), 0.0), ("VPB".into(), 1.6), ("VPWR".into(), 1.6)]);
+    assert!(written.groups("cell").next().is_none(), "cells are taken out of the header");
+}
+
+#[test]
+fn thresholds_and_ramp_come_from_the_header() {
+    let kit = kit();
+    assert_eq!(kit.thresholds.slew_lower_rise, 20.0);
+    assert!((kit.thresholds.ramp(0.06) - 0.1).abs() < 1e-12);
+}
+
+#[test]
+fn cell_indices_are_read_and_values_are_not() {
+    let kit = kit();
+    let cell = KitCell::read(kit.cell("nokit__inv_1").unwrap()).unwrap();
+    assert_eq!(cell.slews, vec![0.01, 0.1, 1.5]);
+    assert_eq!(cell.loads, vec![0.0005, 0.01, 0.1]);
+    assert_eq!(cell.inputs, vec!["A".to_string()]);
+    assert_eq!(cell.function, "(!A)");
+    assert!(kit.cell("nokit__inv_2").is_err());
+}
+
+#[test]
+fn other_units_are_refused() {
+    let text = std::fs::read_to_string(case("header.lib")).unwrap().replace("\"1ns\"", "\"1ps\"");
+    let library = liberty::parse(&text, "ps.lib").unwrap();
+    assert!(KitLibrary::from_group(library, Path::new("ps.lib")).is_err());
+}
+
+#[test]
+fn a_driver_waveform_that_is_not_a_ramp_is_refused() {
+    let text = std::fs::read_to_string(case("header.lib")).unwrap().replace("1.2500000000, 2.5000000000", "1.0000000000, 2.5000000000");
+    let library = liberty::parse(&text, "bent.lib").unwrap();
+    let error = KitLibrary::from_group(library, Path::new("bent.lib")).unwrap_err().to_string();
+    assert!(error.contains("straight ramp"), "{error}");
+}
+
+#[test]
+fn two_operating_conditions_are_refused() {
+    let text = std::fs::read_to_string(case("header.lib"))
+        .unwrap()
+        .replace("    lu_table_template (\"del_1_3_3\")", "    operating_conditions (\"other\") {\n        voltage : 1.0;\n    }\n    lu_table_template (\"del_1_3_3\")");
+    let library = liberty::parse(&text, "two.lib").unwrap();
+    let kit = KitLibrary::from_group(library, Path::new("two.lib")).unwrap();
+    let corner = Corner { name: "tt_025C_1v80".into(), vdd: 1.8, temp: 25.0 };
+    assert!(header(&kit.header, &corner).is_err());
+}

@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was read by three reviewers, each looking for one kind of failure: ordinary operation, limits and errors, and budgets. Their findings, R1 to R9, are listed below with the part of IMDEL that answers each. A later reading of the plan added further cases, listed after them. Where the part is not built yet, the row names the part of the plan that brings it, and a row of ``signoff/pending`` keeps it open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The CI budget costed every cell as inv_1 (0.18 s a point, against 1.47 s for nand2_8), and its fallback dropped the locked 1.65 V supply.
+     - high
+     - One deck a cell and supply with the pin charge inside it, a time-step rule from a convergence study, and a measured budget. The CI sample of cells at every supply comes with the supply grid.
+     - ``imdel step-rule`` writes ``reports/step_rule.md``; ``reports/budget.md`` holds the measured point costs and CI steps. The CI sample stays open under ``plan:supplies/*``.
+   * - R2
+     - The low flavour is not faster at every entry: inv_1 at a 1.5 ns slew and 0.5 fF falls later than the high flavour.
+     - high
+     - Gate on the device names and on the low flavour being at least 5 % faster where drive decides (fastest slew, loads from the middle index up, both edges).
+     - Not built. It comes with the threshold flavours, under ``plan:flavours/*`` and ``plan:fault/swapped-threshold-models``.
+   * - R3
+     - The 0.9 V threshold conversion under droop corrected only the output end, about 15 ps on an inv_1 stage at 1.60 V.
+     - high
+     - The cell decks also measure 0.9 V to 0.9 V delays at every supply (the droop tables), and the estimator uses them directly.
+     - Not built. The droop tables come with the supply grid and the estimator with the droop study, under ``plan:supplies/*`` and ``plan:droop/*``.
+   * - R4
+     - Charge over the whole swing and a 1 kOhm delay match measure different pin capacitances (1 to 2 fF apart on x8 pins).
+     - high
+     - Both routes measure the charge of one edge from settled state to settled state. The ramp route is built: ``decks/cell_charge.sp`` integrates the input source's current from the start of the edge until the output has settled.
+     - ``pin_capacitance_matches_the_gate_oxide`` compares inv_1 pin A with its gate-oxide capacitance from the model's ``toxe`` and the device sizes. The second route, through a resistor, comes with the supply grid under ``plan:supplies/*``.
+   * - R5
+     - The cache key left out the netlist and model contents, so a swapped-model fault hit clean results.
+     - high
+     - The deck carries the cell's subcircuit text, and the key is the SHA-256 of the deck, the model file paths, a digest of every model file reached from the library, and the ngspice version line.
+     - ``one_device_model_changes_the_key`` and ``good_run_is_cached_and_failed_run_is_not`` (``crates/spice/tests/pool.rs``), and ``digest_follows_includes_and_contents``.
+   * - R6
+     - A dropped charge-change term is about the size of the 5 % stage gate, so the gate would pass or fail it by chance.
+     - high
+     - A component check on the falling stage where ngspice shows the largest increase, within 25 %.
+     - Not built. It comes with methods (c) and (d) of the droop study, under ``plan:droop/*`` and ``plan:fault/dropped-charge-change-increase``. See case S1 below for how the isolated run must be defined.
+   * - R7
+     - Swapped scale weights move a 1v72 or 1v62 table by about 1 %, inside sign-off's 5 %.
+     - medium
+     - The fault is caught by the scale hand-calculation test on two tables whose entries all differ.
+     - Not built. It comes with scale, under ``plan:scale/*`` and ``plan:fault/swapped-scale-weights``.
+   * - R8
+     - A cell left out of one library stopped scale, droop and ring.
+     - medium
+     - Scale writes the cells present in both neighbours and lists the rest. Droop and ring keep a path that needs a left-out cell as a listed miss.
+     - Not built. It comes with scale, droop and ring, under ``plan:scale/*``, ``plan:droop/*`` and ``plan:ring/*``.
+   * - R9
+     - Refining to half the bound spent the stage gate's error budget before the droop method's own error.
+     - medium
+     - ``imdel grid`` refines to a quarter of the bound (1.25 % or 0.5 ps) at every interval midpoint, and ``reports/budget.md`` writes down the split.
+     - ``grids/hd.toml`` and its refinement log in ``reports/grid.md``. The no-noise stage errors come with the droop study, under ``plan:droop/*``.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - #
+     - Case
+     - Status
+   * - S1
+     - The isolated charge-change run droops the driving stage's supply, which also slows that stage's output edge, so the receiving stage sees a slower input. Taking the whole delay increase as the gate-voltage term counts the slew effect twice, because method (d) already looks up the delay by the propagated slew.
+     - Holds. ``tests/cases/droop/isolated_run.sp`` drives an inv_1 with an inv_1 into 10 fF at tt_025C_1v80. Lowering the driver's supply to 1.6 V raises the receiving stage's 0.9 V to 0.9 V fall delay from 53.3 ps to 64.0 ps (10.7 ps). The receiving stage alone, driven at the nominal driver's slope through 0.9 V to a settled 1.8 V or 1.6 V, goes from 51.9 ps to 58.3 ps (6.4 ps). The plan's isolated run would therefore see about 1.65 times the gate-voltage term, past the 25 % bound. The droop estimator must run the stage alone twice with the same input slope through 0.9 V, changing only the settled high level, and must define the slew of the gate-voltage data the same way. The case stays open under ``plan:droop/*``.
