@@ -80,6 +80,15 @@ impl Project {
         self.config.cells.high.iter().map(|name| self.cell(name)).collect()
     }
 
+    /// The cells with the kit's own index, where refinement starts.
+    pub fn kit_cells(&self) -> Result<Vec<Cell>> {
+        let mut cells = self.cells()?;
+        for cell in &mut cells {
+            cell.index = Index { slews: cell.kit.slews.clone(), loads: cell.kit.loads.clone() };
+        }
+        Ok(cells)
+    }
+
     /// Write each cell's netlist, exactly the subcircuit its decks carry.
     pub fn write_netlists(&self, cells: &[Cell]) -> Result<()> {
         let folder = self.path(&self.config.paths.netlists);

@@ -139,7 +139,7 @@ fn characterise_corners(project: &Project, pool: &spice::Pool, corners: &[Corner
 }
 
 fn grid(project: &Project, pool: &spice::Pool) -> Result<()> {
-    let cells = project.cells()?;
+    let cells = project.kit_cells()?;
     let corners: Vec<&Corner> = project.config.corners.iter().collect();
     let settings = &project.config.grid;
     let refined = refine(project, pool, &cells, &corners, settings)?;
