@@ -108,9 +108,7 @@ pub fn timing(step: &StepSettings, thresholds: &Thresholds, slew: f64, load: f64
         ramp,
         first_edge,
         second_edge: first_edge + window,
-        // ngspice 45 can end a transient with "timestep too small" when the stop
-        // time is a whole number of largest steps, so the stop is set half a step later
-        stop: first_edge + 2.0 * window + 0.5 * max_step,
+        stop: first_edge + 2.0 * window,
         max_step,
     }
 }
@@ -270,55 +268,62 @@ impl<'a> CellSetup<'a> {
         values.insert("output".to_string(), self.cell.output.clone());
         values.insert("points".to_string(), blocks.trim_end().to_string());
         let deck = self.decks.cell.render(&values)?;
-        Ok(Job { name: name.to_string(), deck, expect })
+        Ok(Job::new(name, deck, expect))
     }
 
     /// Turn one deck's measurements into values per point, checking that the
     /// output settled and that every slew and capacitance is positive.
     pub fn read(&self, job: &Job, points: &[Point], measurements: &Measurements) -> Result<Vec<Measured>> {
+        self.read_points(job, points, measurements).into_iter().collect()
+    }
+
+    /// The same, point by point, so that a point lost to an early stop can be
+    /// run again on its own.
+    pub fn read_points(&self, job: &Job, points: &[Point], measurements: &Measurements) -> Vec<Result<Measured>> {
+        points.iter().enumerate().map(|(index, point)| self.read_point(job, index, point, measurements)).collect()
+    }
+
+    fn read_point(&self, job: &Job, index: usize, point: &Point, measurements: &Measurements) -> Result<Measured> {
         let vdd = self.corner.vdd;
-        let mut out = Vec::with_capacity(points.len());
-        for (index, point) in points.iter().enumerate() {
-            let get = |suffix: &str| -> Result<f64> {
-                let name = format!("p{index}_{suffix}");
-                measurements
-                    .get(&name)
-                    .ok_or_else(|| Error::Input(format!("deck {}: no value {name}", job.name)))
-            };
-            let place = || format!("deck {}, point p{index} ({} at {} ns, {} pF)", job.name, point.pin, point.slew, point.load);
-
-            let low = get("settled_low")?;
-            let high = get("settled_high")?;
-            if low > SETTLED * vdd || high < (1.0 - SETTLED) * vdd {
-                return Err(Error::Measure(format!(
-                    "{}: output did not settle ({low:.4} V before the second edge, {high:.4} V at the end)",
-                    place()
-                )));
+        let place = || format!("deck {}, point p{index} ({} at {} ns, {} pF)", job.name, point.pin, point.slew, point.load);
+        let get = |suffix: &str| -> Result<f64> {
+            let name = format!("p{index}_{suffix}");
+            if let Some(message) = measurements.missing.get(&name) {
+                return Err(Error::Missing(format!("{}: {name}: {message}", place())));
             }
+            measurements.get(&name).ok_or_else(|| Error::Missing(format!("{}: no value {name}", place())))
+        };
 
-            let measured = Measured {
-                cell_rise: get("cell_rise")? * 1e9,
-                cell_fall: get("cell_fall")? * 1e9,
-                rise_transition: get("rise_transition")? * 1e9 / self.thresholds.slew_derate,
-                fall_transition: get("fall_transition")? * 1e9 / self.thresholds.slew_derate,
-                capacitance: if point.charge {
-                    // the source delivers charge on the rising edge, so its current is negative there
-                    let rise = -get("charge_rise")? / vdd * 1e12;
-                    let fall = get("charge_fall")? / vdd * 1e12;
-                    if rise <= 0.0 || fall <= 0.0 {
-                        return Err(Error::Measure(format!("{}: pin charge has the wrong sign ({rise} pF, {fall} pF)", place())));
-                    }
-                    Some((rise, fall))
-                } else {
-                    None
-                },
-            };
-            if measured.rise_transition <= 0.0 || measured.fall_transition <= 0.0 {
-                return Err(Error::Measure(format!("{}: a slew is not positive", place())));
-            }
-            out.push(measured);
+        let low = get("settled_low")?;
+        let high = get("settled_high")?;
+        if low > SETTLED * vdd || high < (1.0 - SETTLED) * vdd {
+            return Err(Error::Measure(format!(
+                "{}: output did not settle ({low:.4} V before the second edge, {high:.4} V at the end)",
+                place()
+            )));
         }
-        Ok(out)
+
+        let measured = Measured {
+            cell_rise: get("cell_rise")? * 1e9,
+            cell_fall: get("cell_fall")? * 1e9,
+            rise_transition: get("rise_transition")? * 1e9 / self.thresholds.slew_derate,
+            fall_transition: get("fall_transition")? * 1e9 / self.thresholds.slew_derate,
+            capacitance: if point.charge {
+                // the source delivers charge on the rising edge, so its current is negative there
+                let rise = -get("charge_rise")? / vdd * 1e12;
+                let fall = get("charge_fall")? / vdd * 1e12;
+                if rise <= 0.0 || fall <= 0.0 {
+                    return Err(Error::Measure(format!("{}: pin charge has the wrong sign ({rise} pF, {fall} pF)", place())));
+                }
+                Some((rise, fall))
+            } else {
+                None
+            },
+        };
+        if measured.rise_transition <= 0.0 || measured.fall_transition <= 0.0 {
+            return Err(Error::Measure(format!("{}: a slew is not positive", place())));
+        }
+        Ok(measured)
     }
 }
 
@@ -355,7 +360,7 @@ mod tests {
         assert!((timing.ramp - 0.1).abs() < 1e-12);
         assert!((timing.max_step - 0.002_f64.min(0.001)).abs() < 1e-12);
         assert!((timing.second_edge - (0.02 + 0.1 + 1.0)).abs() < 1e-12);
-        assert!((timing.stop - (0.02 + 2.0 * 1.1 + 0.0005)).abs() < 1e-12);
+        assert!((timing.stop - (0.02 + 2.0 * 1.1)).abs() < 1e-12);
     }
 
     #[test]

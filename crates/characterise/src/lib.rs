@@ -23,6 +23,10 @@ pub enum Error {
     #[error("{0}")]
     Measure(String),
 
+    /// A value that a run did not print, which a rerun of the point may give.
+    #[error("{0}")]
+    Missing(String),
+
     #[error(transparent)]
     Spice(#[from] spice::SpiceError),
 }

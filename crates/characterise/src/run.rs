@@ -174,74 +174,97 @@ fn assemble(cell: &Cell, points: &[Point], measured: &[Measured]) -> Result<Cell
     Ok(CellTables { name: cell.kit.name.clone(), index: cell.index.clone(), arcs, capacitance })
 }
 
-/// Shorter largest steps to retry a deck with when ngspice stops it with
-/// "timestep too small". ngspice 45 can do that on a ramp's last breakpoint
-/// for some step sizes; the step study shows that a 1 % or 3 % shorter step
-/// moves no figure by more than 0.04 %.
+/// Shorter largest steps for running a point again when ngspice stopped its
+/// transient early with "timestep too small". ngspice 45 does that for some
+/// stop times and ramp corners at particular step sizes; the step study shows
+/// that a shorter step moves no figure by more than the study's bound.
 const RETRY_STEPS: [f64; 2] = [0.99, 0.97];
 
-fn is_step_failure(error: &Error) -> bool {
-    matches!(error, Error::Spice(spice::SpiceError::Run { message, .. }) if message.contains("Timestep too small"))
-}
-
-/// Run decks and read them back, one job a cell's slice of points.
+/// Run decks and read them back, one job a cell's slice of points. A point
+/// that a deck lost is run again alone, at most twice, with a shorter step.
 pub fn measure(project: &Project, pool: &Pool, label: &str, work: &[(&Cell, &Corner, String, Vec<Point>)]) -> Result<Vec<Vec<Measured>>> {
-    let mut outcomes: Vec<Option<Result<Vec<Measured>>>> = (0..work.len()).map(|_| None).collect();
-    let mut attempt_steps: Vec<Option<f64>> = vec![None];
-    attempt_steps.extend(RETRY_STEPS.iter().map(|factor| Some(*factor)));
+    let mut results: Vec<Vec<Option<Result<Measured>>>> = work.iter().map(|(_, _, _, points)| points.iter().map(|_| None).collect()).collect();
 
-    for factor in attempt_steps {
-        let pending: Vec<usize> = (0..work.len())
-            .filter(|index| match &outcomes[*index] {
-                None => true,
-                Some(Err(error)) => is_step_failure(error),
-                Some(Ok(_)) => false,
-            })
-            .collect();
-        if pending.is_empty() {
-            break;
-        }
+    let mut attempts: Vec<Option<f64>> = vec![None];
+    attempts.extend(RETRY_STEPS.iter().map(|factor| Some(*factor)));
+    for factor in attempts {
+        // gather the points still to run: all at first, then those lost
         let mut jobs = Vec::new();
         let mut plans = Vec::new();
-        for index in &pending {
-            let (cell, corner, name, points) = &work[*index];
+        for (item, (cell, corner, name, points)) in work.iter().enumerate() {
+            let lost: Vec<usize> = (0..points.len())
+                .filter(|index| match &results[item][*index] {
+                    None => true,
+                    Some(Err(Error::Missing(_))) => true,
+                    Some(_) => false,
+                })
+                .collect();
+            if lost.is_empty() {
+                continue;
+            }
             let setup = project.setup(cell, corner)?;
-            let points: Vec<Point> = match factor {
-                None => points.clone(),
-                Some(factor) => points
-                    .iter()
-                    .map(|point| Point { max_step: Some(setup.timing(point).max_step * factor), ..point.clone() })
-                    .collect(),
-            };
+            let chosen: Vec<Point> = lost
+                .iter()
+                .map(|index| {
+                    let point = points[*index].clone();
+                    match factor {
+                        None => point,
+                        Some(factor) => Point { max_step: Some(setup.timing(&point).max_step * factor), ..point },
+                    }
+                })
+                .collect();
             let name = match factor {
                 None => name.clone(),
                 Some(factor) => format!("{name}_step{:.0}", factor * 100.0),
             };
-            jobs.push(setup.job(&name, &points)?);
-            plans.push(points);
+            let mut job = setup.job(&name, &chosen)?;
+            job.partial = true;
+            jobs.push(job);
+            plans.push((item, lost, chosen));
         }
+        if jobs.is_empty() {
+            break;
+        }
+
         let label = match factor {
             None => label.to_string(),
-            Some(factor) => format!("{label}, retried at {:.0} % step", factor * 100.0),
+            Some(factor) => format!("{label}, {} deck(s) of lost points at a {:.0} % step", jobs.len(), factor * 100.0),
         };
-        let results = pool.run(&label, &jobs);
-        for (((index, job), points), result) in pending.iter().zip(&jobs).zip(&plans).zip(results) {
-            let (cell, corner, _, _) = &work[*index];
-            let read = result.map_err(Error::from).and_then(|m| project.setup(cell, corner)?.read(job, points, &m));
-            outcomes[*index] = Some(read);
+        let runs = pool.run(&label, &jobs);
+        for ((job, (item, lost, chosen)), run) in jobs.iter().zip(plans).zip(runs) {
+            let (cell, corner, _, _) = &work[item];
+            match run {
+                Ok(measurements) => {
+                    let read = project.setup(cell, corner)?.read_points(job, &chosen, &measurements);
+                    for (index, value) in lost.into_iter().zip(read) {
+                        results[item][index] = Some(value);
+                    }
+                }
+                Err(error) => {
+                    let message = error.to_string();
+                    for index in lost {
+                        results[item][index] = Some(Err(Error::Measure(message.clone())));
+                    }
+                }
+            }
         }
     }
 
     let mut out = Vec::new();
     let mut failures = Vec::new();
-    for outcome in outcomes {
-        match outcome.expect("every deck ran") {
-            Ok(measured) => out.push(measured),
-            Err(error) => failures.push(error.to_string()),
+    for (item, values) in results.into_iter().enumerate() {
+        let mut measured = Vec::new();
+        for value in values {
+            match value.expect("every point ran") {
+                Ok(value) => measured.push(value),
+                Err(error) => failures.push(format!("{}: {error}", work[item].2)),
+            }
         }
+        out.push(measured);
     }
     if !failures.is_empty() {
-        return Err(Error::Measure(format!("{} deck(s) failed:\n  {}", failures.len(), failures.join("\n  "))));
+        failures.dedup();
+        return Err(Error::Measure(format!("{} point(s) failed:\n  {}", failures.len(), failures.join("\n  "))));
     }
     Ok(out)
 }

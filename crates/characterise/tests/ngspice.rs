@@ -33,11 +33,11 @@ fn edges_agree_with_a_separate_deck() {
 
     let text = std::fs::read_to_string(root().join("tests/cases/characterise/inv_1_edges.sp")).unwrap();
     let names = ["hand_fall_delay", "hand_rise_delay", "hand_fall_slew", "hand_rise_slew"];
-    let separate = Job {
-        name: "edges_separate".into(),
-        deck: text.replace("PDK_ROOT", &pdk_root()),
-        expect: names.iter().map(|n| n.to_string()).collect(),
-    };
+    let separate = Job::new(
+        "edges_separate",
+        text.replace("PDK_ROOT", &pdk_root()),
+        names.iter().map(|n| n.to_string()).collect(),
+    );
     eprintln!("running the product deck and the separate deck in ngspice");
     let results = pool.run("edges", &[product.clone(), separate]);
     let measured = setup.read(&product, &points, results[0].as_ref().unwrap()).unwrap()[0];

@@ -7,7 +7,7 @@ mod pool;
 mod template;
 
 pub use cache::{cache_key, Cache};
-pub use measure::{read_measurements, Measurements};
+pub use measure::{read_measurements, read_partial, Measurements};
 pub use models::{ngspice_version, Models};
 pub use pool::{Job, Pool, PoolConfig};
 pub use template::Template;

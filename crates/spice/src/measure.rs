@@ -4,10 +4,12 @@ use crate::{Result, SpiceError};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// Values a deck printed as `name = value`, in SI units.
+/// Values a deck printed as `name = value`, in SI units, and the expected
+/// names that a partial run left without a value.
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Measurements {
     pub values: BTreeMap<String, f64>,
+    pub missing: BTreeMap<String, String>,
 }
 
 impl Measurements {
@@ -24,6 +26,21 @@ impl Measurements {
 /// Read every expected name from a run's output. Each must appear exactly
 /// once, as a single number; anything else fails with the deck and log named.
 pub fn read_measurements(text: &str, expect: &[String], deck: &Path, log: &Path) -> Result<Measurements> {
+    let measurements = read_partial(text, expect, deck, log)?;
+    match measurements.missing.iter().next() {
+        Some((name, message)) => Err(SpiceError::Measurement {
+            deck: deck.to_path_buf(),
+            log: log.to_path_buf(),
+            name: name.clone(),
+            message: message.clone(),
+        }),
+        None => Ok(measurements),
+    }
+}
+
+/// Read as above, but list a name with no value, or with an empty one from a
+/// failed measurement, as missing. A garbled or repeated value still fails.
+pub fn read_partial(text: &str, expect: &[String], deck: &Path, log: &Path) -> Result<Measurements> {
     let error = |name: &str, message: String| SpiceError::Measurement {
         deck: deck.to_path_buf(),
         log: log.to_path_buf(),
@@ -33,6 +50,7 @@ pub fn read_measurements(text: &str, expect: &[String], deck: &Path, log: &Path)
 
     let wanted: std::collections::BTreeSet<&str> = expect.iter().map(String::as_str).collect();
     let mut values = BTreeMap::new();
+    let mut missing = BTreeMap::new();
     for line in text.lines() {
         let Some((name, rest)) = line.split_once('=') else { continue };
         let name = name.trim();
@@ -40,26 +58,28 @@ pub fn read_measurements(text: &str, expect: &[String], deck: &Path, log: &Path)
             continue;
         }
         let rest = rest.trim();
+        if values.contains_key(name) || missing.contains_key(name) {
+            return Err(error(name, "printed twice".into()));
+        }
         if rest.is_empty() {
-            return Err(error(name, "no value (the measurement failed)".into()));
+            missing.insert(name.to_string(), "no value (the measurement failed)".to_string());
+            continue;
         }
         if rest.split_whitespace().count() != 1 {
             return Err(error(name, format!("not a single number: {rest:?}")));
         }
         let value = parse_number(rest).ok_or_else(|| error(name, format!("unparsable number {rest:?}")))?;
-        if values.insert(name.to_string(), value).is_some() {
-            return Err(error(name, "printed twice".into()));
-        }
+        values.insert(name.to_string(), value);
     }
 
     for name in expect {
-        if !values.contains_key(name) {
+        if !values.contains_key(name) && !missing.contains_key(name) {
             let failed = text.lines().any(|l| l.contains("meas") && l.contains(name.as_str()) && l.contains("failed"));
             let message = if failed { "ngspice reports the measurement failed" } else { "missing from the output" };
-            return Err(error(name, message.into()));
+            missing.insert(name.clone(), message.to_string());
         }
     }
-    Ok(Measurements { values })
+    Ok(Measurements { values, missing })
 }
 
 /// Parse a plain number, as ngspice prints it (`8.03984E-11`).
@@ -110,6 +130,15 @@ mod tests {
     #[test]
     fn repeated_name_fails() {
         assert!(read("a = 1\na = 1\n", &["a"]).is_err());
+    }
+
+    #[test]
+    fn partial_reading_lists_what_is_missing() {
+        let expect: Vec<String> = ["a", "b", "c"].iter().map(|s| s.to_string()).collect();
+        let got = read_partial("a = 1\nb = \n", &expect, &PathBuf::from("d.sp"), &PathBuf::from("d.log")).unwrap();
+        assert_eq!(got.get("a"), Some(1.0));
+        assert_eq!(got.missing.keys().collect::<Vec<_>>(), ["b", "c"]);
+        assert!(read_partial("a = 1x\n", &expect, &PathBuf::from("d.sp"), &PathBuf::from("d.log")).is_err());
     }
 
     #[test]

@@ -1,6 +1,6 @@
 // Job pool
 
-use crate::{cache_key, io_error, read_measurements, Cache, Measurements, Models, Result, SpiceError};
+use crate::{cache_key, io_error, read_measurements, read_partial, Cache, Measurements, Models, Result, SpiceError};
 use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 use std::io::IsTerminal;
@@ -14,6 +14,16 @@ pub struct Job {
     pub name: String,
     pub deck: String,
     pub expect: Vec<String>,
+    /// A deck of independent transients may lose some of them to ngspice's
+    /// "timestep too small"; its names then come back as missing, and the
+    /// run is not cached.
+    pub partial: bool,
+}
+
+impl Job {
+    pub fn new(name: &str, deck: String, expect: Vec<String>) -> Job {
+        Job { name: name.to_string(), deck, expect, partial: false }
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -96,17 +106,35 @@ impl Pool {
         let log = folder.join(format!("{}.log", job.name));
         std::fs::write(&deck, &job.deck).map_err(|error| io_error(&deck, error))?;
 
-        let outcome = run_ngspice(&self.config.ngspice, &folder, &deck, &log).and_then(|text| {
-            read_measurements(&text, &job.expect, &deck, &log)
+        let outcome = run_ngspice(&self.config.ngspice, &folder, &deck, &log, job.partial).and_then(|(text, aborted)| {
+            let measurements = if job.partial {
+                read_partial(&text, &job.expect, &deck, &log)?
+            } else {
+                read_measurements(&text, &job.expect, &deck, &log)?
+            };
+            Ok((measurements, aborted))
         });
         match outcome {
-            Ok(measurements) => {
+            Ok((measurements, false)) if measurements.missing.is_empty() => {
                 self.cache.put(&key, &measurements)?;
                 let _ = std::fs::remove_file(&deck);
                 let _ = std::fs::remove_file(&log);
                 Ok(measurements)
             }
+            Ok((measurements, _)) => {
+                self.keep_deck(&deck, &log, &job.name);
+                Ok(measurements)
+            }
             Err(error) => Err(self.keep_failed(error, &deck, &log, &job.name)),
+        }
+    }
+
+    /// Keep a partial run's deck and log beside the failed ones.
+    fn keep_deck(&self, deck: &Path, log: &Path, name: &str) {
+        let failed = self.config.runs.join("failed");
+        if std::fs::create_dir_all(&failed).is_ok() {
+            let _ = std::fs::rename(deck, failed.join(format!("{name}.sp")));
+            let _ = std::fs::rename(log, failed.join(format!("{name}.log")));
         }
     }
 
@@ -136,7 +164,9 @@ impl Pool {
     }
 }
 
-fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path) -> Result<String> {
+/// Run one deck. The text comes back with whether a transient was stopped
+/// early by "timestep too small", which only a partial job may survive.
+fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path, partial: bool) -> Result<(String, bool)> {
     let log_file = std::fs::File::create(log).map_err(|error| io_error(log, error))?;
     let log_err = log_file.try_clone().map_err(|error| io_error(log, error))?;
     let status = Command::new(ngspice)
@@ -154,21 +184,24 @@ fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path) -> Result
             message: format!("cannot start {}: {error}", ngspice.display()),
         })?;
     let text = std::fs::read_to_string(log).map_err(|error| io_error(log, error))?;
-    if !status.success() {
-        return Err(SpiceError::Run {
-            deck: deck.to_path_buf(),
-            log: log.to_path_buf(),
-            message: format!("ngspice exited with {status}"),
-        });
-    }
+    let fail = |message: String| SpiceError::Run { deck: deck.to_path_buf(), log: log.to_path_buf(), message };
+
     if let Some(line) = text.lines().find(|line| is_fatal(line)) {
-        return Err(SpiceError::Run {
-            deck: deck.to_path_buf(),
-            log: log.to_path_buf(),
-            message: format!("ngspice: {}", line.trim()),
-        });
+        return Err(fail(format!("ngspice: {}", line.trim())));
     }
-    Ok(text)
+    let aborted = text.lines().any(is_step_abort);
+    if aborted && !partial {
+        let line = text.lines().find(|line| is_step_abort(line)).unwrap_or_default();
+        return Err(fail(format!("ngspice: {}", line.trim())));
+    }
+    if !status.success() && !aborted {
+        return Err(fail(format!("ngspice exited with {status}")));
+    }
+    Ok((text, aborted))
+}
+
+fn is_step_abort(line: &str) -> bool {
+    line.contains("Timestep too small") || line.trim() == "tran simulation(s) aborted"
 }
 
 /// Lines after which no result of the run can be trusted. A failed `meas`
@@ -176,9 +209,8 @@ fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path) -> Result
 fn is_fatal(line: &str) -> bool {
     let line = line.trim_start();
     let lower = line.to_ascii_lowercase();
-    lower.starts_with("error") && !lower.contains("no such variable")
-        || lower.contains("timestep too small")
-        || lower.contains("simulation(s) aborted")
+    // failed measurements are left to the reader, which names them
+    lower.starts_with("error") && !lower.starts_with("error: measure") && !lower.contains("no such variable")
         || lower.contains("unknown subckt")
         || lower.contains("could not find")
 }

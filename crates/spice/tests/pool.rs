@@ -24,7 +24,7 @@ fn deck(nmos: &str, measure: &str) -> Job {
          meas tran v_fall trig v(a) val=0.9 rise=1 targ v(y) val=0.9 {measure}=1\necho \"fall = $&v_fall\"\n.endc\n.end\n",
         models.display()
     );
-    Job { name: format!("inv_{nmos}_{measure}"), deck: text, expect: vec!["fall".into()] }
+    Job::new(&format!("inv_{nmos}_{measure}"), text, vec!["fall".into()])
 }
 
 fn entries(folder: &Path) -> usize {
@@ -73,5 +73,23 @@ fn missing_ngspice_fails() {
     let folder = std::env::temp_dir().join(format!("imdel-pool-none-{}", std::process::id()));
     let config = PoolConfig { workers: 1, runs: folder.join("runs"), cache: folder.join("cache"), ngspice: "/nonexistent/ngspice".into() };
     assert!(Pool::new(config, models).is_err());
+    let _ = std::fs::remove_dir_all(folder);
+}
+
+#[test]
+fn partial_run_lists_lost_values_and_is_not_cached() {
+    let (pool, folder) = pool("partial");
+    let mut job = deck("tn", "rise");
+    job.name = "inv_partial".into();
+    job.deck = job.deck.replace("echo \"fall = $&v_fall\"", "echo \"fall = $&v_fall\"\necho \"other = 1.5e-12\"");
+    job.expect.push("other".into());
+    job.partial = true;
+    let result = pool.run("pool test", std::slice::from_ref(&job)).remove(0).expect("a partial run returns what it has");
+    assert_eq!(result.get("other"), Some(1.5e-12));
+    assert!(result.missing.contains_key("fall"));
+    assert!(!folder.join("cache").join(pool.key(&job)).exists());
+
+    job.partial = false;
+    assert!(pool.run("pool test", std::slice::from_ref(&job)).remove(0).is_err());
     let _ = std::fs::remove_dir_all(folder);
 }
