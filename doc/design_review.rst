@@ -16,7 +16,7 @@ The plan was read by three reviewers, each looking for one kind of failure: ordi
      - The CI budget costed every cell as inv_1 (0.18 s a point, against 1.47 s for nand2_8), and its fallback dropped the locked 1.65 V supply.
      - high
      - One deck a cell and supply with the pin charge inside it, a time-step rule from a convergence study, and a measured budget. The CI sample of cells at every supply comes with the supply grid.
-     - ``imdel step-rule`` writes ``reports/step_rule.md``; ``reports/budget.md`` holds the measured point costs and CI steps. The CI sample stays open under ``plan:supplies/*``.
+     - ``imdel step-rule`` writes ``reports/step_rule.md`` (worst change 0.181 % at commit 49abf2a). ``reports/budget.md`` holds the measured point costs and CI steps, and shows that the plan's example sample with an x8 cell of each flavour at every supply does not fit the 4,800 CPU seconds. The CI sample stays open under ``plan:supplies/*``.
    * - R2
      - The low flavour is not faster at every entry: inv_1 at a 1.5 ns slew and 0.5 fF falls later than the high flavour.
      - high
@@ -56,7 +56,7 @@ The plan was read by three reviewers, each looking for one kind of failure: ordi
      - Refining to half the bound spent the stage gate's error budget before the droop method's own error.
      - medium
      - ``imdel grid`` refines to a quarter of the bound (1.25 % or 0.5 ps) at every interval midpoint, and ``reports/budget.md`` writes down the split.
-     - ``grids/hd.toml`` and its refinement log in ``reports/grid.md``. The no-noise stage errors come with the droop study, under ``plan:droop/*``.
+     - ``grids/hd.toml`` and ``reports/grid.md`` (``imdel grid`` at commit 49abf2a): every x1 cell reaches the 15-point limit on both axes, and the worst midpoint is 2.46 times the target (3.1 % on inv_1), below sign-off's 5 %. ``reports/budget.md`` holds the split. The no-noise stage errors come with the droop study, under ``plan:droop/*``.
 
 Later cases
 -----------
