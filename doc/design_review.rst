@@ -70,4 +70,4 @@ Later cases
      - Status
    * - S1
      - The isolated charge-change run droops the driving stage's supply, which also slows that stage's output edge, so the receiving stage sees a slower input. Taking the whole delay increase as the gate-voltage term counts the slew effect twice, because method (d) already looks up the delay by the propagated slew.
-     - Holds. ``tests/cases/droop/isolated_run.sp`` drives an inv_1 with an inv_1 into 10 fF at tt_025C_1v80. Lowering the driver's supply to 1.6 V raises the receiving stage's 0.9 V to 0.9 V fall delay from 53.3 ps to 64.0 ps (10.7 ps). The receiving stage alone, driven at the nominal driver's slope through 0.9 V to a settled 1.8 V or 1.6 V, goes from 51.9 ps to 58.3 ps (6.4 ps). The plan's isolated run would therefore see about 1.65 times the gate-voltage term, past the 25 % bound. The droop estimator must run the stage alone twice with the same input slope through 0.9 V, changing only the settled high level, and must define the slew of the gate-voltage data the same way. The case stays open under ``plan:droop/*``.
+     - Holds. ``tests/cases/droop/isolated_run.sp`` drives an inv_1 with an inv_1 into 10 fF at tt_025C_1v80 (run with ``ngspice -b`` after putting ``$PDK_ROOT`` in place of ``PDK_ROOT``; no test runs it). Lowering the driver's supply to 1.6 V raises the receiving stage's 0.9 V to 0.9 V fall delay from 53.3 ps to 64.0 ps (10.7 ps). The receiving stage alone, driven at the nominal driver's slope through 0.9 V to a settled 1.8 V or 1.6 V, goes from 51.9 ps to 58.3 ps (6.4 ps). The plan's isolated run would therefore see about 1.65 times the gate-voltage term, past the 25 % bound. The droop estimator must run the stage alone twice with the same input slope through 0.9 V, changing only the settled high level, and must define the slew of the gate-voltage data the same way. The case stays open under ``plan:droop/*``.

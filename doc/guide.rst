@@ -45,7 +45,7 @@ A point drives a straight rail-to-rail ramp that lasts ``slew / 0.6``, which is 
 
 ``reports/step_rule.md`` holds the study behind the rule: on nand2_8, at every slew of its index and at three loads, no delay or slew moves by more than 0.2 % against a 0.25 ps step. With a 1 ps cap the same study (``imdel step-rule`` at commit 7bd010b) moved a 13 ps fall slew by 0.33 %, so the cap is 0.5 ps.
 
-ngspice 45 sometimes stops a transient with "timestep too small" when a ramp corner or the stop time falls at an unlucky distance from the last step. The other points of the deck are unaffected. A point that lost its values this way is run again in a deck of its own with a 1 % shorter step, and then a 3 % shorter one. A point whose values are still missing fails the run. Such decks are kept under ``build/runs/failed/`` and are not cached.
+ngspice 45 sometimes stops a transient with "timestep too small" when a ramp corner or the stop time falls at an unlucky distance from the last step. The other points of the deck are unaffected, and a point whose transient stopped within its last step still has every value, including the settled output one step before the end. A point that lost values this way is run again in a deck of its own with a 1 % shorter step, and then a 3 % shorter one. A point whose values are still missing fails the run. Such decks are kept under ``build/runs/failed/`` and are not cached.
 
 Pin capacitance
 ---------------
