@@ -133,7 +133,20 @@ mod tests {
     }
 
     #[test]
-    fn child_time_reads() {
-        assert!(children_cpu_seconds().unwrap() >= 0.0);
+    fn child_time_agrees_with_gnu_time() {
+        // burn about a second of CPU in a child that GNU time also measures
+        let before = children_cpu_seconds().unwrap();
+        let output = std::process::Command::new("/usr/bin/time")
+            .args(["-f", "%U %S", "python3", "-c", "sum(i * i for i in range(12_000_000))"])
+            .output()
+            .expect("/usr/bin/time and python3 must be installed");
+        let after = children_cpu_seconds().unwrap();
+        assert!(output.status.success());
+        let text = String::from_utf8_lossy(&output.stderr);
+        let reported: f64 = text.lines().last().unwrap().split_whitespace().map(|word| word.parse::<f64>().unwrap()).sum();
+        let measured = after - before;
+        eprintln!("GNU time {reported:.2} s, /proc {measured:.2} s");
+        assert!(reported > 0.3, "the child ran too briefly to compare: {reported} s");
+        assert!((measured - reported).abs() <= 0.2 * reported + 0.05, "{measured} s against {reported} s");
     }
 }
