@@ -44,16 +44,6 @@ pub fn middle(values: &[f64]) -> f64 {
     values[values.len() / 2]
 }
 
-/// Bilinear interpolation of the four corners of one cell of a table, in
-/// the index values.
-pub fn bilinear(x: (f64, f64), y: (f64, f64), corners: [[f64; 2]; 2], at: (f64, f64)) -> f64 {
-    let tx = (at.0 - x.0) / (x.1 - x.0);
-    let ty = (at.1 - y.0) / (y.1 - y.0);
-    let low = corners[0][0] * (1.0 - ty) + corners[0][1] * ty;
-    let high = corners[1][0] * (1.0 - ty) + corners[1][1] * ty;
-    low * (1.0 - tx) + high * tx
-}
-
 /// Whether an interpolated value misses the simulated one by more than
 /// the bound (a share of the value, or an absolute time, whichever is larger).
 pub fn misses(interpolated: f64, simulated: f64, bound_pct: f64, bound_ns: f64) -> bool {
@@ -95,18 +85,6 @@ fn list(values: &[f64]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn bilinear_hits_corners_and_centre() {
-        let corners = [[1.0, 2.0], [4.0, 8.0]];
-        assert_eq!(bilinear((0.0, 1.0), (0.0, 2.0), corners, (0.0, 0.0)), 1.0);
-        assert_eq!(bilinear((0.0, 1.0), (0.0, 2.0), corners, (1.0, 2.0)), 8.0);
-        assert_eq!(bilinear((0.0, 1.0), (0.0, 2.0), corners, (0.0, 2.0)), 2.0);
-        assert_eq!(bilinear((0.0, 1.0), (0.0, 2.0), corners, (0.5, 1.0)), 3.75);
-        // off centre: x at a quarter, y at three quarters
-        let expected = (1.0 * 0.25 + 2.0 * 0.75) * 0.75 + (4.0 * 0.25 + 8.0 * 0.75) * 0.25;
-        assert!((bilinear((0.0, 1.0), (0.0, 2.0), corners, (0.25, 1.5)) - expected).abs() < 1e-12);
-    }
 
     #[test]
     fn miss_bound_takes_the_larger_share() {

@@ -141,7 +141,6 @@ pub struct KitCell {
     pub pg_pins: Vec<Group>,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    pub template: String,
 }
 
 impl KitCell {
@@ -174,8 +173,9 @@ impl KitCell {
             .groups("cell_rise")
             .next()
             .ok_or_else(|| Error::Input(format!("{name}: no cell_rise table")))?;
-        let slews = index(delay, "index_1", &name)?;
-        let loads = index(delay, "index_2", &name)?;
+        let index = |attribute: &'static str| Table::index(delay, attribute).map_err(|error| Error::Input(format!("{name}: {error}")));
+        let slews = index("index_1")?;
+        let loads = index("index_2")?;
 
         Ok(KitCell {
             name: name.clone(),
@@ -186,28 +186,8 @@ impl KitCell {
             pg_pins: group.groups("pg_pin").cloned().collect(),
             slews,
             loads,
-            template: delay.name().to_string(),
         })
     }
-}
-
-/// One index of a table group, as numbers.
-fn index(table: &Group, name: &str, cell: &str) -> Result<Vec<f64>> {
-    let args = table.complex(name).ok_or_else(|| Error::Input(format!("{cell}: table has no {name}")))?;
-    let mut values = Vec::new();
-    for arg in args {
-        for word in arg.text().split(',') {
-            let word = word.trim();
-            let value = word
-                .parse::<f64>()
-                .map_err(|_| Error::Input(format!("{cell}: {name} holds {word:?}, not a number")))?;
-            values.push(value);
-        }
-    }
-    if values.len() < 2 || values.windows(2).any(|pair| pair[1] <= pair[0]) {
-        return Err(Error::Input(format!("{cell}: {name} must rise through two or more points")));
-    }
-    Ok(values)
 }
 
 /// A cell's subcircuit text and port order, from the kit's SPICE.

@@ -8,21 +8,14 @@ use crate::{Error, Result};
 use liberty::{Group, Item, Table, Value};
 use std::path::Path;
 
-/// A number as the kit writes it.
-pub fn number(value: f64) -> Value {
-    Value::Number(format!("{value:.10}"))
-}
-
-fn quoted(text: &str) -> Value {
-    Value::Quoted(text.to_string())
-}
-
 fn simple(name: &str, value: Value) -> Item {
     Item::Simple { name: name.to_string(), value }
 }
 
 fn group(kind: &str, args: Vec<Value>, items: Vec<Item>) -> Group {
-    Group { kind: kind.to_string(), args, items, line: 0 }
+    let mut group = Group::new(kind, args);
+    group.items = items;
+    group
 }
 
 /// The library name of a corner.
@@ -33,24 +26,24 @@ pub fn library_name(corner: &Corner) -> String {
 /// The kit's header with the corner's supply, temperature and name put in.
 pub fn header(kit_header: &Group, corner: &Corner) -> Result<Group> {
     let mut header = kit_header.clone();
-    header.args = vec![quoted(&library_name(corner))];
-    header.set_simple("nom_voltage", number(corner.vdd));
-    header.set_simple("nom_temperature", number(corner.temp));
-    header.set_simple("default_operating_conditions", quoted(&corner.name));
+    header.args = vec![Value::quoted(&library_name(corner))];
+    header.set_simple("nom_voltage", Value::number(corner.vdd));
+    header.set_simple("nom_temperature", Value::number(corner.temp));
+    header.set_simple("default_operating_conditions", Value::quoted(&corner.name));
 
     let mut conditions = 0;
     for item in header.items.iter_mut() {
         match item {
             Item::Group(group) if group.kind == "operating_conditions" => {
-                group.args = vec![quoted(&corner.name)];
-                group.set_simple("voltage", number(corner.vdd));
-                group.set_simple("temperature", number(corner.temp));
+                group.args = vec![Value::quoted(&corner.name)];
+                group.set_simple("voltage", Value::number(corner.vdd));
+                group.set_simple("temperature", Value::number(corner.temp));
                 conditions += 1;
             }
             Item::Complex { name, args } if name == "voltage_map" => {
                 let level = args.get(1).and_then(Value::as_f64).ok_or_else(|| Error::Input("voltage_map without a level".into()))?;
                 if level != 0.0 {
-                    args[1] = number(corner.vdd);
+                    args[1] = Value::number(corner.vdd);
                 }
             }
             _ => {}
@@ -67,10 +60,10 @@ fn template(header: &mut Group, slews: usize, loads: usize) -> String {
     let name = format!("imdel_del_{slews}_{loads}");
     let exists = header.groups("lu_table_template").any(|g| g.name() == name);
     if !exists {
-        let placeholder = |count: usize| quoted(&(1..=count).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+        let placeholder = |count: usize| Value::quoted(&(1..=count).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
         let template = group(
             "lu_table_template",
-            vec![quoted(&name)],
+            vec![Value::quoted(&name)],
             vec![
                 simple("variable_1", Value::Bare("input_net_transition".into())),
                 simple("variable_2", Value::Bare("total_output_net_capacitance".into())),
@@ -110,9 +103,9 @@ pub fn cell_group(header: &mut Group, kit_group: &Group, kit: &KitCell, area: f6
     let largest_slew = *slews.last().expect("index has points");
     let largest_load = *loads.last().expect("index has points");
 
-    let mut items = vec![simple("area", number(area))];
+    let mut items = vec![simple("area", Value::number(area))];
     if let Some(footprint) = &kit.footprint {
-        items.push(simple("cell_footprint", quoted(footprint)));
+        items.push(simple("cell_footprint", Value::quoted(footprint)));
     }
     items.extend(kit.pg_pins.iter().cloned().map(Item::Group));
 
@@ -122,20 +115,20 @@ pub fn cell_group(header: &mut Group, kit_group: &Group, kit: &KitCell, area: f6
             .get(pin)
             .ok_or_else(|| Error::Measure(format!("{}: no capacitance for pin {pin}", kit.name)))?;
         let mut pin_items = vec![
-            simple("capacitance", number(0.5 * (rise + fall))),
-            simple("direction", quoted("input")),
-            simple("fall_capacitance", number(fall)),
-            simple("max_transition", number(largest_slew)),
+            simple("capacitance", Value::number(0.5 * (rise + fall))),
+            simple("direction", Value::quoted("input")),
+            simple("fall_capacitance", Value::number(fall)),
+            simple("max_transition", Value::number(largest_slew)),
         ];
         pin_items.extend(supply_attributes(kit_group.group("pin", pin)));
-        pin_items.push(simple("rise_capacitance", number(rise)));
-        items.push(Item::Group(group("pin", vec![quoted(pin)], pin_items)));
+        pin_items.push(simple("rise_capacitance", Value::number(rise)));
+        items.push(Item::Group(group("pin", vec![Value::quoted(pin)], pin_items)));
     }
 
     let mut output = vec![
-        simple("direction", quoted("output")),
-        simple("function", quoted(&kit.function)),
-        simple("max_capacitance", number(largest_load)),
+        simple("direction", Value::quoted("output")),
+        simple("function", Value::quoted(&kit.function)),
+        simple("max_capacitance", Value::number(largest_load)),
     ];
     output.extend(supply_attributes(kit_group.group("pin", &kit.output)));
     for pin in &kit.inputs {
@@ -145,15 +138,15 @@ pub fn cell_group(header: &mut Group, kit_group: &Group, kit: &KitCell, area: f6
             let table = Table { index_1: slews.clone(), index_2: loads.clone(), values: arc[&kind].clone() };
             timing.push(Item::Group(table.to_group(kind.liberty(), &template)));
             if kind == TableKind::FallTransition {
-                timing.push(simple("related_pin", quoted(pin)));
+                timing.push(simple("related_pin", Value::quoted(pin)));
             }
         }
-        timing.push(simple("timing_sense", quoted("negative_unate")));
-        timing.push(simple("timing_type", quoted("combinational")));
+        timing.push(simple("timing_sense", Value::quoted("negative_unate")));
+        timing.push(simple("timing_type", Value::quoted("combinational")));
         output.push(Item::Group(group("timing", vec![], timing)));
     }
-    items.push(Item::Group(group("pin", vec![quoted(&kit.output)], output)));
-    Ok(group("cell", vec![quoted(&kit.name)], items))
+    items.push(Item::Group(group("pin", vec![Value::quoted(&kit.output)], output)));
+    Ok(group("cell", vec![Value::quoted(&kit.name)], items))
 }
 
 /// Write the library text, named by the generator in its first line.

@@ -14,7 +14,6 @@ pub struct Project {
     pub root: PathBuf,
     pub config: Config,
     pub kit: KitLibrary,
-    pub kit_liberty: PathBuf,
     pub spice: String,
     pub lef: String,
     pub models: Models,
@@ -48,7 +47,7 @@ impl Project {
         let decks = Decks::load(&root.join("decks"))?;
         let grid_file = root.join(&config.grid.file);
         let grids = if grid_file.exists() { grid::read_grids(&grid_file)? } else { BTreeMap::new() };
-        Ok(Project { root, config, kit, kit_liberty, spice, lef, models, decks, grids })
+        Ok(Project { root, config, kit, spice, lef, models, decks, grids })
     }
 
     pub fn path(&self, relative: &Path) -> PathBuf {
@@ -72,7 +71,13 @@ impl Project {
         let kit = KitCell::read(self.kit.cell(name)?)?;
         let subcircuit = kit::subcircuit(&self.spice, name)?;
         let area = kit::lef_area(&self.lef, name)?;
-        let index = self.grids.get(name).cloned().unwrap_or_else(|| Index { slews: kit.slews.clone(), loads: kit.loads.clone() });
+        let index = match self.grids.get(name) {
+            Some(index) => index.clone(),
+            None => {
+                eprintln!("{name}: no refined grid in {}, so the kit's index is used", self.config.grid.file.display());
+                Index { slews: kit.slews.clone(), loads: kit.loads.clone() }
+            }
+        };
         Ok(Cell { kit, subcircuit, index, area })
     }
 
@@ -109,7 +114,6 @@ impl Project {
 /// The measured tables of one cell at one corner.
 #[derive(Debug, Clone)]
 pub struct CellTables {
-    pub name: String,
     pub index: Index,
     /// arc input pin, table kind, values[slew][load] in ns
     pub arcs: BTreeMap<String, BTreeMap<TableKind, Vec<Vec<f64>>>>,
@@ -171,7 +175,7 @@ fn assemble(cell: &Cell, points: &[Point], measured: &[Measured]) -> Result<Cell
         }
         arcs.insert(pin.clone(), tables);
     }
-    Ok(CellTables { name: cell.kit.name.clone(), index: cell.index.clone(), arcs, capacitance })
+    Ok(CellTables { index: cell.index.clone(), arcs, capacitance })
 }
 
 /// Shorter largest steps for running a point again when ngspice stopped its

@@ -31,7 +31,6 @@ fn fixture() -> Fixture {
             pg_pins: vec![],
             slews: vec![0.01, 0.1],
             loads: vec![0.001, 0.01],
-            template: "del_1_7_7".into(),
         },
         subcircuit: Subcircuit {
             name: "nokit__nand2_1".into(),

@@ -94,6 +94,14 @@ impl Table {
         Ok(())
     }
 
+    /// One index of a table group (`index_1` or `index_2`), checked to rise
+    /// through two or more finite points. The table's values are not read.
+    pub fn index(group: &Group, attribute: &'static str) -> Result<Vec<f64>, TableError> {
+        let points = numbers(group, attribute)?.ok_or(TableError::Missing(attribute))?.concat();
+        check_axis(attribute, &points)?;
+        Ok(points)
+    }
+
     /// A group `kind ("template") { index_1 ... values ... }`.
     pub fn to_group(&self, kind: &str, template: &str) -> Group {
         let list = |numbers: &[f64]| {

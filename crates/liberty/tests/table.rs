@@ -202,3 +202,14 @@ fn numbers_keep_ten_digits() {
     assert_eq!(format_number(1.234567891e-6), "1.234567891e-6");
     assert_eq!(format_number(2.5e7), "2.500000000e7");
 }
+
+#[test]
+fn index_reads_without_values_and_refuses_garbled_axes() {
+    let text = "library (l) {\n  t (x) {\n    index_1(\"0.01, 0.1\");\n    index_2(\"0.02, 0.01\");\n    index_3(\"0.1, 1x\");\n  }\n}\n";
+    let library = parse(text, "index.lib").unwrap();
+    let table = library.groups("t").next().unwrap();
+    assert_eq!(Table::index(table, "index_1").unwrap(), vec![0.01, 0.1]);
+    assert!(Table::index(table, "index_2").is_err());
+    assert!(Table::index(table, "index_3").is_err());
+    assert!(Table::index(table, "values").is_err());
+}
