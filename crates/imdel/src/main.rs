@@ -60,24 +60,79 @@ enum Command {
 enum LibCommand {
     /// Parse a file and list its cells
     Show { file: PathBuf },
+    /// Parse a file and write it back
+    Write {
+        input: PathBuf,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Keep the header and the named cells (names or shell-style patterns)
+    Subset {
+        input: PathBuf,
+        #[arg(long, num_args = 1.., required = true)]
+        cells: Vec<String>,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Put the cells of per-cell files under one header
+    Merge {
+        #[arg(long)]
+        header: PathBuf,
+        #[arg(required = true)]
+        cell_files: Vec<PathBuf>,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Set or remove attributes by path, such as cell(NAME)/pin(A)/capacitance (sets first, then deletes)
+    Edit {
+        input: PathBuf,
+        /// PATH=VALUE; a string value keeps its quotes ('.../function="(!A)"')
+        #[arg(long = "set", value_name = "PATH=VALUE")]
+        sets: Vec<String>,
+        #[arg(long = "delete", value_name = "PATH")]
+        deletes: Vec<String>,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Print every table as one tab-separated record a line
+    Tables { file: PathBuf },
+    /// Print the first differences between two files; exit 1 when they differ
+    Diff {
+        left: PathBuf,
+        right: PathBuf,
+        /// Differences to print at most
+        #[arg(long, default_value_t = 20)]
+        limit: usize,
+    },
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
+    let trouble = match &cli.command {
+        Command::Lib { command: LibCommand::Diff { .. } } => ExitCode::from(2),
+        _ => ExitCode::FAILURE,
+    };
     match run(cli) {
-        Ok(()) => ExitCode::SUCCESS,
+        Ok(code) => code,
         Err(error) => {
             eprintln!("imdel: {error}");
-            ExitCode::FAILURE
+            trouble
         }
     }
 }
 
 type Result<T> = std::result::Result<T, Box<dyn std::error::Error>>;
 
-fn run(cli: Cli) -> Result<()> {
+fn run(cli: Cli) -> Result<ExitCode> {
+    if let Command::Lib { command } = cli.command {
+        return lib(command);
+    }
+    run_project(cli).map(|()| ExitCode::SUCCESS)
+}
+
+fn run_project(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Lib { command: LibCommand::Show { file } } => show(&file),
+        Command::Lib { .. } => unreachable!("handled by lib"),
         Command::Netlists => {
             let project = Project::load(&cli.config)?;
             project.write_netlists(&project.cells()?)?;
@@ -314,5 +369,98 @@ fn show(file: &Path) -> Result<()> {
         let timings: usize = cell.groups("pin").map(|pin| pin.groups("timing").count()).sum();
         println!("  cell {} pins {} timing groups {}", cell.name(), pins.join(","), timings);
     }
+    Ok(())
+}
+
+fn lib(command: LibCommand) -> Result<ExitCode> {
+    match command {
+        LibCommand::Show { file } => show(&file)?,
+        LibCommand::Write { input, output } => {
+            let source = liberty::read_source(&input)?;
+            save(&output, &source.preamble, &source.library)?;
+        }
+        LibCommand::Subset { input, cells, output } => {
+            let source = liberty::read_source(&input)?;
+            let kept = liberty::subset(&source.library, &cells)?;
+            eprintln!("kept {} of {} cells", kept.groups("cell").count(), source.library.groups("cell").count());
+            save(&output, &source.preamble, &kept)?;
+        }
+        LibCommand::Merge { header, cell_files, output } => {
+            let header = liberty::read_source(&header)?;
+            let mut sources = Vec::new();
+            for path in &cell_files {
+                let source = liberty::read_source(path)?;
+                sources.push((path.display().to_string(), source.library));
+            }
+            let merged = liberty::merge(&header.library, &sources)?;
+            eprintln!("{} cells from {} files under the header of {}", merged.groups("cell").count(), cell_files.len(), merged.name());
+            save(&output, &header.preamble, &merged)?;
+        }
+        LibCommand::Edit { input, sets, deletes, output } => {
+            if sets.is_empty() && deletes.is_empty() {
+                return Err("edit needs at least one --set or --delete".into());
+            }
+            let mut source = liberty::read_source(&input)?;
+            for assignment in &sets {
+                let (path, value) = split_assignment(assignment)?;
+                let count = liberty::set(&mut source.library, &path.parse()?, &liberty::parse_value(value)?)?;
+                eprintln!("{path}: {} replaced, {} added", count.replaced, count.added);
+            }
+            for path in &deletes {
+                let count = liberty::delete(&mut source.library, &path.parse()?)?;
+                eprintln!("{path}: {} removed", count.removed);
+            }
+            save(&output, &source.preamble, &source.library)?;
+        }
+        LibCommand::Tables { file } => {
+            use std::io::Write;
+            let library = liberty::parse_file(&file)?;
+            let records = liberty::table_records(&library).map_err(|error| format!("{}: {error}", file.display()))?;
+            let stdout = std::io::stdout();
+            let mut out = std::io::BufWriter::new(stdout.lock());
+            for record in &records {
+                writeln!(out, "{record}")?;
+            }
+            out.flush()?;
+            eprintln!("{}: {} tables", file.display(), records.len());
+        }
+        LibCommand::Diff { left, right, limit } => {
+            let a = liberty::parse_file(&left)?;
+            let b = liberty::parse_file(&right)?;
+            let differences = liberty::diff(&a, &b, limit.max(1));
+            if differences.is_empty() {
+                return Ok(ExitCode::SUCCESS);
+            }
+            println!("--- {}\n+++ {}", left.display(), right.display());
+            for difference in &differences {
+                println!("{difference}");
+            }
+            if differences.len() >= limit.max(1) {
+                println!("(stopped after {} differences)", differences.len());
+            }
+            return Ok(ExitCode::from(1));
+        }
+    }
+    Ok(ExitCode::SUCCESS)
+}
+
+/// `PATH=VALUE`, split at the first `=` outside brackets, since filters
+/// such as `timing()[related_pin=A]` hold one too.
+fn split_assignment(text: &str) -> Result<(&str, &str)> {
+    let mut depth = 0i32;
+    for (offset, character) in text.char_indices() {
+        match character {
+            '(' | '[' => depth += 1,
+            ')' | ']' => depth -= 1,
+            '=' if depth == 0 => return Ok((&text[..offset], &text[offset + 1..])),
+            _ => {}
+        }
+    }
+    Err(format!("--set {text}: expected PATH=VALUE").into())
+}
+
+fn save(path: &Path, preamble: &str, library: &liberty::Group) -> Result<()> {
+    liberty::write_file(path, preamble, library)?;
+    eprintln!("wrote {}", path.display());
     Ok(())
 }

@@ -1,11 +1,21 @@
 // Liberty reader, writer and tables
 
+mod diff;
+mod edit;
+mod file;
+mod label;
 mod parser;
+mod records;
 mod table;
 mod tree;
 mod writer;
 
+pub use diff::{diff, Difference};
+pub use edit::{delete, glob, merge, parse_value, set, subset, EditCount, EditError, Path as AttributePath};
+pub use file::{preamble, read_source, write_file, Source};
+pub use label::{base_label, child_labels, KEY_ATTRIBUTES};
 pub use parser::parse;
+pub use records::{table_records, RecordError, TableRecord};
 pub use table::{format_number, LookupError, Table, TableError};
 pub use tree::{Group, Item, Value};
 pub use writer::write;

@@ -200,7 +200,7 @@ fn check_axis(axis: &'static str, points: &[f64]) -> Result<(), TableError> {
 
 /// The numbers of a complex attribute, one list per argument, each
 /// argument being a comma-separated list such as "0.01, 0.02".
-fn numbers(group: &Group, attribute: &'static str) -> Result<Option<Vec<Vec<f64>>>, TableError> {
+pub(crate) fn numbers(group: &Group, attribute: &'static str) -> Result<Option<Vec<Vec<f64>>>, TableError> {
     let Some(args) = group.complex(attribute) else {
         return Ok(None);
     };
