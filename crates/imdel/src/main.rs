@@ -183,11 +183,10 @@ fn characterise_corners(project: &Project, pool: &spice::Pool, corners: &[Corner
                 eprintln!("{} pin {pin}: rise_capacitance {:.5} pF, fall_capacitance {:.5} pF", cell.kit.name, rise, fall);
             }
         }
-        for group in groups {
-            header.push(liberty::Item::Group(group));
-        }
-        let path = project.path(&project.config.paths.libraries).join(format!("{}.lib", library::library_name(corner)));
-        library::write_library(&path, &header, "imdel characterise")?;
+        let name = library::library_name(corner);
+        let libraries = project.path(&project.config.paths.libraries);
+        let path = libraries.join(format!("{name}.lib"));
+        library::assemble(&path, &libraries.join("cells").join(&name), &header, &groups, "imdel characterise")?;
         eprintln!("wrote {}", path.display());
     }
     Ok(())

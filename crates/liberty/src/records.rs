@@ -99,6 +99,20 @@ impl<'a> Walk<'a> {
         if let Some(value) = indices.iter().flatten().chain(values.iter().flatten()).find(|value| !value.is_finite()) {
             return Err(wrap(TableError::NotFinite { attribute: "values", value: *value }));
         }
+
+        // Check the shape: the last index runs along a row, the others multiply into rows
+        let used: Vec<usize> = indices.iter().map(Vec::len).take_while(|&length| length > 0).collect();
+        let (rows, columns) = match used.split_last() {
+            Some((&last, others)) => (others.iter().product::<usize>(), last),
+            None => (1, 1),
+        };
+        if values.len() != rows || values.iter().any(|row| row.len() != columns) {
+            let lengths: Vec<String> = values.iter().map(|row| row.len().to_string()).collect();
+            return Err(wrap(TableError::Shape {
+                expected: format!("{rows} rows of {columns}"),
+                found: format!("{} rows of [{}]", values.len(), lengths.join(", ")),
+            }));
+        }
         self.records.push(TableRecord {
             cell: self.cell.to_string(),
             pin: self.pin.unwrap_or("").to_string(),
