@@ -3,8 +3,11 @@
 export CARGO_TARGET_DIR := $(CURDIR)/build/target
 IMDEL := $(CARGO_TARGET_DIR)/release/imdel
 CORNERS := tt_025C_1v80
+PYTHON := $(CURDIR)/build/venv/bin/python
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+JOBS := $(shell nproc)
 
-.PHONY: all build libraries grid step-rule cost test clean
+.PHONY: all build libraries grid step-rule cost test fresh-library peer-check clean
 
 all: libraries
 
@@ -27,10 +30,20 @@ cost: build
 	$(IMDEL) cost --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nand2_1 \
 		sky130_fd_sc_hd__nand2_8 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__nor2_8
 
-test: build
-	cargo test --release --locked
+# rebuild the libraries from an empty cache
+fresh-library:
 	rm -rf build/cache build/lib build/netlists
 	$(IMDEL) characterise
+
+# every table of every shipped hd Liberty file, read by liberty-parser and by imdel
+peer-check:
+	$(PYTHON) python/peer_check.py --imdel $(IMDEL) --work build/peer --jobs $(JOBS) $(sort $(wildcard $(KIT_LIBERTY)/*.lib))
+
+# the peer check runs beside characterisation, which leaves cores idle at its end
+test: build
+	cargo test --release --locked
+	$(PYTHON) -m unittest -v python/test_peer_check.py
+	$(MAKE) --no-print-directory -j 2 fresh-library peer-check
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run signoff/imdel.toml

@@ -58,6 +58,71 @@ The plan was read by three reviewers, each looking for one kind of failure: ordi
      - ``imdel grid`` refines to a quarter of the bound (1.25 % or 0.5 ps) at every interval midpoint, and ``reports/budget.md`` writes down the split.
      - ``grids/hd.toml`` and ``reports/grid.md`` (``imdel grid`` at commit 49abf2a): every x1 cell reaches the 15-point limit on both axes, and the worst midpoint is 2.46 times the target (3.1 % on inv_1), below sign-off's 5 %. ``reports/budget.md`` holds the split. The no-noise stage errors come with the droop study, under ``plan:droop/*``.
 
+Second and third reviews
+------------------------
+
+A second reading of the revised plan found R10 to R14, and a reading of the change to a measured driver waveform found R15 to R19. The plan carries every fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - ABC's Liberty mapper stops on a library with no buffer, so the Yosys counter cannot be mapped with ``abc -liberty``.
+     - high
+     - Map the counter's logic with ``abc -g cmos2`` and a second techmap onto the library's ``nand2_1``, ``nor2_1`` and ``inv_1``.
+     - Not built. It comes with the Yosys counter on every library, under ``plan:supplies/*``.
+   * - R11
+     - A time step tied to the delay has no floor near zero delay (0.888 ps on inv_1 at 1.2877 ns and 1.614 fF would ask for 87 times the cost).
+     - high
+     - Keep the step below max(\|delay\|, 2 ps) over 20 and never under 0.1 ps, judge at 0.2 % or 0.004 ps against a finer reference, and study one near-zero point.
+     - Not built. It comes with the output-edge step rule and the x8 cells.
+   * - R12
+     - NOR2's series node keeps history from a previous edge (46.05 ps from DC against 44.32 ps after a first edge on nor2_1).
+     - medium
+     - Start every edge from a settled DC state and measure the difference once.
+     - Not built. It comes with the output-edge step rule and the x8 cells.
+   * - R13
+     - The gate-voltage tables of method (d) were never played back between grid points.
+     - medium
+     - Two between-point draws for every falling arc and input level.
+     - Not built. It comes with methods (c) and (d), under ``plan:droop/*``.
+   * - R14
+     - liberty-parser takes 15 s of CPU on a 12.8 MB file and 65 s and 380 MB on a ccsnoise file, so the peer check was under-budgeted.
+     - low
+     - Measure the check, run it beside characterisation, and cut decks so that both cores stay busy.
+     - R14_STATUS
+   * - R15
+     - inv_1 cannot drive an x8 pin at the mid slew (its fastest rising edge into inv_8 A is 196 ps), so the second pin-capacitance route has no solution there.
+     - high
+     - Size the driver to the pin, with its input slew as a second knob, and fail a pin that no driver reaches by name.
+     - Not built. It comes with the second pin-capacitance route, under ``plan:supplies/*``.
+   * - R16
+     - With the shaped input and the 50 % pin charge, 12 of 200 no-noise x1 stages still miss 5 % or 2 ps, which leaves little of the stage gate for droop.
+     - high
+     - Measure the floor on the project's own paths and set the stage class's bound once from it, at most 10 % or 4 ps.
+     - Not built. It comes with the driver waveform and the droop study.
+   * - R17
+     - The low flavour's rising tail is 0.05 to 0.10 of the slew longer than the high flavour's.
+     - medium
+     - Run the waveform study on the low flavour too and give it its own shapes where the tails differ by more than 0.05.
+     - Not built. It comes with the threshold flavours, under ``plan:flavours/*``.
+   * - R18
+     - The waveform step asked for path and ring figures before any path or ring tool existed.
+     - low
+     - Build a no-noise path study with the waveform step, and take the ring figure with the ring.
+     - Not built. It comes with the driver waveform.
+   * - R19
+     - The header kept the kit's ``ramp`` driver while every table used the shaped edge, and a committed shape could be read as a committed waveform.
+     - low
+     - Name the shaped model in ``driver_model``, drop the kit's ramp group, and commit the 19-number shapes in ``grids/driver.toml`` as a model input.
+     - Not built. It comes with the driver waveform.
+
 Later cases
 -----------
 

@@ -57,6 +57,47 @@ Index grids
 
 Each cell starts from the kit's seven slews and seven loads. ``imdel grid`` simulates the middle of every slew interval at each grid load, the middle of every load interval at each grid slew, and the centre of every cell of the table. Where linear or bilinear interpolation of the neighbours misses the simulation by more than 1.25 % or 0.5 ps, whichever is larger, the interval gets its midpoint. This repeats for at most three rounds and 15 points an axis, and a last pass lists what still misses. The result is committed as ``grids/hd.toml``, and ``imdel characterise`` reads it. A cell has one index for all its arcs.
 
+Liberty files
+-------------
+
+Every written library is assembled from one file a cell. Each cell is written as a file of its own under ``build/lib/cells/imdel_CORNER/``, the files are read back, and ``imdel lib merge`` puts their cells under the kit's header with the corner's supply, temperature and name. A cell that appears twice, or a table whose template the header does not declare, stops the merge with its name.
+
+The ``imdel lib`` commands work on any Liberty file:
+
+.. code-block:: sh
+
+   imdel lib subset kit.lib --cells 'sky130_fd_sc_hd__inv_*' sky130_fd_sc_hd__nand2_1 -o small.lib
+   imdel lib edit small.lib --set 'cell(sky130_fd_sc_hd__inv_1)/pin(A)/capacitance=0.0021' \
+       --set 'cell(*)/dont_use=true' --delete 'cell(*)/pin(Y)/internal_power' -o edited.lib
+   imdel lib diff small.lib edited.lib
+   imdel lib tables small.lib > small.tables
+
+A path names groups from the library down, one step a level. A step is ``kind(args)[name=value;...]#N``. The arguments and the filter values are shell-style patterns (``*``, ``?``, ``[...]``). A bare ``kind`` matches every group of that kind, and ``kind()`` only those without arguments. The filters test the simple attributes ``related_pin``, ``related_pg_pin``, ``timing_type`` and ``when``, which tell apart groups that have no arguments, such as the ``timing`` groups of one pin. ``#N`` picks the Nth of several groups that would otherwise carry the same step. ``--set`` needs an attribute name as its last step and replaces the attribute where it stands or appends it where it is missing. ``--delete`` removes every attribute and group that its last step names. A value is read as Liberty text, so a string keeps its quotes (``'.../function="(!A)"'``). The sets are applied before the deletes, and a path that reaches nothing fails the command.
+
+``imdel lib diff`` prints differences with the same paths, so that a line of its output can be pasted into ``imdel lib edit``. Groups are matched by their step rather than their position, and a difference inside a table names the row and entry. Items that match but stand in another order are reported at their group, so the exit status is 0 exactly when the two trees are equal.
+
+``imdel lib tables`` prints one line a table, with nine fields separated by tabs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Contents
+   * - cell
+     - the cell's name, empty for a table in the header such as ``normalized_driver_waveform``
+   * - pin
+     - the first ``pin``, ``bus`` or ``bundle`` group on the way down to the table
+   * - group
+     - the steps between the cell and the table, without the pin, joined by ``/``
+   * - table
+     - the table's own step, for example ``cell_rise(del_1_7_7)``
+   * - index_1 to index_4
+     - the numbers of each index, joined by commas, empty where the table has none
+   * - values
+     - the rows of the table joined by ``;``, each row's numbers joined by commas
+
+A table is any group with a ``values`` attribute. Its rows must follow its indices: the last index runs along a row, and the others multiply into the number of rows. Numbers are printed as the shortest decimals that read back to the same doubles.
+
 Running it
 ----------
 
@@ -67,7 +108,7 @@ You build and run everything with two commands:
    make
    make test
 
-The first characterises every cell of ``imdel.toml`` and copies ``build/lib/imdel_tt_025C_1v80.lib`` into ``lib/``. The second runs the tests, rebuilds the library from an empty cache and runs sign-off. The steps can also be run one at a time:
+The first characterises every cell of ``imdel.toml`` and copies ``build/lib/imdel_tt_025C_1v80.lib`` into ``lib/``. The second runs the tests, rebuilds the library from an empty cache while the peer check runs beside it, and runs sign-off. The tests include the round trip, which writes each of the kit's 18 hd Liberty files under ``build/roundtrip/`` and reads it back to an equal tree. The peer check reads the same files with the Python package liberty-parser and compares every number of every table with ``imdel lib tables``. It needs ``build/venv``, which ``.ci/run`` makes. The steps can also be run one at a time:
 
 .. code-block:: sh
 

@@ -2,7 +2,7 @@
 
 use crate::label::child_labels;
 use crate::table::{numbers, TableError};
-use crate::Group;
+use crate::{Group, Item};
 use std::fmt;
 
 const INDEX_NAMES: [&str; 4] = ["index_1", "index_2", "index_3", "index_4"];
@@ -53,7 +53,7 @@ struct Walk<'a> {
 impl<'a> Walk<'a> {
     fn group(&mut self, group: &'a Group, label: &str, is_cell: bool) -> Result<(), RecordError> {
         if !is_cell && group.complex("values").is_some() {
-            return self.table(group, label);
+            self.table(group, label)?;
         }
 
         // Descend, keeping the first pin-like group apart from the path
@@ -88,6 +88,14 @@ impl<'a> Walk<'a> {
             parts.join("/")
         };
         let wrap = |error| RecordError { place: place(), error };
+
+        // Refuse a second values or index attribute, which no reader agrees on
+        for name in INDEX_NAMES.iter().chain(&["values"]) {
+            let count = group.items.iter().filter(|item| matches!(item, Item::Complex { name: found, .. } if found == name)).count();
+            if count > 1 {
+                return Err(wrap(TableError::Repeated(name)));
+            }
+        }
 
         let mut indices: [Vec<f64>; 4] = Default::default();
         for (slot, name) in indices.iter_mut().zip(INDEX_NAMES) {

@@ -28,6 +28,8 @@ pub enum TableError {
         previous: f64,
         next: f64,
     },
+    #[error("{0} is given more than once")]
+    Repeated(&'static str),
     #[error("values has {found}, the indices need {expected}")]
     Shape { expected: String, found: String },
 }

@@ -224,6 +224,8 @@ fn records_list_every_table_with_its_place() {
         ("index_1 (\"1\"); index_2 (\"2\"); index_3 (\"1, 2, 3\");", "\"1, 2\""),
         ("index_1 (\"1, 2\"); index_2 (\"1, 2, 3\");", "\"1, 2, 3\""),
         ("index_1 (\"1, 2\");", "\"1, 2\", \"3, 4\""),
+        ("index_1 (\"1, 2\"); index_1 (\"1, 2\");", "\"1, 2\""),
+        ("index_1 (\"1, 2\"); values (\"1, 2\");", "\"1, 2\""),
     ] {
         let error = shape(indices, values).expect_err(values);
         println!("{indices} {values}: {error}");

@@ -7,7 +7,7 @@ make
 make test
 ```
 
-`make` builds the `imdel` program, characterises every cell of `imdel.toml` at every corner, and copies the libraries into `lib/`. `make test` builds, runs `cargo test`, rebuilds the library from an empty cache, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails.
+`make` builds the `imdel` program, characterises every cell of `imdel.toml` at every corner, and copies the libraries into `lib/`. `make test` builds, runs `cargo test` (with the Liberty round trip over every shipped hd file), runs the peer check beside a rebuild of the library from an empty cache, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails.
 
 ## What you need
 
@@ -15,7 +15,9 @@ make test
 |---|---|
 | Rust (cargo) | the `imdel` program and its tests |
 | ngspice 45 | every simulation, one thread a run |
-| sky130A under `$PDK_ROOT` | the cells' SPICE, LEF and Liberty header, and `libs.tech/combined/sky130.lib.spice` |
+| sky130A under `$PDK_ROOT` | the cells' SPICE, LEF and Liberty header, `libs.tech/combined/sky130.lib.spice`, and the 18 hd Liberty files of the round trip and the peer check |
+| Python 3 with liberty-parser 0.0.29 and numpy in `build/venv` | the peer check (`.ci/run` makes the venv) |
+| OpenSTA (`sta`) | the parse-speed benchmark only |
 | `signoff` | the project's sign-off |
 
 `signoff` is a tool the project needs and does not build. It re-simulates the written libraries and compares them with the kit. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of what is not built or not met yet.
@@ -29,7 +31,21 @@ make test
 | `imdel step-rule` | compares the time-step rule with a 0.25 ps step on nand2_8 and writes `reports/step_rule.md` |
 | `imdel cost --cells ...` | measures the CPU seconds of one table point, one deck at a time |
 | `imdel lib show FILE` | parses a Liberty file and lists its cells |
+| `imdel lib write IN -o OUT` | parses a Liberty file and writes it back |
+| `imdel lib subset IN --cells NAME... -o OUT` | keeps the header and the cells that match the names or shell-style patterns |
+| `imdel lib merge --header FILE CELLFILE... -o OUT` | puts the cells of per-cell files under one header |
+| `imdel lib edit IN --set PATH=VALUE --delete PATH -o OUT` | sets or removes attributes and groups by path |
+| `imdel lib tables FILE` | prints every table as one tab-separated record a line |
+| `imdel lib diff A B` | prints the first differences by path, and exits 1 when the trees differ (2 on an error) |
 
 `--jobs N` sets how many ngspice runs go at once (one a core by default). Results are cached under `build/cache/`, keyed by the deck text, the model files and their contents, and the ngspice version.
 
 The user guide is in `doc/`.
+
+## Liberty files
+
+The `lib` commands read with the `liberty` crate and write through its writer, which keeps every number and string as written and indents as the kit does. Outputs are written to a temporary file in the output folder and renamed, so a failed command leaves no partial file. The comments before the `library` group are carried over. A path such as `cell(sky130_fd_sc_hd__inv_*)/pin(A)/capacitance` names attributes and groups, and `imdel lib diff` prints its differences with paths of the same form. The user guide describes paths and the table records.
+
+Two proofs run in `make test`. The round trip parses each of the 18 Liberty files in the kit's `sky130_fd_sc_hd/lib` folder, writes it under `build/roundtrip/` and reads it back to an equal tree. The folder is listed, so a missing or extra file fails the count. The peer check (`python/peer_check.py`) reads the same files with the Python package liberty-parser and compares every number of every table with `imdel lib tables`, as doubles, and both sides must list the same tables.
+
+`bench/parse_speed.sh` times `imdel lib show` against OpenSTA's `read_liberty` and liberty-parser and writes `reports/parse_speed.md`. It is a benchmark and does not run in CI.
