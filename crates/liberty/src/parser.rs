@@ -1,44 +1,29 @@
 // Liberty parser
+//
+// A hand-written scanner over the file's bytes. Every token the grammar
+// looks for is ASCII, so byte offsets always fall on character boundaries
+// and slices of the text stay valid UTF-8.
 
 use crate::{Group, Item, LibertyError, Value};
-use nom::bytes::complete::{tag, take_until, take_while, take_while1};
-use nom::character::complete::{char, space0, space1};
-use nom::combinator::{opt, recognize, value};
-use nom::error::{ErrorKind, ParseError};
-use nom::sequence::{pair, tuple};
-use nom::IResult;
 
 /// Deeper nesting is refused because the writer, equality and drop all
 /// recurse over the tree. The kit nests 6 levels.
 const DEPTH_LIMIT: usize = 100;
 
-/// The unparsed input where the problem sits, and what went wrong.
+/// The byte offset where the problem sits, and what went wrong.
 #[derive(Debug)]
-struct Fault<'a> {
-    at: &'a str,
+struct Fault {
+    at: usize,
     message: String,
 }
 
-impl<'a> ParseError<&'a str> for Fault<'a> {
-    fn from_error_kind(at: &'a str, kind: ErrorKind) -> Self {
-        Fault {
-            at,
-            message: format!("syntax error ({kind:?})"),
-        }
-    }
+type Step<T> = Result<T, Fault>;
 
-    fn append(_: &'a str, _: ErrorKind, other: Self) -> Self {
-        other
-    }
-}
-
-type Parsed<'a, T> = IResult<&'a str, T, Fault<'a>>;
-
-fn fail<'a, T>(at: &'a str, message: impl Into<String>) -> Parsed<'a, T> {
-    Err(nom::Err::Failure(Fault {
+fn fail<T>(at: usize, message: impl Into<String>) -> Step<T> {
+    Err(Fault {
         at,
         message: message.into(),
-    }))
+    })
 }
 
 enum Statement<'a> {
@@ -49,8 +34,8 @@ enum Statement<'a> {
 /// Parse the text of one Liberty file into its `library` group. Groups are
 /// kept on an explicit stack, so nesting costs no native stack.
 pub fn parse(text: &str, file: &str) -> Result<Group, LibertyError> {
-    let error = |at: &str, message: String| {
-        let (line, column) = position(text, text.len() - at.len());
+    let error = |at: usize, message: String| {
+        let (line, column) = position(text, at);
         LibertyError {
             file: file.to_string(),
             line,
@@ -58,80 +43,87 @@ pub fn parse(text: &str, file: &str) -> Result<Group, LibertyError> {
             message,
         }
     };
-    let fault = |failure: nom::Err<Fault>| match failure {
-        nom::Err::Error(fault) | nom::Err::Failure(fault) => error(fault.at, fault.message),
-        nom::Err::Incomplete(_) => error("", "unexpected end of file".to_string()),
-    };
+    let fault = |fault: Fault| error(fault.at, fault.message);
 
+    let mut scan = Scanner::new(text);
     let mut lines = LineCounter::new(text);
-    let mut open: Vec<Group> = Vec::new();
+    // The open groups, each with where its items start in `items`. The
+    // items of all open groups share one stack, so that each group's list
+    // is allocated once, at its exact size, when the group closes.
+    let mut open: Vec<(Group, usize)> = Vec::new();
+    let mut items: Vec<Item> = Vec::new();
     let mut library: Option<(Group, usize)> = None;
-    let mut rest = text.strip_prefix('\u{feff}').unwrap_or(text);
+    let mut pos = text.len() - text.strip_prefix('\u{feff}').unwrap_or(text).len();
     loop {
-        rest = trivia(rest).map_err(fault)?.0;
+        pos = scan.trivia(pos).map_err(fault)?;
 
         // Finish at the end of the file
-        if rest.is_empty() {
-            if let Some(group) = open.last() {
+        let Some(&byte) = scan.bytes.get(pos) else {
+            if let Some((group, _)) = open.last() {
                 let message = format!(
                     "file ends inside the `{}` group opened on line {}",
                     group.kind, group.line
                 );
-                return Err(error(rest, message));
+                return Err(error(pos, message));
             }
             return match library {
                 Some((group, _)) => Ok(group),
-                None => Err(error(rest, "no library group".to_string())),
+                None => Err(error(pos, "no library group".to_string())),
             };
-        }
+        };
 
         // Close the innermost group
-        if let Some(after) = rest.strip_prefix('}') {
-            let Some(group) = open.pop() else {
-                return Err(error(rest, "`}` closes no group".to_string()));
+        if byte == b'}' {
+            let Some((mut group, start)) = open.pop() else {
+                return Err(error(pos, "`}` closes no group".to_string()));
             };
-            match open.last_mut() {
-                Some(parent) => parent.items.push(Item::Group(group)),
-                None => library = Some((group, lines.line_at(text.len() - rest.len()))),
+            group.items = items.drain(start..).collect();
+            if open.is_empty() {
+                library = Some((group, lines.line_at(pos)));
+            } else {
+                items.push(Item::Group(group));
             }
-            rest = after;
+            pos += 1;
             continue;
         }
 
         // Skip an empty statement, as in `};`
-        if let Some(after) = rest.strip_prefix(';') {
-            rest = after;
+        if byte == b';' {
+            pos += 1;
             continue;
         }
 
         if let Some((_, closed)) = &library {
             let message =
                 format!("text follows the end of the library group on line {closed} (is a `}}` before it stray?)");
-            return Err(error(rest, message));
+            return Err(error(pos, message));
         }
-        let (after, found) = statement(rest).map_err(fault)?;
+        let (after, found) = scan.statement(pos).map_err(fault)?;
         match found {
             Statement::Open { kind, args } => {
                 if open.is_empty() && kind != "library" {
-                    return Err(error(rest, format!("expected a `library` group, found `{kind}`")));
+                    return Err(error(pos, format!("expected a `library` group, found `{kind}`")));
                 }
                 if open.len() == DEPTH_LIMIT {
-                    return Err(error(rest, format!("groups nest deeper than {DEPTH_LIMIT} levels")));
+                    return Err(error(pos, format!("groups nest deeper than {DEPTH_LIMIT} levels")));
                 }
-                let line = lines.line_at(text.len() - rest.len());
-                open.push(Group {
+                let line = lines.line_at(pos);
+                let group = Group {
                     kind: kind.to_string(),
                     args,
                     items: Vec::new(),
                     line,
-                });
+                };
+                open.push((group, items.len()));
             }
-            Statement::Attribute(item) => match open.last_mut() {
-                Some(group) => group.items.push(item),
-                None => return Err(error(rest, "attribute outside the library group".to_string())),
-            },
+            Statement::Attribute(item) => {
+                if open.is_empty() {
+                    return Err(error(pos, "attribute outside the library group".to_string()));
+                }
+                items.push(item);
+            }
         }
-        rest = after;
+        pos = after;
     }
 }
 
@@ -145,7 +137,7 @@ fn position(text: &str, offset: usize) -> (usize, usize) {
 
 /// Line numbers for offsets that only move forward, counted incrementally.
 struct LineCounter<'a> {
-    text: &'a str,
+    bytes: &'a [u8],
     offset: usize,
     line: usize,
 }
@@ -153,236 +145,325 @@ struct LineCounter<'a> {
 impl<'a> LineCounter<'a> {
     fn new(text: &'a str) -> Self {
         LineCounter {
-            text,
+            bytes: text.as_bytes(),
             offset: 0,
             line: 1,
         }
     }
 
     fn line_at(&mut self, offset: usize) -> usize {
-        let newlines = self.text.as_bytes()[self.offset..offset]
-            .iter()
-            .filter(|&&byte| byte == b'\n')
-            .count();
-        self.line += newlines;
+        self.line += count_newlines(&self.bytes[self.offset..offset]);
         self.offset = offset;
         self.line
     }
 }
 
-// Whitespace, comments and continuations
-
-fn blank(input: &str) -> Parsed<'_, ()> {
-    value((), take_while1(|c: char| c.is_ascii_whitespace()))(input)
-}
-
-fn block_comment(input: &str) -> Parsed<'_, ()> {
-    let (body, _) = tag("/*")(input)?;
-    match take_until::<_, _, Fault>("*/")(body) {
-        Ok((end, _)) => Ok((&end[2..], ())),
-        Err(_) => fail(input, "unterminated comment"),
+/// Newlines in a stretch of bytes, counted a word at a time.
+fn count_newlines(bytes: &[u8]) -> usize {
+    const ONES: u64 = 0x0101_0101_0101_0101;
+    let mut chunks = bytes.chunks_exact(8);
+    let mut count = 0;
+    for chunk in &mut chunks {
+        let word = u64::from_le_bytes(chunk.try_into().unwrap()) ^ (ONES * u64::from(b'\n'));
+        // A zero byte in `word` is a newline in the chunk; mark each with its high bit
+        let zero = !(((word & !(ONES << 7)) + !(ONES << 7)) | word) & (ONES << 7);
+        count += zero.count_ones() as usize;
     }
+    count + chunks.remainder().iter().filter(|&&byte| byte == b'\n').count()
 }
 
-fn line_comment(input: &str) -> Parsed<'_, ()> {
-    value((), pair(tag("//"), take_while(|c| c != '\n')))(input)
+// Byte classes
+
+const NAME_START: u8 = 1;
+const NAME_REST: u8 = 2;
+/// Ends an unquoted simple attribute value.
+const VALUE_END: u8 = 4;
+/// Ends an unquoted group or complex attribute argument.
+const ARGUMENT_END: u8 = 8;
+/// Any of `"`, `\` and newline, which a quoted string must look at.
+const QUOTED_STOP: u8 = 16;
+
+static CLASS: [u8; 256] = classes();
+
+const fn classes() -> [u8; 256] {
+    let mut table = [0u8; 256];
+    let mut byte = 0;
+    while byte < 256 {
+        let c = byte as u8;
+        let mut class = 0;
+        if c.is_ascii_alphabetic() || c == b'_' {
+            class |= NAME_START | NAME_REST;
+        }
+        if c.is_ascii_digit() || c == b'.' {
+            class |= NAME_REST;
+        }
+        if matches!(c, b' ' | b'\t' | b';' | b'\r' | b'\n' | b'{' | b'}' | b'"' | b'\\') {
+            class |= VALUE_END;
+        }
+        if matches!(
+            c,
+            b' ' | b'\t' | b',' | b'(' | b')' | b';' | b'\r' | b'\n' | b'{' | b'}' | b'"' | b'\\'
+        ) {
+            class |= ARGUMENT_END;
+        }
+        if matches!(c, b'"' | b'\\' | b'\n') {
+            class |= QUOTED_STOP;
+        }
+        table[byte] = class;
+        byte += 1;
+    }
+    table
 }
 
-fn continuation(input: &str) -> Parsed<'_, ()> {
-    value((), tuple((char('\\'), space0, opt(char('\r')), char('\n'))))(input)
+fn is(byte: u8, class: u8) -> bool {
+    CLASS[byte as usize] & class != 0
 }
 
-/// Skip anything that carries no meaning, newlines included.
-fn trivia(input: &str) -> Parsed<'_, ()> {
-    let mut rest = input;
-    loop {
-        let found = match rest.as_bytes().first() {
-            Some(b'/') if rest.starts_with("//") => line_comment(rest),
-            Some(b'/') => block_comment(rest),
-            Some(b'\\') => continuation(rest),
-            _ => blank(rest),
-        };
-        match found {
-            Ok((after, ())) => rest = after,
-            Err(nom::Err::Error(_)) => return Ok((rest, ())),
-            Err(failure) => return Err(failure),
+struct Scanner<'a> {
+    text: &'a str,
+    bytes: &'a [u8],
+    /// Arguments being read, before they go to a list of their exact size.
+    args: Vec<Value>,
+}
+
+impl<'a> Scanner<'a> {
+    fn new(text: &'a str) -> Self {
+        Scanner {
+            text,
+            bytes: text.as_bytes(),
+            args: Vec::new(),
         }
     }
-}
 
-/// Skip spaces, block comments and continuations, but stop at a newline.
-fn inline_trivia(input: &str) -> Parsed<'_, ()> {
-    let mut rest = input;
-    loop {
-        let found = match rest.as_bytes().first() {
-            Some(b'/') => block_comment(rest),
-            Some(b'\\') => continuation(rest),
-            _ => value((), space1)(rest),
-        };
-        match found {
-            Ok((after, ())) => rest = after,
-            Err(nom::Err::Error(_)) => return Ok((rest, ())),
-            Err(failure) => return Err(failure),
+    fn at(&self, pos: usize) -> Option<u8> {
+        self.bytes.get(pos).copied()
+    }
+
+    // Whitespace, comments and continuations
+
+    /// The end of a `/* ... */` comment that opens at `pos`.
+    fn block_comment(&self, pos: usize) -> Step<usize> {
+        let body = pos + 2;
+        match self.bytes[body..].windows(2).position(|pair| pair == b"*/") {
+            Some(end) => Ok(body + end + 2),
+            None => fail(pos, "unterminated comment"),
         }
     }
-}
 
-// Tokens
+    /// The end of a backslash, spaces or tabs, and a newline at `pos`.
+    fn continuation(&self, pos: usize) -> Option<usize> {
+        let mut end = pos + 1;
+        while matches!(self.at(end), Some(b' ' | b'\t')) {
+            end += 1;
+        }
+        if self.at(end) == Some(b'\r') {
+            end += 1;
+        }
+        (self.at(end) == Some(b'\n')).then_some(end + 1)
+    }
 
-fn name(input: &str) -> Parsed<'_, &str> {
-    recognize(pair(
-        take_while1(|c: char| c.is_ascii_alphabetic() || c == '_'),
-        take_while(|c: char| c.is_ascii_alphanumeric() || c == '_' || c == '.'),
-    ))(input)
-}
-
-/// A quoted string, returned without its quotes and continuations. A
-/// newline before the closing quote ends the string with an error, so
-/// that a missing quote is reported where the string opens.
-fn quoted(input: &str) -> Parsed<'_, String> {
-    let (body, _) = char('"')(input)?;
-    let bytes = body.as_bytes();
-    let mut text = String::new();
-    let mut start = 0;
-    let mut index = 0;
-    while index < bytes.len() {
-        match bytes[index] {
-            b'"' => {
-                text.push_str(&body[start..index]);
-                return Ok((&body[index + 1..], text));
+    /// Skip anything that carries no meaning, newlines included.
+    fn trivia(&self, mut pos: usize) -> Step<usize> {
+        loop {
+            match self.at(pos) {
+                Some(b' ' | b'\t' | b'\n' | b'\r' | b'\x0c') => pos += 1,
+                Some(b'/') => match self.at(pos + 1) {
+                    Some(b'/') => {
+                        pos += 2;
+                        while self.at(pos).is_some_and(|byte| byte != b'\n') {
+                            pos += 1;
+                        }
+                    }
+                    Some(b'*') => pos = self.block_comment(pos)?,
+                    _ => return Ok(pos),
+                },
+                Some(b'\\') => match self.continuation(pos) {
+                    Some(end) => pos = end,
+                    None => return Ok(pos),
+                },
+                _ => return Ok(pos),
             }
-            b'\n' => break,
-            b'\\' => {
-                if let Ok((after, ())) = continuation(&body[index..]) {
-                    text.push_str(&body[start..index]);
-                    index = body.len() - after.len();
-                    start = index;
-                } else {
-                    // Keep the escape as written, and never stop on `\"`
-                    index += 1;
-                    if bytes.get(index).is_some_and(|byte| byte.is_ascii()) {
+        }
+    }
+
+    /// Skip spaces, block comments and continuations, but stop at a newline.
+    fn inline_trivia(&self, mut pos: usize) -> Step<usize> {
+        loop {
+            match self.at(pos) {
+                Some(b' ' | b'\t') => pos += 1,
+                Some(b'/') if self.at(pos + 1) == Some(b'*') => pos = self.block_comment(pos)?,
+                Some(b'\\') => match self.continuation(pos) {
+                    Some(end) => pos = end,
+                    None => return Ok(pos),
+                },
+                _ => return Ok(pos),
+            }
+        }
+    }
+
+    // Tokens
+
+    /// The end of a name at `pos`, if one starts there.
+    fn name(&self, pos: usize) -> Option<usize> {
+        if !is(self.at(pos)?, NAME_START) {
+            return None;
+        }
+        let mut end = pos + 1;
+        while self.at(end).is_some_and(|byte| is(byte, NAME_REST)) {
+            end += 1;
+        }
+        Some(end)
+    }
+
+    /// A quoted string at `pos`, returned without its quotes and
+    /// continuations. A newline before the closing quote ends the string
+    /// with an error, so that a missing quote is reported where the
+    /// string opens.
+    fn quoted(&self, pos: usize) -> Step<(usize, String)> {
+        let bytes = self.bytes;
+        let mut text = String::new();
+        let mut start = pos + 1;
+        let mut index = start;
+        loop {
+            while index < bytes.len() && !is(bytes[index], QUOTED_STOP) {
+                index += 1;
+            }
+            match bytes.get(index) {
+                Some(b'"') => {
+                    if text.is_empty() {
+                        text = self.text[start..index].to_string();
+                    } else {
+                        text.push_str(&self.text[start..index]);
+                    }
+                    return Ok((index + 1, text));
+                }
+                Some(b'\\') => {
+                    if let Some(after) = self.continuation(index) {
+                        text.push_str(&self.text[start..index]);
+                        index = after;
+                        start = index;
+                    } else {
+                        // Keep the escape as written, and never stop on `\"`
                         index += 1;
+                        if bytes.get(index).is_some_and(|byte| byte.is_ascii()) {
+                            index += 1;
+                        }
                     }
                 }
+                _ => return fail(pos, "unterminated string"),
             }
-            _ => index += 1,
         }
     }
-    fail(input, "unterminated string")
-}
 
-/// An unquoted word, up to a blank, a delimiter or a comment.
-fn bare<'a>(input: &'a str, delimiters: &[u8], what: &str) -> Parsed<'a, &'a str> {
-    let bytes = input.as_bytes();
-    let mut end = 0;
-    while end < bytes.len() {
-        let byte = bytes[end];
-        let comment = byte == b'/' && matches!(bytes.get(end + 1), Some(b'*' | b'/'));
-        if comment || delimiters.contains(&byte) {
-            break;
-        }
-        end += 1;
-    }
-    let text = &input[..end];
-    if text.is_empty() {
-        return fail(input, format!("missing {what}"));
-    }
-    Ok((&input[end..], text))
-}
-
-fn simple_value(input: &str) -> Parsed<'_, Value> {
-    if input.starts_with('"') {
-        let (rest, text) = quoted(input)?;
-        return Ok((rest, Value::Quoted(text)));
-    }
-    let (rest, text) = bare(input, b" \t;\r\n{}\"\\", "value")?;
-    Ok((rest, Value::unquoted(text)))
-}
-
-fn argument(input: &str) -> Parsed<'_, Value> {
-    if input.starts_with('"') {
-        let (rest, text) = quoted(input)?;
-        return Ok((rest, Value::Quoted(text)));
-    }
-    let (rest, text) = bare(input, b" \t,();\r\n{}\"\\", "argument")?;
-    Ok((rest, Value::unquoted(text)))
-}
-
-/// The arguments after an opening parenthesis, through the closing one.
-fn arguments(input: &str) -> Parsed<'_, Vec<Value>> {
-    let mut args = Vec::new();
-    let (mut rest, ()) = trivia(input)?;
-    if let Some(after) = rest.strip_prefix(')') {
-        return Ok((after, args));
-    }
-    loop {
-        let (after, found) = argument(rest)?;
-        args.push(found);
-        let (after, ()) = trivia(after)?;
-        if let Some(next) = after.strip_prefix(',') {
-            rest = trivia(next)?.0;
-        } else if let Some(next) = after.strip_prefix(')') {
-            return Ok((next, args));
-        } else {
-            return fail(after, "expected `,` or `)`");
-        }
-    }
-}
-
-// Statements
-
-/// The semicolon after an attribute, which may be left out before a
-/// newline, a `}` or the end of the file.
-fn terminator(input: &str) -> Parsed<'_, ()> {
-    let (rest, ()) = trivia(input)?;
-    if let Some(after) = rest.strip_prefix(';') {
-        return Ok((after, ()));
-    }
-    let skipped = &input[..input.len() - rest.len()];
-    if skipped.contains('\n') || rest.is_empty() || rest.starts_with('}') {
-        return Ok((rest, ()));
-    }
-    fail(rest, "expected `;`")
-}
-
-fn statement(input: &str) -> Parsed<'_, Statement<'_>> {
-    let Ok((rest, found)) = name(input) else {
-        return fail(input, "expected an attribute or group name");
-    };
-    let (rest, ()) = trivia(rest)?;
-
-    // Read a simple attribute
-    if let Some(after) = rest.strip_prefix(':') {
-        let (after, ()) = inline_trivia(after)?;
-        let (after, value) = simple_value(after)?;
-        let (after, ()) = terminator(after)?;
-        return Ok((
-            after,
-            Statement::Attribute(Item::Simple {
-                name: found.to_string(),
-                value,
-            }),
-        ));
-    }
-
-    // Read a group, complex attribute or define
-    if let Some(after) = rest.strip_prefix('(') {
-        let (after, args) = arguments(after)?;
-        let (body, ()) = trivia(after)?;
-        if let Some(body) = body.strip_prefix('{') {
-            return Ok((body, Statement::Open { kind: found, args }));
-        }
-        let (after, ()) = terminator(after)?;
-        let item = if found == "define" {
-            Item::Define(args)
-        } else {
-            Item::Complex {
-                name: found.to_string(),
-                args,
+    /// An unquoted word at `pos`, up to a blank, a delimiter or a comment.
+    fn bare(&self, pos: usize, delimiters: u8, what: &str) -> Step<(usize, &'a str)> {
+        let bytes = self.bytes;
+        let mut end = pos;
+        while let Some(&byte) = bytes.get(end) {
+            if is(byte, delimiters) || (byte == b'/' && matches!(bytes.get(end + 1), Some(b'*' | b'/'))) {
+                break;
             }
+            end += 1;
+        }
+        if end == pos {
+            return fail(pos, format!("missing {what}"));
+        }
+        Ok((end, &self.text[pos..end]))
+    }
+
+    fn simple_value(&self, pos: usize) -> Step<(usize, Value)> {
+        if self.at(pos) == Some(b'"') {
+            let (end, text) = self.quoted(pos)?;
+            return Ok((end, Value::Quoted(text)));
+        }
+        let (end, text) = self.bare(pos, VALUE_END, "value")?;
+        Ok((end, Value::unquoted(text)))
+    }
+
+    fn argument(&self, pos: usize) -> Step<(usize, Value)> {
+        if self.at(pos) == Some(b'"') {
+            let (end, text) = self.quoted(pos)?;
+            return Ok((end, Value::Quoted(text)));
+        }
+        let (end, text) = self.bare(pos, ARGUMENT_END, "argument")?;
+        Ok((end, Value::unquoted(text)))
+    }
+
+    /// The arguments after an opening parenthesis, through the closing one.
+    fn arguments(&mut self, pos: usize) -> Step<(usize, Vec<Value>)> {
+        let mut pos = self.trivia(pos)?;
+        if self.at(pos) == Some(b')') {
+            return Ok((pos + 1, Vec::new()));
+        }
+        self.args.clear();
+        loop {
+            let (after, found) = self.argument(pos)?;
+            self.args.push(found);
+            let after = self.trivia(after)?;
+            match self.at(after) {
+                Some(b',') => pos = self.trivia(after + 1)?,
+                Some(b')') => return Ok((after + 1, self.args.drain(..).collect())),
+                _ => return fail(after, "expected `,` or `)`"),
+            }
+        }
+    }
+
+    // Statements
+
+    /// The semicolon after an attribute, which may be left out before a
+    /// newline, a `}` or the end of the file.
+    fn terminator(&self, pos: usize) -> Step<usize> {
+        let rest = self.trivia(pos)?;
+        match self.at(rest) {
+            Some(b';') => Ok(rest + 1),
+            None | Some(b'}') => Ok(rest),
+            _ if self.bytes[pos..rest].contains(&b'\n') => Ok(rest),
+            _ => fail(rest, "expected `;`"),
+        }
+    }
+
+    fn statement(&mut self, pos: usize) -> Step<(usize, Statement<'a>)> {
+        let Some(end) = self.name(pos) else {
+            return fail(pos, "expected an attribute or group name");
         };
-        return Ok((after, Statement::Attribute(item)));
-    }
+        let found = &self.text[pos..end];
+        let rest = self.trivia(end)?;
 
-    fail(rest, format!("expected `:` or `(` after `{found}`"))
+        match self.at(rest) {
+            // Read a simple attribute
+            Some(b':') => {
+                let after = self.inline_trivia(rest + 1)?;
+                let (after, value) = self.simple_value(after)?;
+                let after = self.terminator(after)?;
+                Ok((
+                    after,
+                    Statement::Attribute(Item::Simple {
+                        name: found.to_string(),
+                        value,
+                    }),
+                ))
+            }
+
+            // Read a group, complex attribute or define
+            Some(b'(') => {
+                let (after, args) = self.arguments(rest + 1)?;
+                let body = self.trivia(after)?;
+                if self.at(body) == Some(b'{') {
+                    return Ok((body + 1, Statement::Open { kind: found, args }));
+                }
+                let after = self.terminator(after)?;
+                let item = if found == "define" {
+                    Item::Define(args)
+                } else {
+                    Item::Complex {
+                        name: found.to_string(),
+                        args,
+                    }
+                };
+                Ok((after, Statement::Attribute(item)))
+            }
+
+            _ => fail(rest, format!("expected `:` or `(` after `{found}`")),
+        }
+    }
 }

@@ -38,7 +38,7 @@ impl Value {
 
     /// Sort unquoted source text into numbers and bare words.
     pub(crate) fn unquoted(text: &str) -> Value {
-        if looks_numeric(text) && text.parse::<f64>().is_ok() {
+        if plain_decimal(text.as_bytes()) || (looks_numeric(text) && text.parse::<f64>().is_ok()) {
             Value::Number(text.to_string())
         } else {
             Value::Bare(text.to_string())
@@ -49,6 +49,37 @@ impl Value {
 /// Rust also parses `inf` and `nan`, which Liberty treats as words.
 fn looks_numeric(text: &str) -> bool {
     text.starts_with(|c: char| c.is_ascii_digit() || matches!(c, '-' | '+' | '.'))
+}
+
+/// A short decimal such as `-1.5e-3`, which Rust's `f64` parsing always
+/// accepts. It is a quick yes for `unquoted`; anything else, `inf` and
+/// `nan` included, goes through the full parse.
+fn plain_decimal(text: &[u8]) -> bool {
+    if text.len() > 64 {
+        return false;
+    }
+    let digits = |from: usize| from + text[from..].iter().take_while(|byte| byte.is_ascii_digit()).count();
+    let mut end = usize::from(matches!(text.first(), Some(b'+' | b'-')));
+    let whole = digits(end);
+    let mut mantissa = whole - end;
+    end = whole;
+    if text.get(end) == Some(&b'.') {
+        let fraction = digits(end + 1);
+        mantissa += fraction - end - 1;
+        end = fraction;
+    }
+    if mantissa == 0 {
+        return false;
+    }
+    if matches!(text.get(end), Some(b'e' | b'E')) {
+        let sign = usize::from(matches!(text.get(end + 1), Some(b'+' | b'-')));
+        let exponent = digits(end + 1 + sign);
+        if exponent == end + 1 + sign || exponent - (end + 1 + sign) > 4 {
+            return false;
+        }
+        end = exponent;
+    }
+    end == text.len()
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
