@@ -368,6 +368,9 @@ fn show(file: &Path) -> Result<()> {
         let timings: usize = cell.groups("pin").map(|pin| pin.groups("timing").count()).sum();
         println!("  cell {} pins {} timing groups {}", cell.name(), pins.join(","), timings);
     }
+    // The process ends next: leave the tree's memory to the system rather
+    // than free it node by node
+    std::mem::forget(library);
     Ok(())
 }
 
