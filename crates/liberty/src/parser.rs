@@ -160,16 +160,29 @@ impl<'a> LineCounter<'a> {
 
 /// Newlines in a stretch of bytes, counted a word at a time.
 fn count_newlines(bytes: &[u8]) -> usize {
-    const ONES: u64 = 0x0101_0101_0101_0101;
     let mut chunks = bytes.chunks_exact(8);
     let mut count = 0;
     for chunk in &mut chunks {
-        let word = u64::from_le_bytes(chunk.try_into().unwrap()) ^ (ONES * u64::from(b'\n'));
-        // A zero byte in `word` is a newline in the chunk; mark each with its high bit
-        let zero = !(((word & !(ONES << 7)) + !(ONES << 7)) | word) & (ONES << 7);
-        count += zero.count_ones() as usize;
+        count += matches(word(chunk), b'\n').count_ones() as usize;
     }
     count + chunks.remainder().iter().filter(|&&byte| byte == b'\n').count()
+}
+
+// Eight bytes at a time
+
+const ONES: u64 = 0x0101_0101_0101_0101;
+const LOW7: u64 = ONES * 0x7f;
+
+fn word(chunk: &[u8]) -> u64 {
+    u64::from_le_bytes(chunk[..8].try_into().unwrap())
+}
+
+/// The high bit of each byte of `word` that equals `byte`, and no other bit.
+fn matches(word: u64, byte: u8) -> u64 {
+    let zero = word ^ (ONES * u64::from(byte));
+    // A byte is zero when neither its high bit nor the sum of its low bits
+    // and 0x7f sets the high bit; the sum never carries into the next byte
+    !(((zero & LOW7) + LOW7) | zero | LOW7)
 }
 
 // Byte classes
@@ -266,7 +279,14 @@ impl<'a> Scanner<'a> {
     fn trivia(&self, mut pos: usize) -> Step<usize> {
         loop {
             match self.at(pos) {
-                Some(b' ' | b'\t' | b'\n' | b'\r' | b'\x0c') => pos += 1,
+                Some(b' ') => {
+                    // Indents are long runs of spaces
+                    pos += 1;
+                    while self.bytes.get(pos..pos + 8).is_some_and(|chunk| word(chunk) == ONES * u64::from(b' ')) {
+                        pos += 8;
+                    }
+                }
+                Some(b'\t' | b'\n' | b'\r' | b'\x0c') => pos += 1,
                 Some(b'/') => match self.at(pos + 1) {
                     Some(b'/') => {
                         pos += 2;
@@ -325,6 +345,16 @@ impl<'a> Scanner<'a> {
         let mut start = pos + 1;
         let mut index = start;
         loop {
+            // Skip eight bytes at a time while none of them is `"`, `\\` or a newline
+            while let Some(chunk) = bytes.get(index..index + 8) {
+                let chunk = word(chunk);
+                let stops = matches(chunk, b'"') | matches(chunk, b'\\') | matches(chunk, b'\n');
+                if stops != 0 {
+                    index += stops.trailing_zeros() as usize / 8;
+                    break;
+                }
+                index += 8;
+            }
             while index < bytes.len() && !is(bytes[index], QUOTED_STOP) {
                 index += 1;
             }
