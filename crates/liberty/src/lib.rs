@@ -22,6 +22,9 @@ pub use writer::write;
 
 use std::path::Path;
 
+/// Bytes of a file read at a time by `parse_file`.
+const PIECE: usize = 1 << 20;
+
 /// A Liberty file that could not be read or parsed. Line and column are
 /// 1-based; both are 0 when the file itself could not be read.
 #[derive(Debug, Clone, PartialEq, Eq, thiserror::Error)]
@@ -34,6 +37,13 @@ pub struct LibertyError {
 }
 
 pub fn parse_file(path: &Path) -> Result<Group, LibertyError> {
+    // Read a piece at a time, so that the whole text is never held at once.
+    // Anything that goes wrong is read again whole, which gives the error.
+    if let Ok(mut source) = std::fs::File::open(path) {
+        if let Some(library) = parser::parse_pieces(&mut source, PIECE) {
+            return Ok(library);
+        }
+    }
     let file = path.display().to_string();
     match std::fs::read_to_string(path) {
         Ok(text) => parse(&text, &file),

@@ -5,6 +5,7 @@
 // and slices of the text stay valid UTF-8.
 
 use crate::{Group, Item, LibertyError, Value};
+use std::cell::Cell;
 
 /// Deeper nesting is refused because the writer, equality and drop all
 /// recurse over the tree. The kit nests 6 levels.
@@ -34,96 +35,185 @@ enum Statement<'a> {
 /// Parse the text of one Liberty file into its `library` group. Groups are
 /// kept on an explicit stack, so nesting costs no native stack.
 pub fn parse(text: &str, file: &str) -> Result<Group, LibertyError> {
-    let error = |at: usize, message: String| {
-        let (line, column) = position(text, at);
-        LibertyError {
-            file: file.to_string(),
-            line,
-            column,
-            message,
+    let start = text.len() - text.strip_prefix('\u{feff}').unwrap_or(text).len();
+    match Reader::new().read(text, start, true) {
+        Ok(Read::Done(library)) => Ok(library),
+        Ok(Read::Starved(_)) => unreachable!("the whole text was given"),
+        Err(fault) => {
+            let (line, column) = position(text, fault.at);
+            Err(LibertyError {
+                file: file.to_string(),
+                line,
+                column,
+                message: fault.message,
+            })
         }
-    };
-    let fault = |fault: Fault| error(fault.at, fault.message);
+    }
+}
 
-    let mut scan = Scanner::new(text);
-    let mut lines = LineCounter::new(text);
-    // The open groups, each with where its items start in `items`. The
-    // items of all open groups share one stack, so that each group's list
-    // is allocated once, at its exact size, when the group closes.
-    let mut open: Vec<(Group, usize)> = Vec::new();
-    let mut items: Vec<Item> = Vec::new();
-    let mut library: Option<(Group, usize)> = None;
-    let mut pos = text.len() - text.strip_prefix('\u{feff}').unwrap_or(text).len();
+/// Parse a file read a piece at a time, so that its whole text is never
+/// held at once. `None` when reading fails, the bytes are not UTF-8 or the
+/// text does not parse: the caller then reads the file whole with `parse`,
+/// which gives the error.
+pub(crate) fn parse_pieces(source: &mut impl std::io::Read, capacity: usize) -> Option<Group> {
+    let mut buffer = vec![0u8; capacity.max(16)];
+    let mut filled = 0;
+    let mut start = None;
+    let mut reader = Reader::new();
     loop {
-        pos = scan.trivia(pos).map_err(fault)?;
-
-        // Finish at the end of the file
-        let Some(&byte) = scan.bytes.get(pos) else {
-            if let Some((group, _)) = open.last() {
-                let message = format!(
-                    "file ends inside the `{}` group opened on line {}",
-                    group.kind, group.line
-                );
-                return Err(error(pos, message));
+        let mut last = false;
+        while filled < buffer.len() {
+            match source.read(&mut buffer[filled..]) {
+                Ok(0) => {
+                    last = true;
+                    break;
+                }
+                Ok(count) => filled += count,
+                Err(error) if error.kind() == std::io::ErrorKind::Interrupted => {}
+                Err(_) => return None,
             }
-            return match library {
-                Some((group, _)) => Ok(group),
-                None => Err(error(pos, "no library group".to_string())),
-            };
+        }
+
+        // Hold a character cut at the end of the buffer over to the next piece
+        let text = match std::str::from_utf8(&buffer[..filled]) {
+            Ok(text) => text,
+            Err(error) if error.error_len().is_none() && !last => {
+                std::str::from_utf8(&buffer[..error.valid_up_to()]).ok()?
+            }
+            Err(_) => return None,
         };
+        let from = *start.get_or_insert_with(|| text.len() - text.strip_prefix('\u{feff}').unwrap_or(text).len());
 
-        // Close the innermost group
-        if byte == b'}' {
-            let Some((mut group, start)) = open.pop() else {
-                return Err(error(pos, "`}` closes no group".to_string()));
-            };
-            group.items = items.drain(start..).collect();
-            if open.is_empty() {
-                library = Some((group, lines.line_at(pos)));
-            } else {
-                items.push(Item::Group(group));
+        match reader.read(text, from, last) {
+            Ok(Read::Done(library)) => return Some(library),
+            Ok(Read::Starved(cut)) => {
+                // Keep what is not read yet, and make room when a statement fills the buffer
+                reader.lines.rebase(text.as_bytes(), cut);
+                buffer.copy_within(cut..filled, 0);
+                filled -= cut;
+                if filled == buffer.len() {
+                    buffer.resize(2 * buffer.len(), 0);
+                }
+                start = Some(0);
             }
-            pos += 1;
-            continue;
+            Err(_) => return None,
         }
+    }
+}
 
-        // Skip an empty statement, as in `};`
-        if byte == b';' {
-            pos += 1;
-            continue;
-        }
+enum Read {
+    Done(Group),
+    /// The text ends before the statement at this offset does.
+    Starved(usize),
+}
 
-        if let Some((_, closed)) = &library {
-            let message =
-                format!("text follows the end of the library group on line {closed} (is a `}}` before it stray?)");
-            return Err(error(pos, message));
+/// What has been read so far, kept while the text is read in pieces.
+struct Reader {
+    /// The open groups, each with where its items start in `items`. The
+    /// items of all open groups share one stack, so that each group's list
+    /// is allocated once, at its exact size, when the group closes.
+    open: Vec<(Group, usize)>,
+    items: Vec<Item>,
+    library: Option<(Group, usize)>,
+    lines: LineCounter,
+}
+
+impl Reader {
+    fn new() -> Self {
+        Reader {
+            open: Vec::new(),
+            items: Vec::new(),
+            library: None,
+            lines: LineCounter { offset: 0, line: 1 },
         }
-        let (after, found) = scan.statement(pos).map_err(fault)?;
-        match found {
-            Statement::Open { kind, args } => {
-                if open.is_empty() && kind != "library" {
-                    return Err(error(pos, format!("expected a `library` group, found `{kind}`")));
+    }
+
+    /// Read the statements of `text` from `pos`. Unless the text is the
+    /// `last` of the file, stop where a statement may go on past its end.
+    fn read(&mut self, text: &str, mut pos: usize, last: bool) -> Step<Read> {
+        let mut scan = Scanner::new(text, last);
+        loop {
+            let begin = pos;
+            let trivia = scan.trivia(pos);
+            if scan.starved.get() {
+                return Ok(Read::Starved(begin));
+            }
+            pos = trivia?;
+
+            // Finish at the end of the file
+            let Some(byte) = scan.at(pos) else {
+                if scan.starved.get() {
+                    return Ok(Read::Starved(begin));
                 }
-                if open.len() == DEPTH_LIMIT {
-                    return Err(error(pos, format!("groups nest deeper than {DEPTH_LIMIT} levels")));
+                if let Some((group, _)) = self.open.last() {
+                    let message = format!(
+                        "file ends inside the `{}` group opened on line {}",
+                        group.kind, group.line
+                    );
+                    return fail(pos, message);
                 }
-                let line = lines.line_at(pos);
-                let group = Group {
-                    kind: kind.to_string(),
-                    args,
-                    items: Vec::new(),
-                    line,
+                return match self.library.take() {
+                    Some((group, _)) => Ok(Read::Done(group)),
+                    None => fail(pos, "no library group"),
                 };
-                open.push((group, items.len()));
-            }
-            Statement::Attribute(item) => {
-                if open.is_empty() {
-                    return Err(error(pos, "attribute outside the library group".to_string()));
+            };
+
+            // Close the innermost group
+            if byte == b'}' {
+                let Some((mut group, start)) = self.open.pop() else {
+                    return fail(pos, "`}` closes no group");
+                };
+                group.items = self.items.drain(start..).collect();
+                if self.open.is_empty() {
+                    self.library = Some((group, self.lines.line_at(scan.bytes, pos)));
+                } else {
+                    self.items.push(Item::Group(group));
                 }
-                items.push(item);
+                pos += 1;
+                continue;
             }
+
+            // Skip an empty statement, as in `};`
+            if byte == b';' {
+                pos += 1;
+                continue;
+            }
+
+            if let Some((_, closed)) = &self.library {
+                let message =
+                    format!("text follows the end of the library group on line {closed} (is a `}}` before it stray?)");
+                return fail(pos, message);
+            }
+            let statement = scan.statement(pos);
+            if scan.starved.get() {
+                return Ok(Read::Starved(begin));
+            }
+            let (after, found) = statement?;
+            match found {
+                Statement::Open { kind, args } => {
+                    if self.open.is_empty() && kind != "library" {
+                        return fail(pos, format!("expected a `library` group, found `{kind}`"));
+                    }
+                    if self.open.len() == DEPTH_LIMIT {
+                        return fail(pos, format!("groups nest deeper than {DEPTH_LIMIT} levels"));
+                    }
+                    let group = Group {
+                        kind: kind.to_string(),
+                        args,
+                        items: Vec::new(),
+                        line: self.lines.line_at(scan.bytes, pos),
+                    };
+                    self.open.push((group, self.items.len()));
+                }
+                Statement::Attribute(item) => {
+                    if self.open.is_empty() {
+                        return fail(pos, "attribute outside the library group");
+                    }
+                    self.items.push(item);
+                }
+            }
+            pos = after;
         }
-        pos = after;
     }
 }
 
@@ -136,25 +226,22 @@ fn position(text: &str, offset: usize) -> (usize, usize) {
 }
 
 /// Line numbers for offsets that only move forward, counted incrementally.
-struct LineCounter<'a> {
-    bytes: &'a [u8],
+struct LineCounter {
     offset: usize,
     line: usize,
 }
 
-impl<'a> LineCounter<'a> {
-    fn new(text: &'a str) -> Self {
-        LineCounter {
-            bytes: text.as_bytes(),
-            offset: 0,
-            line: 1,
-        }
-    }
-
-    fn line_at(&mut self, offset: usize) -> usize {
-        self.line += count_newlines(&self.bytes[self.offset..offset]);
+impl LineCounter {
+    fn line_at(&mut self, bytes: &[u8], offset: usize) -> usize {
+        self.line += count_newlines(&bytes[self.offset..offset]);
         self.offset = offset;
         self.line
+    }
+
+    /// Count up to `cut`, from which offsets start again at 0.
+    fn rebase(&mut self, bytes: &[u8], cut: usize) {
+        self.line_at(bytes, cut);
+        self.offset = 0;
     }
 }
 
@@ -235,21 +322,43 @@ fn is(byte: u8, class: u8) -> bool {
 struct Scanner<'a> {
     text: &'a str,
     bytes: &'a [u8],
+    /// Whether the text runs to the end of the file.
+    last: bool,
+    /// Set when a look past the end of a text that is not the last one
+    /// may have found something else in the rest of the file.
+    starved: Cell<bool>,
     /// Arguments being read, before they go to a list of their exact size.
     args: Vec<Value>,
 }
 
 impl<'a> Scanner<'a> {
-    fn new(text: &'a str) -> Self {
+    fn new(text: &'a str, last: bool) -> Self {
         Scanner {
             text,
             bytes: text.as_bytes(),
+            last,
+            starved: Cell::new(false),
             args: Vec::new(),
         }
     }
 
+    /// The byte at `pos`. Every look at the text's end goes through here
+    /// or through `starve`, so that a piece of a file ends no statement.
+    #[inline]
     fn at(&self, pos: usize) -> Option<u8> {
-        self.bytes.get(pos).copied()
+        match self.bytes.get(pos) {
+            Some(&byte) => Some(byte),
+            None => {
+                self.starve();
+                None
+            }
+        }
+    }
+
+    fn starve(&self) {
+        if !self.last {
+            self.starved.set(true);
+        }
     }
 
     // Whitespace, comments and continuations
@@ -259,7 +368,10 @@ impl<'a> Scanner<'a> {
         let body = pos + 2;
         match self.bytes[body..].windows(2).position(|pair| pair == b"*/") {
             Some(end) => Ok(body + end + 2),
-            None => fail(pos, "unterminated comment"),
+            None => {
+                self.starve();
+                fail(pos, "unterminated comment")
+            }
         }
     }
 
@@ -355,10 +467,13 @@ impl<'a> Scanner<'a> {
                 }
                 index += 8;
             }
-            while index < bytes.len() && !is(bytes[index], QUOTED_STOP) {
-                index += 1;
-            }
-            match bytes.get(index) {
+            let stop = loop {
+                match self.at(index) {
+                    Some(byte) if !is(byte, QUOTED_STOP) => index += 1,
+                    stop => break stop,
+                }
+            };
+            match stop {
                 Some(b'"') => {
                     if text.is_empty() {
                         text = self.text[start..index].to_string();
@@ -375,7 +490,7 @@ impl<'a> Scanner<'a> {
                     } else {
                         // Keep the escape as written, and never stop on `\"`
                         index += 1;
-                        if bytes.get(index).is_some_and(|byte| byte.is_ascii()) {
+                        if self.at(index).is_some_and(|byte| byte.is_ascii()) {
                             index += 1;
                         }
                     }
@@ -387,10 +502,9 @@ impl<'a> Scanner<'a> {
 
     /// An unquoted word at `pos`, up to a blank, a delimiter or a comment.
     fn bare(&self, pos: usize, delimiters: u8, what: &str) -> Step<(usize, &'a str)> {
-        let bytes = self.bytes;
         let mut end = pos;
-        while let Some(&byte) = bytes.get(end) {
-            if is(byte, delimiters) || (byte == b'/' && matches!(bytes.get(end + 1), Some(b'*' | b'/'))) {
+        while let Some(byte) = self.at(end) {
+            if is(byte, delimiters) || (byte == b'/' && matches!(self.at(end + 1), Some(b'*' | b'/'))) {
                 break;
             }
             end += 1;
@@ -495,5 +609,70 @@ impl<'a> Scanner<'a> {
 
             _ => fail(rest, format!("expected `:` or `(` after `{found}`")),
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Read `text` in pieces of `capacity` bytes and compare with `parse`,
+    /// group lines included.
+    fn same_in_pieces(text: &str, capacity: usize) {
+        let whole = parse(text, "whole");
+        let pieces = parse_pieces(&mut text.as_bytes(), capacity);
+        match (&whole, &pieces) {
+            (Ok(whole), Some(pieces)) => assert_eq!(format!("{whole:?}"), format!("{pieces:?}"), "{text:?}"),
+            (Err(_), None) => {}
+            _ => panic!("in pieces of {capacity}: {pieces:?} but whole: {whole:?}\n{text:?}"),
+        }
+    }
+
+    fn case(name: &str) -> String {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/liberty").join(name);
+        std::fs::read_to_string(path).unwrap()
+    }
+
+    #[test]
+    fn pieces_read_like_the_whole() {
+        let syntax = case("syntax.lib");
+        let mut texts = vec![
+            syntax.clone(),
+            case("garbled.lib"),
+            case("cut.lib"),
+            case("stray.lib"),
+            case("unterminated.lib"),
+            format!("\u{feff}{syntax}"),
+            syntax.replace('\n', "\r\n"),
+            syntax.replace("demo", "dé\u{1f600}mo"),
+            syntax.replace("  ", "\t"),
+        ];
+        // Every cut, and every byte left out, of the made-up library
+        for end in (0..syntax.len()).filter(|&end| syntax.is_char_boundary(end)) {
+            texts.push(syntax[..end].to_string());
+            if let Some(next) = syntax[end..].chars().next() {
+                texts.push(format!("{}{}", &syntax[..end], &syntax[end + next.len_utf8()..]));
+            }
+        }
+        for text in &texts {
+            for capacity in [16, 17, 31, 64, 257, 4096] {
+                same_in_pieces(text, capacity);
+            }
+        }
+    }
+
+    #[test]
+    fn bytes_that_are_not_utf8_are_left_to_the_whole_read() {
+        let mut bytes = case("syntax.lib").into_bytes();
+        bytes.insert(300, 0xff);
+        assert!(parse_pieces(&mut bytes.as_slice(), 16).is_none());
+    }
+
+    #[test]
+    fn long_statements_grow_the_buffer() {
+        let row = vec!["0.5"; 5000].join(", ");
+        let text = format!("library (x) {{\n  values (\"{row}\", \\\n \"{row}\");\n  /* {row} */ a : b;\n}}\n");
+        same_in_pieces(&text, 16);
+        assert!(parse_pieces(&mut text.as_bytes(), 16).is_some());
     }
 }
