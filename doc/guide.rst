@@ -14,7 +14,7 @@ The work is split into crates that each read the files written by the one before
    * - Crate
      - Role
    * - ``liberty``
-     - nom grammar for Liberty text, a tree that keeps numbers and strings as written, the writer, and bilinear table lookup that refuses to extrapolate
+     - a hand-written scanner for Liberty text that reads a file in 1 MB pieces, a tree that keeps numbers and strings as written, the writer, and bilinear table lookup that refuses to extrapolate
    * - ``spice``
      - deck templates with ``{{name}}`` placeholders, the ngspice job pool, the cache and the reading of ``name = value`` lines
    * - ``characterise``

@@ -1,6 +1,6 @@
 // Kit libraries read, rewritten and cut
 
-use liberty::{diff, parse, parse_file, read_source, write, write_file, Table};
+use liberty::{diff, parse, parse_file, read_source, write, write_file, Group, Item, Table};
 use rand::{Rng, SeedableRng};
 use rand_chacha::ChaCha8Rng;
 use std::path::PathBuf;
@@ -52,8 +52,19 @@ fn kit_tt_library_reads_back_equal() {
     assert!(again == library, "rewritten kit library differs");
 }
 
-/// Every Liberty file in the kit's hd folder, found by listing it, is
-/// written under build/ and read back to an equal tree.
+/// Every group's line, in file order.
+fn group_lines(group: &Group, out: &mut Vec<usize>) {
+    out.push(group.line);
+    for item in &group.items {
+        if let Item::Group(child) = item {
+            group_lines(child, out);
+        }
+    }
+}
+
+/// Every Liberty file in the kit's hd folder, found by listing it, reads
+/// the same from the file in pieces as from its whole text, group lines
+/// included, and is written under build/ and read back to an equal tree.
 #[test]
 fn every_kit_corner_round_trips() {
     let mut files: Vec<PathBuf> = std::fs::read_dir(kit_folder())
@@ -73,6 +84,12 @@ fn every_kit_corner_round_trips() {
     for (path, name) in files.iter().zip(&names) {
         let began = Instant::now();
         let source = read_source(path).unwrap_or_else(|error| panic!("{error}"));
+        let in_pieces = parse_file(path).unwrap_or_else(|error| panic!("{error}"));
+        let (mut whole_lines, mut piece_lines) = (Vec::new(), Vec::new());
+        group_lines(&source.library, &mut whole_lines);
+        group_lines(&in_pieces, &mut piece_lines);
+        assert!(in_pieces == source.library && piece_lines == whole_lines, "{name} reads differently from file and text");
+        drop(in_pieces);
         let rewrite = out.join(name);
         write_file(&rewrite, &source.preamble, &source.library).unwrap();
         let again = parse_file(&rewrite).unwrap_or_else(|error| panic!("{error}"));
@@ -118,4 +135,17 @@ fn truncated_kit_file_fails_with_a_position() {
         }
     });
     println!("all {TRUNCATION_CUTS} cuts failed with a line and column");
+
+    // Read every tenth cut from a file too, which goes through the piece reader first
+    let folder = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../build/truncated");
+    std::fs::create_dir_all(&folder).unwrap();
+    for &cut in cuts.iter().step_by(10) {
+        let path = folder.join(format!("cut_{cut}.lib"));
+        std::fs::write(&path, &text[..cut]).unwrap();
+        let from_file = parse_file(&path).expect_err("a cut file must fail");
+        let from_text = parse(&text[..cut], &path.display().to_string()).unwrap_err();
+        assert_eq!(from_file, from_text, "cut at byte {cut}");
+        std::fs::remove_file(&path).unwrap();
+    }
+    println!("{} cut files failed as their texts do", cuts.len().div_ceil(10));
 }
