@@ -515,21 +515,13 @@ impl<'a> Scanner<'a> {
         Ok((end, &self.text[pos..end]))
     }
 
-    fn simple_value(&self, pos: usize) -> Step<(usize, Value)> {
+    /// A quoted string, or an unquoted word up to one of `delimiters`.
+    fn value(&self, pos: usize, delimiters: u8, what: &str) -> Step<(usize, Value)> {
         if self.at(pos) == Some(b'"') {
             let (end, text) = self.quoted(pos)?;
             return Ok((end, Value::Quoted(text)));
         }
-        let (end, text) = self.bare(pos, VALUE_END, "value")?;
-        Ok((end, Value::unquoted(text)))
-    }
-
-    fn argument(&self, pos: usize) -> Step<(usize, Value)> {
-        if self.at(pos) == Some(b'"') {
-            let (end, text) = self.quoted(pos)?;
-            return Ok((end, Value::Quoted(text)));
-        }
-        let (end, text) = self.bare(pos, ARGUMENT_END, "argument")?;
+        let (end, text) = self.bare(pos, delimiters, what)?;
         Ok((end, Value::unquoted(text)))
     }
 
@@ -541,7 +533,7 @@ impl<'a> Scanner<'a> {
         }
         self.args.clear();
         loop {
-            let (after, found) = self.argument(pos)?;
+            let (after, found) = self.value(pos, ARGUMENT_END, "argument")?;
             self.args.push(found);
             let after = self.trivia(after)?;
             match self.at(after) {
@@ -577,7 +569,7 @@ impl<'a> Scanner<'a> {
             // Read a simple attribute
             Some(b':') => {
                 let after = self.inline_trivia(rest + 1)?;
-                let (after, value) = self.simple_value(after)?;
+                let (after, value) = self.value(after, VALUE_END, "value")?;
                 let after = self.terminator(after)?;
                 Ok((
                     after,
