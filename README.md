@@ -7,7 +7,7 @@ make
 make test
 ```
 
-`make` builds the `imdel` program, characterises every cell of `imdel.toml` at every corner, and copies the libraries into `lib/`. `make test` builds, runs `cargo test` (with the Liberty round trip over every shipped hd file), runs the peer check beside a rebuild of the library from an empty cache, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails.
+`make` builds the `imdel` program, characterises every cell of `imdel.toml` at every corner, and copies the libraries into `lib/`. `make test` builds, runs `cargo test` (with the Liberty round trip over every shipped hd file) and the peer check's own tests, runs the peer check beside a rebuild of the library from an empty cache, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails. It needs `build/venv`, which `.ci/run` makes before it calls `make test`.
 
 ## What you need
 
