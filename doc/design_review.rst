@@ -96,7 +96,7 @@ A second reading of the revised plan found R10 to R14, and a reading of the chan
      - liberty-parser takes 15 s of CPU on a 12.8 MB file and 65 s and 380 MB on a ccsnoise file, so the peer check was under-budgeted.
      - low
      - Measure the check, run it beside characterisation, and cut decks so that both cores stay busy.
-     - R14_STATUS
+     - ``reports/budget.md`` measures the round trip and the peer check on two cores at commit 4159235 (28.5 and 413 CPU seconds, 743 MB at most on a ccsnoise file), and ``make test`` runs the peer check beside characterisation. Decks that keep both cores busy come with the x8 cells.
    * - R15
      - inv_1 cannot drive an x8 pin at the mid slew (its fastest rising edge into inv_8 A is 196 ps), so the second pin-capacitance route has no solution there.
      - high
