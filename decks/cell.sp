@@ -1,4 +1,4 @@
-* IMDEL cell deck: {{cell}} at {{corner}}
+* IMDEL cell deck: {{cell}} at {{corner}}, {{pass}} pass
 {{models}}
 .temp {{temp}}
 .option {{options}}
@@ -10,7 +10,7 @@
 vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0
 
-* input drivers, altered a point at a time
+* input drivers, altered an edge at a time
 {{drivers}}
 
 xdut {{ports}} {{cell}}
@@ -18,6 +18,6 @@ cload {{output}} vgnd 1f
 
 .control
 set num_threads=1
-{{points}}
+{{edges}}
 .endc
 .end

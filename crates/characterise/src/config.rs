@@ -55,11 +55,17 @@ pub struct GridSettings {
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct StepSettings {
-    pub ramp_divisions: f64,
-    pub max_step_ps: f64,
+    pub edge_divisions: f64,
+    pub near_zero_share: f64,
+    pub near_zero_floor_ps: f64,
+    pub near_zero_divisions: f64,
+    pub min_step_ps: f64,
+    pub coarse_divisions: f64,
     pub lead_ps: f64,
     pub settle_ns: f64,
     pub settle_floor_ps: f64,
+    pub settle_level_pct: f64,
+    pub settle_margin: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]

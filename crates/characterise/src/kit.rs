@@ -198,6 +198,16 @@ pub struct Subcircuit {
     pub text: String,
 }
 
+impl Subcircuit {
+    /// Device and instance lines, a measure of a transient's cost.
+    pub fn devices(&self) -> usize {
+        self.text
+            .lines()
+            .filter(|line| line.trim_start().chars().next().is_some_and(|first| matches!(first.to_ascii_lowercase(), 'x' | 'm')))
+            .count()
+    }
+}
+
 pub fn subcircuit(spice: &str, cell: &str) -> Result<Subcircuit> {
     let mut lines = spice.lines();
     while let Some(line) = lines.next() {
@@ -256,6 +266,7 @@ mod tests {
         let found = subcircuit(spice, "cell_x").unwrap();
         assert_eq!(found.ports, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
         assert!(found.text.starts_with(".subckt cell_x") && found.text.ends_with(".ends\n"));
+        assert_eq!(found.devices(), 1);
         assert!(subcircuit(spice, "cell_z").is_err());
         assert!(subcircuit(".subckt cell_x A Y\nX0 a b\n", "cell_x").is_err());
     }

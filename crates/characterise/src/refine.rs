@@ -8,9 +8,6 @@ use crate::Result;
 use spice::Pool;
 use std::collections::BTreeMap;
 
-/// Points a refinement deck holds, so that rounds spread over the workers.
-const POINTS_PER_DECK: usize = 60;
-
 /// Where a probe lies: a grid point, the middle of a slew interval at a
 /// grid load, of a load interval at a grid slew, or an interval centre.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -171,10 +168,7 @@ fn pass(
         for corner in corners {
             for pin in &cell.kit.inputs {
                 let points: Vec<Point> = cell_probes.iter().map(|(_, slew, load)| Point::new(pin, *slew, *load)).collect();
-                for (chunk_number, chunk) in points.chunks(POINTS_PER_DECK).enumerate() {
-                    let name = format!("grid_{}_{}_{pin}_r{round}_{chunk_number}", cell.kit.name, corner.name);
-                    work.push((cell, *corner, name, chunk.to_vec()));
-                }
+                work.push((cell, *corner, format!("grid_{}_{}_{pin}_r{round}", cell.kit.name, corner.name), points));
                 plan.push((cell.kit.name.clone(), corner.name.clone(), pin.clone(), work.len()));
             }
         }

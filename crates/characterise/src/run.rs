@@ -1,7 +1,7 @@
 // Characterisation runs
 
 use crate::config::{expand, Config, Corner};
-use crate::deck::{CellSetup, Decks, Measured, Point, TableKind};
+use crate::deck::{cut_decks, fine_timing, CellSetup, Coarse, Decks, Edge, Measured, Pass, Point, TableKind, Timing};
 use crate::grid::{self, Index};
 use crate::kit::{self, KitCell, KitLibrary, Subcircuit};
 use crate::{Error, Result};
@@ -139,9 +139,9 @@ pub fn table_points(cell: &Cell) -> Vec<Point> {
     points
 }
 
-/// Characterise cells at one corner, one deck a cell.
+/// Characterise cells at one corner.
 pub fn characterise(project: &Project, pool: &Pool, cells: &[Cell], corner: &Corner) -> Result<Vec<CellTables>> {
-    let work: Vec<(&Cell, &Corner, String, Vec<Point>)> = cells
+    let work: Vec<Work> = cells
         .iter()
         .map(|cell| (cell, corner, format!("{}__{}", cell.kit.name, corner.name), table_points(cell)))
         .collect();
@@ -178,97 +178,211 @@ fn assemble(cell: &Cell, points: &[Point], measured: &[Measured]) -> Result<Cell
     Ok(CellTables { index: cell.index.clone(), arcs, capacitance })
 }
 
-/// Shorter largest steps for running a point again when ngspice stopped its
+/// Shorter steps for running an edge again when ngspice stopped its
 /// transient early with "timestep too small". ngspice 45 does that for some
 /// stop times and ramp corners at particular step sizes; the step study shows
 /// that a shorter step moves no figure by more than the study's bound.
 const RETRY_STEPS: [f64; 2] = [0.99, 0.97];
 
-/// Run decks and read them back, one job a cell's slice of points. A point
-/// that a deck lost is run again alone, at most twice, with a shorter step.
-pub fn measure(project: &Project, pool: &Pool, label: &str, work: &[(&Cell, &Corner, String, Vec<Point>)]) -> Result<Vec<Vec<Measured>>> {
-    let mut results: Vec<Vec<Option<Result<Measured>>>> = work.iter().map(|(_, _, _, points)| points.iter().map(|_| None).collect()).collect();
+/// Decks a worker in each pass. Taken largest first, they leave no worker
+/// idle for long at the end of a pass.
+const DECKS_A_WORKER: f64 = 4.0;
 
+/// One edge to run, with the work item and point it belongs to.
+struct Task {
+    item: usize,
+    point: usize,
+    edge: Edge,
+    fixed: Option<f64>,
+}
+
+/// One work item: a cell at a corner, a name for its decks, and its points.
+pub type Work<'a> = (&'a Cell, &'a Corner, String, Vec<Point>);
+
+fn tasks(work: &[Work]) -> Vec<Task> {
+    let mut tasks = Vec::new();
+    for (item, (_, _, _, points)) in work.iter().enumerate() {
+        for (index, point) in points.iter().enumerate() {
+            for edge in point.edges() {
+                tasks.push(Task { item, point: index, edge, fixed: point.max_step });
+            }
+        }
+    }
+    tasks
+}
+
+/// Run every point's two edges in a coarse and a fine pass and read them
+/// back, one list of values a work item. An edge that a deck lost is run
+/// again with the other lost edges of its item, at most twice, with a
+/// shorter step. An edge whose coarse pass fails gets no fine run.
+pub fn measure(project: &Project, pool: &Pool, label: &str, work: &[Work]) -> Result<Vec<Vec<Measured>>> {
+    let tasks = tasks(work);
+    let setups: Vec<CellSetup> = work.iter().map(|(cell, corner, _, _)| project.setup(cell, corner)).collect::<Result<_>>()?;
+
+    // coarse pass over every edge
+    let coarse_timings: Vec<Timing> = tasks.iter().map(|task| setups[task.item].coarse_timing(&task.edge)).collect();
+    let everything: Vec<usize> = (0..tasks.len()).collect();
+    let coarse = run_pass(pool, &setups, work, &tasks, &everything, &coarse_timings, Pass::Coarse, label, |setup, job, index, edge, timing, values| {
+        setup.read_coarse(job, index, edge, timing, values)
+    })?;
+
+    // fine pass over the edges that the coarse pass measured
+    let step = &project.config.step;
+    let mut fine_timings = coarse_timings.clone();
+    let mut ready = Vec::new();
+    for (index, value) in coarse.iter().enumerate() {
+        if let Some(Ok(values)) = value {
+            fine_timings[index] = fine_timing(step, &coarse_timings[index], values, tasks[index].edge.charge, tasks[index].fixed);
+            ready.push(index);
+        }
+    }
+    let fine = run_pass(pool, &setups, work, &tasks, &ready, &fine_timings, Pass::Fine, label, |setup, job, index, edge, timing, values| {
+        setup.read_fine(job, index, edge, timing, values)
+    })?;
+
+    // pair the edges of each point
+    let mut out: Vec<Vec<Measured>> = work.iter().map(|_| Vec::new()).collect();
+    let mut failures = Vec::new();
+    for (pair, (coarse_pair, fine_pair)) in tasks.chunks(2).zip(coarse.chunks(2).zip(fine.chunks(2))) {
+        let item = pair[0].item;
+        debug_assert!(pair[1].item == item && pair[1].point == pair[0].point);
+        let mut edges = Vec::new();
+        for (coarse_value, fine_value) in coarse_pair.iter().zip(fine_pair) {
+            match (coarse_value, fine_value) {
+                (Some(Err(error)), _) => failures.push(format!("{}: coarse pass: {error}", work[item].2)),
+                (_, Some(Err(error))) => failures.push(format!("{}: {error}", work[item].2)),
+                (_, Some(Ok(values))) => edges.push(*values),
+                _ => failures.push(format!("{}: an edge was not run", work[item].2)),
+            }
+        }
+        if let [rise, fall] = edges.as_slice() {
+            out[item].push(Measured::from_edges(rise, fall));
+        }
+    }
+    if !failures.is_empty() {
+        failures.dedup();
+        return Err(Error::Measure(format!("{} edge(s) failed:\n  {}", failures.len(), failures.join("\n  "))));
+    }
+    Ok(out)
+}
+
+/// Run the coarse pass alone, for choosing points by their delay.
+pub fn measure_coarse(project: &Project, pool: &Pool, label: &str, work: &[Work]) -> Result<Vec<Vec<[Coarse; 2]>>> {
+    let tasks = tasks(work);
+    let setups: Vec<CellSetup> = work.iter().map(|(cell, corner, _, _)| project.setup(cell, corner)).collect::<Result<_>>()?;
+    let timings: Vec<Timing> = tasks.iter().map(|task| setups[task.item].coarse_timing(&task.edge)).collect();
+    let everything: Vec<usize> = (0..tasks.len()).collect();
+    let coarse = run_pass(pool, &setups, work, &tasks, &everything, &timings, Pass::Coarse, label, |setup, job, index, edge, timing, values| {
+        setup.read_coarse(job, index, edge, timing, values)
+    })?;
+
+    let mut out: Vec<Vec<[Coarse; 2]>> = work.iter().map(|_| Vec::new()).collect();
+    for (pair, values) in tasks.chunks(2).zip(coarse.chunks(2)) {
+        match (&values[0], &values[1]) {
+            (Some(Ok(rise)), Some(Ok(fall))) => out[pair[0].item].push([*rise, *fall]),
+            (Some(Err(error)), _) | (_, Some(Err(error))) => return Err(Error::Measure(format!("{}: {error}", work[pair[0].item].2))),
+            _ => return Err(Error::Measure(format!("{}: an edge was not run", work[pair[0].item].2))),
+        }
+    }
+    Ok(out)
+}
+
+/// One pass over the chosen tasks: cut them into decks, largest first, run
+/// them, and run lost edges again. Results are indexed by task.
+#[allow(clippy::too_many_arguments)]
+fn run_pass<T>(
+    pool: &Pool,
+    setups: &[CellSetup],
+    work: &[Work],
+    tasks: &[Task],
+    chosen: &[usize],
+    timings: &[Timing],
+    pass: Pass,
+    label: &str,
+    read: impl Fn(&CellSetup, &spice::Job, usize, &Edge, &Timing, &spice::Measurements) -> Result<T>,
+) -> Result<Vec<Option<Result<T>>>> {
+    let mut results: Vec<Option<Result<T>>> = tasks.iter().map(|_| None).collect();
+    let mut todo = chosen.to_vec();
     let mut attempts: Vec<Option<f64>> = vec![None];
     attempts.extend(RETRY_STEPS.iter().map(|factor| Some(*factor)));
+
     for factor in attempts {
-        // gather the points still to run: all at first, then those lost
-        let mut jobs = Vec::new();
-        let mut plans = Vec::new();
-        for (item, (cell, corner, name, points)) in work.iter().enumerate() {
-            let lost: Vec<usize> = (0..points.len())
-                .filter(|index| match &results[item][*index] {
-                    None => true,
-                    Some(Err(Error::Missing(_))) => true,
-                    Some(_) => false,
-                })
-                .collect();
-            if lost.is_empty() {
-                continue;
+        if todo.is_empty() {
+            break;
+        }
+        let decks: Vec<Vec<usize>> = match factor {
+            None => {
+                let groups: Vec<usize> = todo.iter().map(|task| tasks[*task].item).collect();
+                let costs: Vec<f64> = todo
+                    .iter()
+                    .map(|task| {
+                        let timing = &timings[*task];
+                        setups[tasks[*task].item].subcircuit.devices() as f64 * timing.stop / timing.step
+                    })
+                    .collect();
+                let target = costs.iter().sum::<f64>() / (DECKS_A_WORKER * pool.workers() as f64);
+                cut_decks(&groups, &costs, target).into_iter().map(|deck| deck.into_iter().map(|index| todo[index]).collect()).collect()
             }
-            let setup = project.setup(cell, corner)?;
-            let chosen: Vec<Point> = lost
+            Some(_) => {
+                // the lost edges of one item go in one deck
+                let mut by_item: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+                for task in &todo {
+                    by_item.entry(tasks[*task].item).or_default().push(*task);
+                }
+                by_item.into_values().collect()
+            }
+        };
+
+        let mut jobs = Vec::new();
+        let mut used = Vec::new();
+        for (number, deck) in decks.iter().enumerate() {
+            let item = tasks[deck[0]].item;
+            let edges: Vec<(Edge, Timing)> = deck
                 .iter()
-                .map(|index| {
-                    let point = points[*index].clone();
-                    match factor {
-                        None => point,
-                        Some(factor) => Point { max_step: Some(setup.timing(&point).max_step * factor), ..point },
+                .map(|task| {
+                    let mut timing = timings[*task];
+                    if let Some(factor) = factor {
+                        timing.step *= factor;
                     }
+                    (tasks[*task].edge.clone(), timing)
                 })
                 .collect();
             let name = match factor {
-                None => name.clone(),
-                Some(factor) => format!("{name}_step{:.0}", factor * 100.0),
+                None => format!("{}_{}_{number}", work[item].2, pass.word()),
+                Some(factor) => format!("{}_{}_step{:.0}", work[item].2, pass.word(), factor * 100.0),
             };
-            let mut job = setup.job(&name, &chosen)?;
+            let mut job = setups[item].job(&name, pass, &edges)?;
             job.partial = true;
             jobs.push(job);
-            plans.push((item, lost, chosen));
-        }
-        if jobs.is_empty() {
-            break;
+            used.push(edges);
         }
 
         let label = match factor {
-            None => label.to_string(),
-            Some(factor) => format!("{label}, {} deck(s) of lost points at a {:.0} % step", jobs.len(), factor * 100.0),
+            None => format!("{label}, {} pass", pass.word()),
+            Some(factor) => format!("{label}, {} pass, {} deck(s) of lost edges at a {:.0} % step", pass.word(), jobs.len(), factor * 100.0),
         };
         let runs = pool.run(&label, &jobs);
-        for ((job, (item, lost, chosen)), run) in jobs.iter().zip(plans).zip(runs) {
-            let (cell, corner, _, _) = &work[item];
+        let mut lost = Vec::new();
+        for (((job, deck), edges), run) in jobs.iter().zip(&decks).zip(&used).zip(runs) {
             match run {
-                Ok(measurements) => {
-                    let read = project.setup(cell, corner)?.read_points(job, &chosen, &measurements);
-                    for (index, value) in lost.into_iter().zip(read) {
-                        results[item][index] = Some(value);
+                Ok(values) => {
+                    for (index, (task, (edge, timing))) in deck.iter().zip(edges).enumerate() {
+                        let value = read(&setups[tasks[*task].item], job, index, edge, timing, &values);
+                        if matches!(value, Err(Error::Missing(_))) {
+                            lost.push(*task);
+                        }
+                        results[*task] = Some(value);
                     }
                 }
                 Err(error) => {
                     let message = error.to_string();
-                    for index in lost {
-                        results[item][index] = Some(Err(Error::Measure(message.clone())));
+                    for task in deck {
+                        results[*task] = Some(Err(Error::Measure(message.clone())));
                     }
                 }
             }
         }
+        todo = lost;
     }
-
-    let mut out = Vec::new();
-    let mut failures = Vec::new();
-    for (item, values) in results.into_iter().enumerate() {
-        let mut measured = Vec::new();
-        for value in values {
-            match value.expect("every point ran") {
-                Ok(value) => measured.push(value),
-                Err(error) => failures.push(format!("{}: {error}", work[item].2)),
-            }
-        }
-        out.push(measured);
-    }
-    if !failures.is_empty() {
-        failures.dedup();
-        return Err(Error::Measure(format!("{} point(s) failed:\n  {}", failures.len(), failures.join("\n  "))));
-    }
-    Ok(out)
+    Ok(results)
 }

@@ -1,23 +1,27 @@
 // Step-rule study and per-point cost
 
 use crate::config::Corner;
-use crate::deck::{Measured, Point, TableKind};
-use crate::run::{measure, Cell, Project};
+use crate::deck::{Coarse, Point, TableKind};
+use crate::run::{measure, measure_coarse, Cell, Project, Work};
 use crate::{Error, Result};
 use spice::Pool;
 
-/// The reference time step of the study, in ns.
-pub const REFERENCE_STEP: f64 = 0.25e-3;
+/// The reference's largest time step, in ns, finer than the rule's smallest.
+pub const REFERENCE_STEP: f64 = 0.05e-3;
 
-/// The largest change the rule may make against the reference, in percent.
+/// The largest change the rule may make against the reference: this share
+/// of the value, in percent, or this many ps, whichever is larger.
 pub const STEP_BOUND_PCT: f64 = 0.2;
+pub const STEP_BOUND_PS: f64 = 0.004;
 
 /// One compared value of the study.
 #[derive(Debug, Clone)]
 pub struct StudyRow {
+    pub cell: String,
     pub pin: String,
     pub slew: f64,
     pub load: f64,
+    pub near_zero: bool,
     pub kind: TableKind,
     pub reference: f64,
     pub rule: f64,
@@ -25,20 +29,34 @@ pub struct StudyRow {
 }
 
 impl StudyRow {
+    pub fn change_ps(&self) -> f64 {
+        1e3 * (self.rule - self.reference).abs()
+    }
+
     pub fn change_pct(&self) -> f64 {
         100.0 * (self.rule - self.reference).abs() / self.reference.abs()
     }
+
+    /// The allowed change in ps: the percentage of the reference or the
+    /// absolute bound, whichever is larger.
+    pub fn allowed_ps(&self) -> f64 {
+        (STEP_BOUND_PCT / 100.0 * self.reference.abs() * 1e3).max(STEP_BOUND_PS)
+    }
+
+    /// The change as a share of what is allowed; over 1 misses.
+    pub fn ratio(&self) -> f64 {
+        self.change_ps() / self.allowed_ps()
+    }
 }
 
-/// The study's points: every slew of the cell's index, the fastest and
-/// slowest among them, at its smallest, middle and largest loads, on every arc.
+/// The corners and middle of a cell's index, on every arc: the fastest,
+/// middle and slowest slews at the smallest, middle and largest loads.
 pub fn study_points(cell: &Cell) -> Vec<Point> {
-    let slews = cell.index.slews.clone();
-    let loads = [cell.index.loads[0], crate::grid::middle(&cell.index.loads), *cell.index.loads.last().expect("index has points")];
+    let pick = |axis: &[f64]| vec![axis[0], crate::grid::middle(axis), *axis.last().expect("index has points")];
     let mut points = Vec::new();
     for pin in &cell.kit.inputs {
-        for slew in slews.iter().copied() {
-            for load in loads {
+        for slew in pick(&cell.index.slews) {
+            for load in pick(&cell.index.loads) {
                 points.push(Point::new(pin, slew, load));
             }
         }
@@ -46,43 +64,84 @@ pub fn study_points(cell: &Cell) -> Vec<Point> {
     points
 }
 
-/// Run the study points with the rule's step and with the reference step.
-pub fn study(project: &Project, pool: &Pool, cell: &Cell, corner: &Corner) -> Result<Vec<StudyRow>> {
-    let rule_points = study_points(cell);
-    let reference_points: Vec<Point> =
-        rule_points.iter().cloned().map(|point| Point { max_step: Some(REFERENCE_STEP), ..point }).collect();
-
-    // one deck a point, so the reference runs spread over the workers
-    let mut work = Vec::new();
-    for (index, point) in rule_points.iter().chain(&reference_points).enumerate() {
-        work.push((cell, corner, format!("step_rule_{}_{index}", cell.kit.name), vec![point.clone()]));
+/// Candidates for the near-zero-delay point: the slowest slew of the index
+/// on the first arc, at each of the three smallest loads and the midpoints
+/// between them.
+pub fn near_zero_candidates(cell: &Cell) -> Vec<Point> {
+    let pin = &cell.kit.inputs[0];
+    let slew = *cell.index.slews.last().expect("index has points");
+    let loads = &cell.index.loads[..cell.index.loads.len().min(3)];
+    let mut candidates = Vec::new();
+    for (index, load) in loads.iter().enumerate() {
+        candidates.push(Point::new(pin, slew, *load));
+        if let Some(next) = loads.get(index + 1) {
+            candidates.push(Point::new(pin, slew, 0.5 * (load + next)));
+        }
     }
-    let measured: Vec<Measured> = measure(project, pool, "step rule", &work)?.into_iter().flatten().collect();
-    let (rule, reference) = measured.split_at(rule_points.len());
+    candidates
+}
 
-    let setup = project.setup(cell, corner)?;
+/// The candidate whose delay, on either edge, lies nearest zero as a share
+/// of its output edge.
+pub fn nearest_zero(candidates: &[Point], coarse: &[[Coarse; 2]]) -> Result<Point> {
+    let share = |values: &[Coarse; 2]| values.iter().map(|value| value.delay.abs() / value.edge).fold(f64::INFINITY, f64::min);
+    candidates
+        .iter()
+        .zip(coarse)
+        .min_by(|a, b| share(a.1).total_cmp(&share(b.1)))
+        .map(|(point, _)| point.clone())
+        .ok_or_else(|| Error::Measure("no candidate for the near-zero-delay point".into()))
+}
+
+/// Run the study on some cells: find each one's near-zero-delay point, then
+/// run every study point with the rule's step and with the reference step.
+pub fn study(project: &Project, pool: &Pool, cells: &[Cell], corner: &Corner) -> Result<Vec<StudyRow>> {
+    // the near-zero-delay point of each cell, from the coarse pass
+    let candidates: Vec<Vec<Point>> = cells.iter().map(near_zero_candidates).collect();
+    let work: Vec<Work> = cells
+        .iter()
+        .zip(&candidates)
+        .map(|(cell, points)| (cell, corner, format!("step_rule_zero_{}", cell.kit.name), points.clone()))
+        .collect();
+    let coarse = measure_coarse(project, pool, "step rule, near-zero search", &work)?;
+
+    let mut work: Vec<Work> = Vec::new();
+    for ((cell, points), coarse) in cells.iter().zip(&candidates).zip(&coarse) {
+        let mut rule_points = study_points(cell);
+        rule_points.push(nearest_zero(points, coarse)?);
+        let reference_points: Vec<Point> =
+            rule_points.iter().cloned().map(|point| Point { max_step: Some(REFERENCE_STEP), ..point }).collect();
+        work.push((cell, corner, format!("step_rule_{}", cell.kit.name), rule_points));
+        work.push((cell, corner, format!("step_rule_reference_{}", cell.kit.name), reference_points));
+    }
+    let measured = measure(project, pool, "step rule", &work)?;
+
+    // the last point of each cell is its near-zero-delay point
     let mut rows = Vec::new();
-    for ((point, rule), reference) in rule_points.iter().zip(rule).zip(reference) {
-        for kind in TableKind::ALL {
-            rows.push(StudyRow {
-                pin: point.pin.clone(),
-                slew: point.slew,
-                load: point.load,
-                kind,
-                reference: reference.get(kind),
-                rule: rule.get(kind),
-                rule_step: setup.timing(point).max_step,
-            });
+    for (items, values) in work.chunks(2).zip(measured.chunks(2)) {
+        let (cell, _, _, points) = &items[0];
+        for (index, ((point, rule), reference)) in points.iter().zip(&values[0]).zip(&values[1]).enumerate() {
+            for kind in TableKind::ALL {
+                rows.push(StudyRow {
+                    cell: cell.kit.name.clone(),
+                    pin: point.pin.clone(),
+                    slew: point.slew,
+                    load: point.load,
+                    near_zero: index + 1 == points.len(),
+                    kind,
+                    reference: reference.get(kind),
+                    rule: rule.get(kind),
+                    rule_step: rule.step(kind),
+                });
+            }
         }
     }
     Ok(rows)
 }
 
-/// The row whose value the rule moves most.
+/// The row whose value the rule moves most against what is allowed.
 pub fn worst(rows: &[StudyRow]) -> Result<&StudyRow> {
-    rows.iter()
-        .max_by(|a, b| a.change_pct().total_cmp(&b.change_pct()))
-        .ok_or_else(|| Error::Measure("the step study has no rows".into()))
+    rows.iter().max_by(|a, b| a.ratio().total_cmp(&b.ratio())).ok_or_else(|| Error::Measure("the step study has no rows".into()))
 }
 
 /// CPU seconds that this process's finished children have used, from
@@ -114,22 +173,55 @@ mod tests {
     use super::*;
 
     fn row(reference: f64, rule: f64) -> StudyRow {
-        StudyRow { pin: "A".into(), slew: 0.01, load: 0.001, kind: TableKind::CellFall, reference, rule, rule_step: 1e-3 }
+        StudyRow {
+            cell: "nokit__inv_1".into(),
+            pin: "A".into(),
+            slew: 0.01,
+            load: 0.001,
+            near_zero: false,
+            kind: TableKind::CellFall,
+            reference,
+            rule,
+            rule_step: 1e-3,
+        }
     }
 
     #[test]
-    fn worst_picks_the_largest_change_in_either_order() {
+    fn worst_picks_the_largest_share_of_the_bound_in_either_order() {
+        // 0.4 % of 200 ps against 0.1 % of 100 ps
         let rows = [row(0.1, 0.1001), row(0.2, 0.2008)];
         assert!((worst(&rows).unwrap().change_pct() - 0.4).abs() < 1e-9);
         let rows = [row(0.2, 0.2008), row(0.1, 0.1001)];
         assert!((worst(&rows).unwrap().change_pct() - 0.4).abs() < 1e-9);
+        // a small value is judged by the absolute bound, not its percentage
+        let rows = [row(0.001, 0.001003), row(0.1, 0.10015)];
+        assert!((worst(&rows).unwrap().reference - 0.1).abs() < 1e-12);
+        let rows = [row(0.1, 0.10015), row(0.001, 0.001003)];
+        assert!((worst(&rows).unwrap().reference - 0.1).abs() < 1e-12);
         assert!(worst(&[]).is_err());
     }
 
     #[test]
-    fn change_counts_both_signs() {
-        assert!((row(-0.05, -0.0501).change_pct() - 0.2).abs() < 1e-9);
-        assert!((row(0.05, 0.0499).change_pct() - 0.2).abs() < 1e-9);
+    fn bound_is_the_larger_of_the_share_and_the_picoseconds() {
+        // 0.2 % of 10 ps is 0.02 ps; 0.004 ps rules below 2 ps
+        assert!(row(0.010, 0.010 + 0.0199e-3).ratio() < 1.0);
+        assert!(row(0.010, 0.010 + 0.0201e-3).ratio() > 1.0);
+        assert!(row(0.001, 0.001 + 0.0039e-3).ratio() < 1.0);
+        assert!(row(0.001, 0.001 - 0.0041e-3).ratio() > 1.0);
+        assert!(row(-0.001, -0.001 + 0.0039e-3).ratio() < 1.0);
+        assert!(row(-0.05, -0.05 - 0.101e-3).ratio() > 1.0);
+    }
+
+    #[test]
+    fn nearest_zero_takes_the_smallest_share_of_the_edge_in_either_order() {
+        let coarse = |delay: f64, edge: f64| Coarse { delay, edge, settle: 1.0 };
+        let points = [Point::new("A", 1.5, 0.0005), Point::new("A", 1.5, 0.001)];
+        let far = [coarse(0.05, 0.1), coarse(0.2, 0.3)];
+        let near = [coarse(0.08, 0.2), coarse(-0.004, 0.1)];
+        assert_eq!(nearest_zero(&points, &[far, near]).unwrap().load, 0.001);
+        let swapped = [points[1].clone(), points[0].clone()];
+        assert_eq!(nearest_zero(&swapped, &[near, far]).unwrap().load, 0.001);
+        assert!(nearest_zero(&[], &[]).is_err());
     }
 
     #[test]

@@ -2,11 +2,11 @@
 
 use crate::{cache_key, io_error, read_measurements, read_partial, Cache, Measurements, Models, Result, SpiceError};
 use indicatif::{ProgressBar, ProgressStyle};
-use rayon::prelude::*;
 use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 
 /// One rendered deck and the names it must print.
 #[derive(Debug, Clone)]
@@ -41,7 +41,7 @@ pub struct Pool {
     models: Models,
     version: String,
     cache: Cache,
-    threads: rayon::ThreadPool,
+    workers: usize,
 }
 
 impl Pool {
@@ -49,11 +49,7 @@ impl Pool {
         let version = crate::ngspice_version(&config.ngspice)?;
         let cache = Cache::new(&config.cache)?;
         let workers = config.workers.max(1);
-        let threads = rayon::ThreadPoolBuilder::new()
-            .num_threads(workers)
-            .build()
-            .map_err(|error| io_error(&config.runs, error))?;
-        Ok(Pool { config, models, version, cache, threads })
+        Ok(Pool { config, models, version, cache, workers })
     }
 
     pub fn models(&self) -> &Models {
@@ -65,30 +61,37 @@ impl Pool {
     }
 
     pub fn workers(&self) -> usize {
-        self.threads.current_num_threads()
+        self.workers
     }
 
     pub fn key(&self, job: &Job) -> String {
         cache_key(&job.deck, &self.models, &self.version)
     }
 
-    /// Run every job, in order of the results; a hit returns the stored text.
+    /// Run every job and return the results in the jobs' order; a hit
+    /// returns the stored text. Workers take the jobs in the order given,
+    /// so a caller that puts the largest decks first keeps every worker busy.
     pub fn run(&self, label: &str, jobs: &[Job]) -> Vec<Result<Measurements>> {
         let progress = Progress::new(label, jobs.len());
-        let results = self.threads.install(|| {
-            jobs.par_iter()
-                .map(|job| {
-                    let result = self.run_one(job);
+        let next = AtomicUsize::new(0);
+        let results: Mutex<Vec<Option<Result<Measurements>>>> = Mutex::new(jobs.iter().map(|_| None).collect());
+        std::thread::scope(|scope| {
+            for worker in 0..self.workers.min(jobs.len()) {
+                let (next, results, progress) = (&next, &results, &progress);
+                scope.spawn(move || loop {
+                    let index = next.fetch_add(1, Ordering::SeqCst);
+                    let Some(job) = jobs.get(index) else { break };
+                    let result = self.run_one(job, worker);
                     progress.tick(&job.name);
-                    result
-                })
-                .collect()
+                    results.lock().expect("no worker panicked")[index] = Some(result);
+                });
+            }
         });
         progress.finish();
-        results
+        results.into_inner().expect("no worker panicked").into_iter().map(|result| result.expect("every job ran")).collect()
     }
 
-    fn run_one(&self, job: &Job) -> Result<Measurements> {
+    fn run_one(&self, job: &Job, worker: usize) -> Result<Measurements> {
         let key = self.key(job);
         let deck_name = format!("{}.sp", job.name);
 
@@ -99,7 +102,6 @@ impl Pool {
         }
 
         // run in this worker's folder
-        let worker = rayon::current_thread_index().unwrap_or(0);
         let folder = self.config.runs.join(format!("w{worker}"));
         std::fs::create_dir_all(&folder).map_err(|error| io_error(&folder, error))?;
         let deck = folder.join(&deck_name);
