@@ -435,7 +435,7 @@ impl<'a> CellSetup<'a> {
         values.insert("cell".to_string(), self.cell.name.clone());
         values.insert("corner".to_string(), self.corner.name.clone());
         values.insert("pass".to_string(), pass.word().to_string());
-        values.insert("models".to_string(), self.models.lib_line());
+        values.insert("models".to_string(), self.models.deck_lines());
         values.insert("temp".to_string(), format!("{}", self.corner.temp));
         values.insert("options".to_string(), "nopage".to_string());
         values.insert("subckt".to_string(), self.subcircuit.text.trim_end().to_string());

@@ -50,7 +50,7 @@ fn fixture() -> Fixture {
             slew_derate: 1.0,
         },
         step: StepSettings { ramp_divisions: 50.0, max_step_ps: 1.0, lead_ps: 20.0, settle_ns: 10.0, settle_floor_ps: 250.0 },
-        models: Models { lib: "/nokit/models.lib".into(), section: "tt".into(), files: vec![], digest: "0".repeat(64) },
+        models: Models { lib: "/nokit/models.lib".into(), section: "tt".into(), lines: vec![], files: vec![], digest: "0".repeat(64) },
         decks: Decks::load(&root().join("decks")).unwrap(),
     }
 }

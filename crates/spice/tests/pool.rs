@@ -17,12 +17,12 @@ fn pool(name: &str) -> (Pool, PathBuf) {
 
 /// An inverter deck whose subcircuit carries the given n-device model.
 fn deck(nmos: &str, measure: &str) -> Job {
-    let models = cases().join("models.lib");
+    let models = Models::load(&cases().join("models.lib"), "tt").unwrap();
     let text = format!(
-        "* pool test inverter\n.lib \"{}\" tt\n.subckt inv a y vdd vss\nmn y a vss vss {nmos} w=1u l=0.15u\nmp y a vdd vdd tp w=2u l=0.15u\n.ends\n\
+        "* pool test inverter\n{}\n.subckt inv a y vdd vss\nmn y a vss vss {nmos} w=1u l=0.15u\nmp y a vdd vdd tp w=2u l=0.15u\n.ends\n\
          vdd vdd 0 1.8\nva a 0 pwl(0 0 100p 0 200p 1.8)\nx1 a y vdd 0 inv\ncl y 0 5f\n.control\nset num_threads=1\ntran 1p 1n\n\
          meas tran v_fall trig v(a) val=0.9 rise=1 targ v(y) val=0.9 {measure}=1\necho \"fall = $&v_fall\"\n.endc\n.end\n",
-        models.display()
+        models.deck_lines()
     );
     Job::new(&format!("inv_{nmos}_{measure}"), text, vec!["fall".into()])
 }
@@ -39,6 +39,15 @@ fn one_device_model_changes_the_key() {
     assert_ne!(pool.key(&normal), pool.key(&low));
     assert_eq!(pool.key(&normal), pool.key(&deck("tn", "fall")));
     let _ = std::fs::remove_dir_all(folder);
+}
+
+#[test]
+fn models_reach_the_library_and_continuous_files_only() {
+    let models = Models::load(&cases().join("models.lib"), "tt").unwrap();
+    let cases = cases().canonicalize().unwrap();
+    assert_eq!(models.files, vec![cases.join("continuous/devices.spice"), cases.join("models.lib")]);
+    assert!(models.deck_lines().contains(".param vto_n=0.45"));
+    assert!(!models.deck_lines().contains("legacy/devices.spice"));
 }
 
 #[test]

@@ -1,4 +1,6 @@
 * Level-1 devices for the pool's own tests
 .lib tt
-.include devices.spice
+.param vto_n=0.45
+.include continuous/devices.spice
+.include legacy/devices.spice
 .endl tt
