@@ -47,6 +47,88 @@ A point drives a straight rail-to-rail ramp that lasts ``slew / 0.6``, which is 
 
 ngspice 45 sometimes stops a transient with "timestep too small" when a ramp corner or the stop time falls at an unlucky distance from the last step. The other points of the deck are unaffected, and a point whose transient stopped within its last step still has every value, including the settled output one step before the end. A point that lost values this way is run again in a deck of its own with a 1 % shorter step, and then a 3 % shorter one. A point whose values are still missing fails the run. Such decks are kept under ``build/runs/failed/`` and are not cached.
 
+Edges start from DC
+~~~~~~~~~~~~~~~~~~~
+
+Each output edge of a table point is simulated in its own transient, which starts from the settled DC state with the input at its level before the edge. The droop-path simulations start every stage from DC, and the tables must describe the same starting state.
+
+A transient that gives one edge after another would not. A node inside a series stack keeps the charge that the previous edge left on it and drains only slowly. In NOR2 the node between the two PMOS devices sits at 0.48 V in DC with the output low. When A has risen and the output has fallen, the node is still at 0.87 V 250 ps after the end of the input ramp, so when A falls the output rises sooner than it does from DC. On the B arc the A device holds the node at the supply, and the history changes the delay by less than 0.001 ps.
+
+.. list-table:: Rising delay of NOR2, from DC and after a first edge (ps)
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Slew (ps)
+     - Load (fF)
+     - From DC
+     - After an edge and 250 ps
+     - Difference
+   * - nor2_1
+     - A to Y
+     - 10
+     - 0.5
+     - 46.134
+     - 44.401
+     - 1.733
+   * - nor2_1
+     - A to Y
+     - 50
+     - 1
+     - 70.604
+     - 68.580
+     - 2.024
+   * - nor2_1
+     - B to Y
+     - 10
+     - 0.5
+     - 34.099
+     - 34.099
+     - 0.000
+   * - nor2_1
+     - B to Y
+     - 50
+     - 1
+     - 56.613
+     - 56.613
+     - 0.000
+   * - nor2_8
+     - A to Y
+     - 10
+     - 0.5
+     - 38.552
+     - 36.866
+     - 1.685
+   * - nor2_8
+     - A to Y
+     - 50
+     - 1
+     - 56.463
+     - 54.439
+     - 2.024
+   * - nor2_8
+     - B to Y
+     - 10
+     - 0.5
+     - 26.196
+     - 26.197
+     - 0.000
+   * - nor2_8
+     - B to Y
+     - 50
+     - 1
+     - 42.765
+     - 42.765
+     - 0.000
+
+The other input is held at 0 V, and 0.5 fF is also the first load of nor2_8's index in the kit. The figures come from ``tests/cases/characterise/nor2_stack_history.sp`` at commit 7750406, run in ngspice 45. The deck uses a fixed largest step of 0.05 ps, and halving it moves no delay by more than 0.02 ps. You can run the deck and see the figures with:
+
+.. code-block:: sh
+
+   cargo test -p characterise --test stack_history -- --nocapture
+
+The test fails unless the A arc of nor2_1 at 10 ps rises at least 1 ps sooner after an edge than from DC.
+
 Pin capacitance
 ---------------
 
