@@ -194,9 +194,9 @@ mod tests {
         let rows = [row(0.2, 0.2008), row(0.1, 0.1001)];
         assert!((worst(&rows).unwrap().change_pct() - 0.4).abs() < 1e-9);
         // a small value is judged by the absolute bound, not its percentage
-        let rows = [row(0.001, 0.001003), row(0.1, 0.10015)];
+        let rows = [row(0.001, 0.001003), row(0.1, 0.10018)];
         assert!((worst(&rows).unwrap().reference - 0.1).abs() < 1e-12);
-        let rows = [row(0.1, 0.10015), row(0.001, 0.001003)];
+        let rows = [row(0.1, 0.10018), row(0.001, 0.001003)];
         assert!((worst(&rows).unwrap().reference - 0.1).abs() < 1e-12);
         assert!(worst(&[]).is_err());
     }

@@ -1,7 +1,7 @@
 // Product decks against independent figures
 
 use characterise::deck::Point;
-use characterise::run::Project;
+use characterise::run::{measure, Project};
 use spice::{Job, Pool, PoolConfig};
 use std::path::{Path, PathBuf};
 
@@ -27,9 +27,7 @@ fn edges_agree_with_a_separate_deck() {
     let (pool, folder) = fresh_pool(&project, "edges");
     let cell = project.cell("sky130_fd_sc_hd__inv_1").unwrap();
     let corner = project.config.corner("tt_025C_1v80").unwrap();
-    let setup = project.setup(&cell, corner).unwrap();
-    let points = [Point::new("A", 0.122474, 0.00952062)];
-    let product = setup.job("edges_product", &points).unwrap();
+    let point = Point::new("A", 0.122474, 0.00952062);
 
     let text = std::fs::read_to_string(root().join("tests/cases/characterise/inv_1_edges.sp")).unwrap();
     let names = ["hand_fall_delay", "hand_rise_delay", "hand_fall_slew", "hand_rise_slew"];
@@ -38,10 +36,10 @@ fn edges_agree_with_a_separate_deck() {
         text.replace("PDK_ROOT", &pdk_root()),
         names.iter().map(|n| n.to_string()).collect(),
     );
-    eprintln!("running the product deck and the separate deck in ngspice");
-    let results = pool.run("edges", &[product.clone(), separate]);
-    let measured = setup.read(&product, &points, results[0].as_ref().unwrap()).unwrap()[0];
-    let hand = results[1].as_ref().unwrap();
+    eprintln!("running the product's edges and the separate deck in ngspice");
+    let measured = measure(&project, &pool, "edges", &[(&cell, corner, "edges".into(), vec![point])]).unwrap()[0][0];
+    let results = pool.run("edges", &[separate]);
+    let hand = results[0].as_ref().unwrap();
 
     let pairs = [
         ("cell_fall", measured.cell_fall, hand.get("hand_fall_delay").unwrap() * 1e9),
@@ -78,7 +76,6 @@ fn pin_capacitance_matches_the_gate_oxide() {
     let (pool, folder) = fresh_pool(&project, "pincap");
     let cell = project.cell("sky130_fd_sc_hd__inv_1").unwrap();
     let corner = project.config.corner("tt_025C_1v80").unwrap();
-    let setup = project.setup(&cell, corner).unwrap();
 
     // gate area of every device on pin A, from the kit netlist
     let mut cox_area = 0.0;
@@ -98,10 +95,8 @@ fn pin_capacitance_matches_the_gate_oxide() {
 
     let mut point = Point::new("A", characterise::grid::middle(&cell.index.slews), characterise::grid::middle(&cell.index.loads));
     point.charge = true;
-    let job = setup.job("pincap", std::slice::from_ref(&point)).unwrap();
     eprintln!("running the pin-capacitance point in ngspice");
-    let result = pool.run("pincap", std::slice::from_ref(&job));
-    let measured = setup.read(&job, &[point], result[0].as_ref().unwrap()).unwrap()[0];
+    let measured = measure(&project, &pool, "pincap", &[(&cell, corner, "pincap".into(), vec![point])]).unwrap()[0][0];
     let (rise, fall) = measured.capacitance.unwrap();
     eprintln!("oxide capacitance {hand_pf:.5} pF; measured rise {rise:.5} pF, fall {fall:.5} pF");
 
@@ -109,5 +104,25 @@ fn pin_capacitance_matches_the_gate_oxide() {
     for value in [rise, fall] {
         assert!(value > 0.75 * hand_pf && value < 1.35 * hand_pf, "{value} pF against {hand_pf} pF");
     }
+    let _ = std::fs::remove_dir_all(folder);
+}
+
+#[test]
+fn a_coarse_pass_that_misses_a_threshold_fails_the_point_and_caches_nothing() {
+    let mut project = Project::load(&root().join("imdel.toml")).unwrap();
+    // a window that ends a picosecond after the input ramp, before the output crosses 50 %
+    project.config.step.settle_ns = 0.0;
+    project.config.step.settle_floor_ps = 1.0;
+    let (pool, folder) = fresh_pool(&project, "short");
+    let cell = project.cell("sky130_fd_sc_hd__inv_1").unwrap();
+    let corner = project.config.corner("tt_025C_1v80").unwrap();
+    let point = Point::new("A", 0.01, cell.index.loads[cell.index.loads.len() / 2]);
+
+    eprintln!("running an edge whose coarse window is too short");
+    let error = measure(&project, &pool, "short", &[(&cell, corner, "short".into(), vec![point])]).unwrap_err().to_string();
+    eprintln!("{error}");
+    assert!(error.contains("coarse pass"), "{error}");
+    let cached = std::fs::read_dir(folder.join("cache")).unwrap().count();
+    assert_eq!(cached, 0, "a failed coarse run must not be cached");
     let _ = std::fs::remove_dir_all(folder);
 }

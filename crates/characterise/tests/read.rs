@@ -1,7 +1,7 @@
 // Reading a cell deck's measurements
 
 use characterise::config::{Corner, StepSettings};
-use characterise::deck::{CellSetup, Decks, Point};
+use characterise::deck::{CellSetup, Decks, Edge, InputEdge, Pass, Point, Timing};
 use characterise::kit::{KitCell, Subcircuit, Thresholds};
 use spice::{Measurements, Models};
 use std::path::{Path, PathBuf};
@@ -49,27 +49,51 @@ fn fixture() -> Fixture {
             slew_upper_fall: 80.0,
             slew_derate: 1.0,
         },
-        step: StepSettings { ramp_divisions: 50.0, max_step_ps: 1.0, lead_ps: 20.0, settle_ns: 10.0, settle_floor_ps: 250.0 },
+        step: StepSettings {
+            edge_divisions: 40.0,
+            near_zero_share: 0.25,
+            near_zero_floor_ps: 2.0,
+            near_zero_divisions: 20.0,
+            min_step_ps: 0.1,
+            coarse_divisions: 50.0,
+            lead_ps: 20.0,
+            settle_ns: 10.0,
+            settle_floor_ps: 250.0,
+            settle_level_pct: 1.0,
+            settle_margin: 1.0,
+        },
         models: Models { lib: "/nokit/models.lib".into(), section: "tt".into(), lines: vec![], files: vec![], digest: "0".repeat(64) },
         decks: Decks::load(&root().join("decks")).unwrap(),
     }
 }
 
-fn values(low: f64, high: f64, charge: Option<(f64, f64)>) -> Measurements {
+const TIMING: Timing = Timing { ramp: 0.0167, first_edge: 0.02, stop: 0.3, step: 0.001 };
+
+fn edge(pin: &str, input: InputEdge, charge: bool) -> Edge {
+    let mut edge = Point::new(pin, 0.01, 0.001).edges()[match input {
+        InputEdge::Rise => 0,
+        InputEdge::Fall => 1,
+    }]
+    .clone();
+    edge.charge = charge;
+    edge
+}
+
+fn fine(settled: f64, charge: Option<f64>) -> Measurements {
     let mut m = Measurements::default();
-    for (name, value) in [
-        ("p0_cell_fall", 20e-12),
-        ("p0_cell_rise", 30e-12),
-        ("p0_fall_transition", 15e-12),
-        ("p0_rise_transition", 25e-12),
-        ("p0_settled_low", low),
-        ("p0_settled_high", high),
-    ] {
+    for (name, value) in [("e0_delay", 20e-12), ("e0_transition", 15e-12), ("e0_settled", settled)] {
         m.values.insert(name.into(), value);
     }
-    if let Some((rise, fall)) = charge {
-        m.values.insert("p0_charge_rise".into(), rise);
-        m.values.insert("p0_charge_fall".into(), fall);
+    if let Some(charge) = charge {
+        m.values.insert("e0_charge".into(), charge);
+    }
+    m
+}
+
+fn coarse(delay: f64, edge: f64, settle: f64) -> Measurements {
+    let mut m = Measurements::default();
+    for (name, value) in [("e0_delay", delay), ("e0_edge", edge), ("e0_settle", settle)] {
+        m.values.insert(name.into(), value);
     }
     m
 }
@@ -78,53 +102,92 @@ fn values(low: f64, high: f64, charge: Option<(f64, f64)>) -> Measurements {
 fn deck_sets_the_side_input_and_names_every_value() {
     let f = fixture();
     let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
-    let mut point = Point::new("A", 0.01, 0.001);
-    point.charge = true;
-    let job = setup.job("nand", &[point]).unwrap();
+    let job = setup.job("nand", Pass::Fine, &[(edge("A", InputEdge::Rise, true), TIMING)]).unwrap();
     assert!(job.deck.contains("alter @vB[pwl] = [ 0 1.8 1n 1.8 ]"), "{}", job.deck);
+    assert!(job.deck.contains("alter @vA[pwl] = [ 0 0 0.020000n 0 0.036700n 1.8 ]"), "{}", job.deck);
+    assert!(job.deck.contains("tran 0.001000n 0.300000n 0 0.001000n"));
     assert!(job.deck.contains("xdut A B vgnd vgnd vpwr vpwr Y nokit__nand2_1"));
     assert!(job.deck.contains(".subckt nokit__nand2_1"));
-    assert_eq!(job.expect.len(), 8);
-    assert!(setup.job("nand", &[Point::new("C", 0.01, 0.001)]).is_err());
+    assert_eq!(job.expect.len(), 4);
+
+    // the falling input starts high, and the coarse pass has no largest step
+    let job = setup.job("nand", Pass::Coarse, &[(edge("B", InputEdge::Fall, false), TIMING)]).unwrap();
+    assert!(job.deck.contains("alter @vB[pwl] = [ 0 1.8 0.020000n 1.8 0.036700n 0 ]"), "{}", job.deck);
+    assert!(job.deck.contains("alter @vA[pwl] = [ 0 1.8 1n 1.8 ]"));
+    assert!(job.deck.contains("tran 0.001000n 0.300000n\n"));
+    assert!(job.deck.contains("when v(Y)=1.782000 rise=1"));
+    assert_eq!(job.expect.len(), 3);
+    assert!(setup.job("nand", Pass::Fine, &[(edge("C", InputEdge::Rise, false), TIMING)]).is_err());
 }
 
 #[test]
 fn values_convert_to_ns_and_pf() {
     let f = fixture();
     let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
-    let mut point = Point::new("A", 0.01, 0.001);
-    point.charge = true;
-    let job = setup.job("nand", std::slice::from_ref(&point)).unwrap();
-    // 3.6 fC into the pin on the rising edge is 2 fF at 1.8 V
-    let read = setup.read(&job, &[point], &values(0.0, 1.8, Some((-3.6e-15, 3.6e-15)))).unwrap()[0];
-    assert!((read.cell_fall - 0.020).abs() < 1e-12);
-    assert!((read.cell_rise - 0.030).abs() < 1e-12);
-    assert!((read.rise_transition - 0.025).abs() < 1e-12);
-    let (rise, fall) = read.capacitance.unwrap();
-    assert!((rise - 0.002).abs() < 1e-12 && (fall - 0.002).abs() < 1e-12);
+    // 3.6 fC into the pin is 2 fF at 1.8 V; the source delivers it on the rising edge
+    let rising = edge("A", InputEdge::Rise, true);
+    let job = setup.job("nand", Pass::Fine, &[(rising.clone(), TIMING)]).unwrap();
+    let read = setup.read_fine(&job, 0, &rising, &TIMING, &fine(0.0, Some(-3.6e-15))).unwrap();
+    assert!((read.delay - 0.020).abs() < 1e-12);
+    assert!((read.transition - 0.015).abs() < 1e-12);
+    assert!((read.charge.unwrap() - 0.002).abs() < 1e-12);
+    assert_eq!(read.max_step, 0.001);
+
+    let falling = edge("A", InputEdge::Fall, true);
+    let read = setup.read_fine(&job, 0, &falling, &TIMING, &fine(1.8, Some(3.6e-15))).unwrap();
+    assert!((read.charge.unwrap() - 0.002).abs() < 1e-12);
 }
 
 #[test]
 fn settling_limit_is_two_percent_of_the_rail() {
     let f = fixture();
     let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
-    let point = Point::new("A", 0.01, 0.001);
-    let job = setup.job("nand", std::slice::from_ref(&point)).unwrap();
-    let read = |low: f64, high: f64| setup.read(&job, std::slice::from_ref(&point), &values(low, high, None));
-    assert!(read(0.0359, 1.7641).is_ok());
-    assert!(read(0.0361, 1.8).is_err());
-    assert!(read(0.0, 1.7639).is_err());
+    let rising = edge("A", InputEdge::Rise, false);
+    let falling = edge("A", InputEdge::Fall, false);
+    let job = setup.job("nand", Pass::Fine, &[(rising.clone(), TIMING)]).unwrap();
+    let read = |edge: &Edge, settled: f64| setup.read_fine(&job, 0, edge, &TIMING, &fine(settled, None));
+    assert!(read(&rising, 0.0359).is_ok());
+    assert!(read(&rising, 0.0361).is_err());
+    assert!(read(&falling, 1.7641).is_ok());
+    assert!(read(&falling, 1.7639).is_err());
 }
 
 #[test]
 fn wrong_sign_charge_and_missing_values_fail() {
     let f = fixture();
     let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
-    let mut point = Point::new("B", 0.01, 0.001);
-    point.charge = true;
-    let job = setup.job("nand", std::slice::from_ref(&point)).unwrap();
-    assert!(setup.read(&job, std::slice::from_ref(&point), &values(0.0, 1.8, Some((3.6e-15, 3.6e-15)))).is_err());
-    assert!(setup.read(&job, std::slice::from_ref(&point), &values(0.0, 1.8, None)).is_err());
+    let rising = edge("B", InputEdge::Rise, true);
+    let falling = edge("B", InputEdge::Fall, true);
+    let job = setup.job("nand", Pass::Fine, &[(rising.clone(), TIMING)]).unwrap();
+    assert!(setup.read_fine(&job, 0, &rising, &TIMING, &fine(0.0, Some(3.6e-15))).is_err());
+    assert!(setup.read_fine(&job, 0, &falling, &TIMING, &fine(1.8, Some(-3.6e-15))).is_err());
+    assert!(setup.read_fine(&job, 0, &rising, &TIMING, &fine(0.0, None)).is_err());
+    let mut garbled = fine(0.0, Some(-3.6e-15));
+    garbled.values.remove("e0_transition");
+    assert!(setup.read_fine(&job, 0, &rising, &TIMING, &garbled).is_err());
+}
+
+#[test]
+fn coarse_values_are_checked() {
+    let f = fixture();
+    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
+    let rising = edge("A", InputEdge::Rise, false);
+    let job = setup.job("nand", Pass::Coarse, &[(rising.clone(), TIMING)]).unwrap();
+    let read = |values: Measurements| setup.read_coarse(&job, 0, &rising, &TIMING, &values);
+    let good = read(coarse(-5e-12, 30e-12, 0.1e-9)).unwrap();
+    assert!((good.delay + 0.005).abs() < 1e-12 && (good.edge - 0.03).abs() < 1e-12 && (good.settle - 0.1).abs() < 1e-12);
+
+    // a settling time outside the window, just past each end
+    assert!(read(coarse(5e-12, 30e-12, 0.0199e-9)).is_err());
+    assert!(read(coarse(5e-12, 30e-12, 0.3001e-9)).is_err());
+    assert!(read(coarse(5e-12, 0.0, 0.1e-9)).is_err());
+
+    // a threshold the output never crossed leaves the value empty
+    let mut missing = coarse(5e-12, 30e-12, 0.1e-9);
+    missing.values.remove("e0_edge");
+    missing.missing.insert("e0_edge".into(), "no value (the measurement failed)".into());
+    let error = read(missing).unwrap_err();
+    assert!(matches!(error, characterise::Error::Missing(_)), "{error}");
 }
 
 #[test]
