@@ -4,7 +4,7 @@ IMDEL user guide
 Design
 ------
 
-IMDEL turns the sky130 hd cells' transistor netlists into NLDM Liberty tables by simulating them in ngspice. Each cell is simulated with the kit's own subcircuit and the kit's combined device models (``libs.tech/combined/sky130.lib.spice``, section ``tt``), the same models that sign-off simulates with. The kit's shipped Liberty file is read for its header (units, thresholds, slew derating, templates, operating conditions, the driver waveform) and for each cell's pins, function and index grid. No table value of the kit is read into a written library.
+IMDEL turns the sky130 hd cells' transistor netlists into NLDM Liberty tables by simulating them in ngspice. Each cell is simulated with the kit's own subcircuit and the kit's combined device models (``libs.tech/combined/sky130.lib.spice``, section ``tt``), the same models that sign-off simulates with. A deck carries only the continuous part of that section: its ``.param`` lines and its includes under ``continuous/``, which the ``spice`` crate reads from the section itself. The legacy includes of the section (``corners/`` and ``rescap/``) define none of the FET models the cells use, so the results are the same, and the models load in about 0.2 s instead of about 9 s. ``crates/spice/tests/models.rs`` runs one inv_1 deck both ways and requires identical measurements. The kit's shipped Liberty file is read for its header (units, thresholds, slew derating, templates, operating conditions, the driver waveform) and for each cell's pins, function and index grid. No table value of the kit is read into a written library.
 
 The work is split into crates that each read the files written by the one before.
 
@@ -25,27 +25,37 @@ The work is split into crates that each read the files written by the one before
 Characterisation
 ----------------
 
-One deck characterises one cell at one corner. Its ``.control`` block holds one transient a table point, so the models load once a deck. The cell's subcircuit text is written into the deck, and the same text is written to ``build/netlists/CELL.sp`` for sign-off.
-
 Each arc is driven with the other input at its non-controlling level (1 for NAND2, 0 for NOR2), which IMDEL finds by evaluating the cell's Liberty function. Every cell of the first release is inverting, so each arc is ``negative_unate`` with one sensitising state and no ``when``.
 
-A point drives a straight rail-to-rail ramp that lasts ``slew / 0.6``, which is the kit's ``normalized_driver_waveform`` for 20 to 80 % slews. The input rises and then falls, so one transient gives both output edges. Delays run from 50 % of the input swing to 50 % of the output swing. Slews are the 20 to 80 % time divided by ``slew_derate_from_library``. The load is a capacitor on the output, and the wells are tied to their rails.
+A point drives a straight rail-to-rail ramp that lasts ``slew / 0.6``, which is the kit's ``normalized_driver_waveform`` for 20 to 80 % slews. Each of its two edges is a transient of its own that starts from the settled DC state before the edge (see below). Delays run from 50 % of the input swing to 50 % of the output swing. Slews are the 20 to 80 % time divided by ``slew_derate_from_library``. The load is a capacitor on the output, and the wells are tied to their rails.
 
-.. list-table:: Time-step rule
+Every edge runs twice. The coarse pass lets ngspice choose its own steps and measures the delay, the output's 20 to 80 % time and the time at which the output comes within 1 % of its final rail. The fine pass then runs the edge with a largest step taken from that output edge, and ends soon after the output has settled.
+
+.. list-table:: Time-step rule (``[step]`` in ``imdel.toml``)
    :header-rows: 1
 
    * - Setting
      - Value
-   * - largest time step
-     - the ramp divided by 50, at most 0.5 ps
-   * - wait after each edge
-     - the ramp plus 10 ns times the load over the cell's largest load, at least 250 ps
+   * - coarse window
+     - 20 ps, then the input ramp, then 10 ns times the load over the cell's largest load, at least 250 ps
+   * - coarse step
+     - ngspice's own, within a fiftieth of the window
+   * - largest fine step
+     - the coarse output edge's 20 to 80 % time divided by 40
+   * - near-zero delay
+     - where the delay is under a quarter of that time, also at most max(\|delay\|, 2 ps) / 20
+   * - smallest fine step
+     - 0.1 ps
+   * - fine window
+     - until half an output edge after the coarse settling time, and for the edge that measures pin charge, at least until the input ramp ends
    * - settled output
-     - within 2 % of the rail before the second edge and at the end, or the point fails
+     - within 2 % of the rail at the end of the fine window, or the edge fails
 
-``reports/step_rule.md`` holds the study behind the rule: on nand2_8, at every slew of its index and at three loads, no delay or slew moves by more than 0.2 % against a 0.25 ps step. With a 1 ps cap the same study (``imdel step-rule`` at commit 7bd010b) moved a 13 ps fall slew by 0.33 %, so the cap is 0.5 ps.
+A step tied to the output edge keeps about 40 steps across every output transition, whether it takes 5 ps or 1.2 ns, and does not force sub-picosecond steps through nanoseconds of slow output as a step tied to the input ramp does. The near-zero term exists because a delay close to zero is a small difference of two crossing times, and its floor keeps the step from collapsing when the delay is almost exactly zero. ``reports/step_rule.md`` holds the study behind the rule.
 
-ngspice 45 sometimes stops a transient with "timestep too small" when a ramp corner or the stop time falls at an unlucky distance from the last step. The other points of the deck are unaffected, and a point whose transient stopped within its last step still has every value, including the settled output one step before the end. A point that lost values this way is run again in a deck of its own with a 1 % shorter step, and then a 3 % shorter one. A point whose values are still missing fails the run. Such decks are kept under ``build/runs/failed/`` and are not cached.
+The points of every cell at a corner are cut into decks by their estimated cost (devices times steps), about four decks a worker in each pass, and the decks are handed to the workers largest first. A deck holds edges of one cell, so the models load once a deck.
+
+ngspice 45 sometimes stops a transient with "timestep too small" when a ramp corner or the stop time falls at an unlucky distance from the last step. The other edges of the deck are unaffected, and an edge whose transient stopped within its last step still has every value, including the settled output one step before the end. An edge that lost values this way is run again with the other lost edges of its cell, with a 1 % shorter step, and then a 3 % shorter one. An edge whose values are still missing fails the run. Such decks are kept under ``build/runs/failed/`` and are not cached. An edge whose coarse pass crosses no threshold gets no fine run and fails in the same way.
 
 Edges start from DC
 ~~~~~~~~~~~~~~~~~~~
@@ -132,7 +142,7 @@ The test fails unless the A arc of nor2_1 at 10 ps rises at least 1 ps sooner af
 Pin capacitance
 ---------------
 
-``rise_capacitance`` and ``fall_capacitance`` are the charge that the input source delivers for one edge, from the settled state before the edge to the settled state after it with the output switched, divided by the swing. They are measured in the same transient as the arc's middle slew and middle load. ``capacitance`` is their mean. Because both edges run between the same two settled states, the two values agree to within the leakage charge.
+``rise_capacitance`` and ``fall_capacitance`` are the charge that the input source delivers for one edge, from the settled DC state before the edge to the settled state after it with the output switched, divided by the swing. They are measured in the fine transients of the arc's middle slew and middle load. ``capacitance`` is their mean. Because both edges run between the same two settled states, the two values agree to within the leakage charge.
 
 Index grids
 -----------

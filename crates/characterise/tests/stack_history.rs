@@ -1,5 +1,7 @@
 // NOR2 stack-node history
 
+use characterise::deck::Point;
+use characterise::run::{measure, Project};
 use spice::{Job, Models, Pool, PoolConfig};
 use std::path::{Path, PathBuf};
 
@@ -27,6 +29,24 @@ fn check_shorter(name: &str, from_dc: f64, after_edge: f64, least: f64) -> Resul
     } else {
         Err(format!("{name}: {shorter:.3} ps shorter after an edge, less than {least} ps"))
     }
+}
+
+/// Fail unless a value lies within a quarter of the history difference of
+/// the delay from DC.
+fn check_nearer(name: &str, value: f64, from_dc: f64, after_edge: f64) -> Result<(), String> {
+    if (value - from_dc).abs() <= 0.25 * (from_dc - after_edge).abs() {
+        Ok(())
+    } else {
+        Err(format!("{name}: {:.3} ps is not near the delay from DC, {:.3} ps", value * 1e12, from_dc * 1e12))
+    }
+}
+
+#[test]
+fn nearer_limit_on_both_sides() {
+    assert!(check_nearer("y", 46.24e-12, 46.0e-12, 45.0e-12).is_ok());
+    assert!(check_nearer("y", 45.76e-12, 46.0e-12, 45.0e-12).is_ok());
+    assert!(check_nearer("y", 46.26e-12, 46.0e-12, 45.0e-12).is_err());
+    assert!(check_nearer("y", 45.74e-12, 46.0e-12, 45.0e-12).is_err());
 }
 
 #[test]
@@ -110,6 +130,19 @@ fn nor2_a_rises_sooner_after_an_edge() {
     failures.extend(
         check_shorter("nor2_1_a_10ps", value("nor2_1_a_10ps_dc".into()), value("nor2_1_a_10ps_edge".into()), 1.0).err(),
     );
+
+    // the product's own edge of the same point starts from DC too
+    let project = Project::load(&root().join("imdel.toml")).unwrap();
+    let config = PoolConfig { workers: 2, runs: folder.join("product_runs"), cache: folder.join("product_cache"), ngspice: "ngspice".into() };
+    let pool = Pool::new(config, project.models.clone()).unwrap();
+    let cell = project.cell("sky130_fd_sc_hd__nor2_1").unwrap();
+    let corner = project.config.corner("tt_025C_1v80").unwrap();
+    let work = [(&cell, corner, "stack_product".to_string(), vec![Point::new("A", 0.01, 0.0005)])];
+    let product = measure(&project, &pool, "stack product", &work).unwrap()[0][0].cell_rise * 1e-9;
+    let (from_dc, after_edge) = (value("nor2_1_a_10ps_dc".into()), value("nor2_1_a_10ps_edge".into()));
+    eprintln!("nor2_1 A to Y rise, 10 ps, 0.5 fF: product {:.3} ps", product * 1e12);
+    failures.extend(check_nearer("nor2_1_a_10ps product", product, from_dc, after_edge).err());
+
     assert!(failures.is_empty(), "{}", failures.join("\n"));
     let _ = std::fs::remove_dir_all(folder);
 }

@@ -28,8 +28,8 @@ make test
 |---|---|
 | `imdel characterise [--corner NAME]` | writes `build/netlists/CELL.sp` and `build/lib/imdel_CORNER.lib` |
 | `imdel grid` | refines each cell's index grid and writes `grids/hd.toml` |
-| `imdel step-rule` | compares the time-step rule with a 0.25 ps step on nand2_8 and writes `reports/step_rule.md` |
-| `imdel cost --cells ...` | measures the CPU seconds of one table point, one deck at a time |
+| `imdel step-rule` | compares the time-step rule with a 0.05 ps step on every cell and writes `reports/step_rule.md` |
+| `imdel cost --cells ...` | measures the model load and the CPU seconds of one table point, one deck at a time |
 | `imdel lib show FILE` | parses a Liberty file and lists its cells |
 | `imdel lib write IN -o OUT` | parses a Liberty file and writes it back |
 | `imdel lib subset IN --cells NAME... -o OUT` | keeps the header and the cells that match the names or shell-style patterns |
