@@ -81,12 +81,12 @@ A second reading of the revised plan found R10 to R14, and a reading of the chan
      - A time step tied to the delay has no floor near zero delay (0.888 ps on inv_1 at 1.2877 ns and 1.614 fF would ask for 87 times the cost).
      - high
      - Keep the step below max(\|delay\|, 2 ps) over 20 and never under 0.1 ps, judge at 0.2 % or 0.004 ps against a finer reference, and study one near-zero point.
-     - Not built. It comes with the output-edge step rule and the x8 cells.
+     - Built. ``rule_step`` in ``crates/characterise/src/deck.rs`` has tests just past the quarter-edge threshold in both directions and at a 0.001 ps delay. ``imdel step-rule`` compares the rule with a 0.05 ps step on all six cells, one near-zero point each included, and writes ``reports/step_rule.md``.
    * - R12
      - NOR2's series node keeps history from a previous edge (46.05 ps from DC against 44.32 ps after a first edge on nor2_1).
      - medium
      - Start every edge from a settled DC state and measure the difference once.
-     - Not built. It comes with the output-edge step rule and the x8 cells.
+     - Built. Every edge is its own transient from DC. ``tests/cases/characterise/nor2_stack_history.sp`` measures the difference on nor2_1 and nor2_8 (1.73 ps on nor2_1 A at 10 ps and 0.5 fF), the user guide gives the figures, and ``crates/characterise/tests/stack_history.rs`` runs the deck and checks that the product's own edge matches the delay from DC.
    * - R13
      - The gate-voltage tables of method (d) were never played back between grid points.
      - medium
@@ -96,7 +96,7 @@ A second reading of the revised plan found R10 to R14, and a reading of the chan
      - liberty-parser takes 15 s of CPU on a 12.8 MB file and 65 s and 380 MB on a ccsnoise file, so the peer check was under-budgeted.
      - low
      - Measure the check, run it beside characterisation, and cut decks so that both cores stay busy.
-     - ``reports/budget.md`` measures the round trip and the peer check on two cores at commit 4159235 (28.5 and 413 CPU seconds, 743 MB at most on a ccsnoise file), and ``make test`` runs the peer check beside characterisation. Decks that keep both cores busy come with the x8 cells.
+     - ``reports/budget.md`` measures the round trip and the peer check on two cores at commit 4159235 (28.5 and 413 CPU seconds, 743 MB at most on a ccsnoise file), and ``make test`` runs the peer check beside characterisation. Decks are cut by estimated cost, about four a worker in each pass, and handed out largest first.
    * - R15
      - inv_1 cannot drive an x8 pin at the mid slew (its fastest rising edge into inv_8 A is 196 ps), so the second pin-capacitance route has no solution there.
      - high

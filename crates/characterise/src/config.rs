@@ -66,6 +66,7 @@ pub struct StepSettings {
     pub settle_floor_ps: f64,
     pub settle_level_pct: f64,
     pub settle_margin: f64,
+    pub reltol: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]

@@ -437,7 +437,7 @@ impl<'a> CellSetup<'a> {
         values.insert("pass".to_string(), pass.word().to_string());
         values.insert("models".to_string(), self.models.deck_lines());
         values.insert("temp".to_string(), format!("{}", self.corner.temp));
-        values.insert("options".to_string(), "nopage".to_string());
+        values.insert("options".to_string(), format!("nopage reltol={}", self.step.reltol));
         values.insert("subckt".to_string(), self.subcircuit.text.trim_end().to_string());
         values.insert("vdd".to_string(), format!("{}", vdd));
         values.insert("drivers".to_string(), drivers.join("\n"));
@@ -580,6 +580,7 @@ mod tests {
             settle_floor_ps: 100.0,
             settle_level_pct: 1.0,
             settle_margin: 1.0,
+            reltol: 1e-4,
         }
     }
 

@@ -61,6 +61,7 @@ fn fixture() -> Fixture {
             settle_floor_ps: 250.0,
             settle_level_pct: 1.0,
             settle_margin: 1.0,
+            reltol: 1e-4,
         },
         models: Models { lib: "/nokit/models.lib".into(), section: "tt".into(), lines: vec![], files: vec![], digest: "0".repeat(64) },
         decks: Decks::load(&root().join("decks")).unwrap(),

@@ -272,7 +272,8 @@ fn study(project: &Project, pool: &spice::Pool, names: &[String], report: &Path)
          It measures the delay, the output's 20 to 80 % time and the time at which the output comes within {} % of its final rail. \
          The fine pass stops {} output edges (20 to 80 % times) after it, and the edge that measures the pin charge never before the input ramp ends. Its largest step is the output's 20 to 80 % time over {}. \
          Where the delay is under {} of that time, the step is also kept below max(|delay|, {} ps) over {}, and no step is under {} ps. \
-         The deck checks that the output has settled within 2 % of the rail at the end of the fine pass.\n\n",
+         The deck checks that the output has settled within 2 % of the rail at the end of the fine pass. \
+         Both passes run with ngspice's relative tolerance `reltol` at {}. At ngspice's default of 1e-3 the waveform carries an error that shrinks with the step, about 0.16 ps for every ps of step at a near-zero delay of nor2_8, so the 0.1 ps floor moved that delay by 0.016 ps against a 0.05 ps step.\n\n",
         step.coarse_divisions,
         step.settle_ns,
         step.settle_floor_ps,
@@ -282,7 +283,8 @@ fn study(project: &Project, pool: &spice::Pool, names: &[String], report: &Path)
         step.near_zero_share,
         step.near_zero_floor_ps,
         step.near_zero_divisions,
-        step.min_step_ps
+        step.min_step_ps,
+        step.reltol
     ));
     text.push_str(&format!(
         "The study runs every cell at {} with the rule and with a {} ps largest step, at the fastest, middle and slowest slews of its index and at its smallest, middle and largest loads, on every arc. \

@@ -188,10 +188,10 @@ fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path, partial: 
     let text = std::fs::read_to_string(log).map_err(|error| io_error(log, error))?;
     let fail = |message: String| SpiceError::Run { deck: deck.to_path_buf(), log: log.to_path_buf(), message };
 
-    if let Some(line) = text.lines().find(|line| is_fatal(line)) {
+    let aborted = text.lines().any(is_step_abort);
+    if let Some(line) = fatal_line(&text, aborted) {
         return Err(fail(format!("ngspice: {}", line.trim())));
     }
-    let aborted = text.lines().any(is_step_abort);
     if aborted && !partial {
         let line = text.lines().find(|line| is_step_abort(line)).unwrap_or_default();
         return Err(fail(format!("ngspice: {}", line.trim())));
@@ -204,6 +204,17 @@ fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path, partial: 
 
 fn is_step_abort(line: &str) -> bool {
     line.contains("Timestep too small") || line.trim() == "tran simulation(s) aborted"
+}
+
+/// The first line after which no result of the run can be trusted. When the
+/// last transient of a deck was stopped early, ngspice ends the batch run
+/// with "incomplete or empty netlist" and "no simulations run", which then
+/// say nothing more than the stop itself.
+fn fatal_line(text: &str, aborted: bool) -> Option<&str> {
+    text.lines().find(|line| {
+        let after_stop = aborted && (line.contains("incomplete or empty netlist") || line.contains("no simulations run"));
+        is_fatal(line) && !after_stop
+    })
 }
 
 /// Lines after which no result of the run can be trusted. A failed `meas`
@@ -261,5 +272,27 @@ impl Progress {
             bar.finish_and_clear();
             eprintln!("{}: {} decks", self.label, self.total);
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const STOPPED: &str = "doAnalyses: TRAN:  Timestep too small; time = 3.8e-09, timestep = 6.25e-26\n\ntran simulation(s) aborted\n";
+    const EMPTY: &str = "Error: incomplete or empty netlist\n       or no \".plot\", \".print\", or \".fourier\" lines in batch mode;\n";
+
+    #[test]
+    fn the_end_of_a_stopped_run_is_not_fatal() {
+        let text = format!("{STOPPED}e4_delay = 9.38314E-10\n{EMPTY}");
+        assert!(fatal_line(&text, text.lines().any(is_step_abort)).is_none());
+    }
+
+    #[test]
+    fn an_empty_netlist_without_a_stop_is_fatal() {
+        let text = format!("e4_delay = 9.38314E-10\n{EMPTY}");
+        assert!(fatal_line(&text, text.lines().any(is_step_abort)).is_some());
+        let text = format!("{STOPPED}Error: unknown subckt: x1 a y nokit_inv\n");
+        assert!(fatal_line(&text, true).is_some());
     }
 }
