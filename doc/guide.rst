@@ -131,7 +131,7 @@ A transient that gives one edge after another would not. A node inside a series 
      - 42.765
      - 0.000
 
-The other input is held at 0 V, and 0.5 fF is also the first load of nor2_8's index in the kit. The figures come from ``tests/cases/characterise/nor2_stack_history.sp`` at commit 7750406, run in ngspice 45. The deck uses a fixed largest step of 0.05 ps, and halving it moves no delay by more than 0.02 ps. You can run the deck and see the figures with:
+The other input is held at 0 V, and 0.5 fF is also the first load of nor2_8's index in the kit. The figures come from ``tests/cases/characterise/nor2_stack_history.sp`` at commit ea97eff, run in ngspice 45. The deck uses a fixed largest step of 0.05 ps, and halving it moves no delay by more than 0.02 ps. You can run the deck and see the figures with:
 
 .. code-block:: sh
 
