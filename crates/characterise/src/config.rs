@@ -69,6 +69,42 @@ pub struct StepSettings {
     pub reltol: f64,
 }
 
+impl StepSettings {
+    /// Refuse settings that would give no step, no window or a settling
+    /// level that the end-of-edge check could not confirm.
+    pub fn check(&self) -> std::result::Result<(), String> {
+        let positive = [
+            ("edge_divisions", self.edge_divisions),
+            ("near_zero_floor_ps", self.near_zero_floor_ps),
+            ("near_zero_divisions", self.near_zero_divisions),
+            ("min_step_ps", self.min_step_ps),
+            ("coarse_divisions", self.coarse_divisions),
+            ("lead_ps", self.lead_ps),
+            ("settle_floor_ps", self.settle_floor_ps),
+            ("settle_margin", self.settle_margin),
+        ];
+        for (name, value) in positive {
+            if !(value > 0.0 && value.is_finite()) {
+                return Err(format!("{name} must be above 0, not {value}"));
+            }
+        }
+        if !(self.settle_ns >= 0.0 && self.settle_ns.is_finite()) {
+            return Err(format!("settle_ns must not be negative, not {}", self.settle_ns));
+        }
+        if !(self.near_zero_share > 0.0 && self.near_zero_share <= 1.0) {
+            return Err(format!("near_zero_share must lie in (0, 1], not {}", self.near_zero_share));
+        }
+        // the fine pass checks 2 % at its end, so the coarse level must lie inside it
+        if !(self.settle_level_pct > 0.0 && self.settle_level_pct < 2.0) {
+            return Err(format!("settle_level_pct must lie in (0, 2), not {}", self.settle_level_pct));
+        }
+        if !(self.reltol > 0.0 && self.reltol <= 1e-3) {
+            return Err(format!("reltol must lie in (0, 1e-3], not {}", self.reltol));
+        }
+        Ok(())
+    }
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Seeds {
@@ -98,6 +134,7 @@ impl Config {
         if config.cells.high.is_empty() {
             return Err(Error::file(path, "no cells"));
         }
+        config.step.check().map_err(|message| Error::file(path, format!("[step] {message}")))?;
         Ok(config)
     }
 
@@ -150,6 +187,28 @@ mod tests {
         let config = Config::load(&path).unwrap();
         assert!(config.corner("tt_025C_1v80").is_ok());
         assert!(config.corner("nokit_1v80").is_err());
+    }
+
+    #[test]
+    fn step_settings_just_past_each_limit_fail() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../imdel.toml");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let with = |key: &str, value: &str| {
+            let line = text.lines().find(|line| line.starts_with(&format!("{key} ="))).unwrap_or_else(|| panic!("no {key} line"));
+            Config::parse(&text.replace(line, &format!("{key} = {value}")), &path)
+        };
+        assert!(with("edge_divisions", "0").is_err());
+        assert!(with("edge_divisions", "0.001").is_ok());
+        assert!(with("min_step_ps", "-0.1").is_err());
+        assert!(with("near_zero_share", "1.0").is_ok());
+        assert!(with("near_zero_share", "1.001").is_err());
+        assert!(with("settle_level_pct", "1.99").is_ok());
+        assert!(with("settle_level_pct", "2.0").is_err());
+        assert!(with("settle_ns", "0").is_ok());
+        assert!(with("settle_ns", "-0.001").is_err());
+        assert!(with("reltol", "1e-3").is_ok());
+        assert!(with("reltol", "1.1e-3").is_err());
+        assert!(with("reltol", "0").is_err());
     }
 
     #[test]

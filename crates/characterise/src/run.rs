@@ -216,15 +216,7 @@ fn tasks(work: &[Work]) -> Vec<Task> {
 /// again with the other lost edges of its item, at most twice, with a
 /// shorter step. An edge whose coarse pass fails gets no fine run.
 pub fn measure(project: &Project, pool: &Pool, label: &str, work: &[Work]) -> Result<Vec<Vec<Measured>>> {
-    let tasks = tasks(work);
-    let setups: Vec<CellSetup> = work.iter().map(|(cell, corner, _, _)| project.setup(cell, corner)).collect::<Result<_>>()?;
-
-    // coarse pass over every edge
-    let coarse_timings: Vec<Timing> = tasks.iter().map(|task| setups[task.item].coarse_timing(&task.edge)).collect();
-    let everything: Vec<usize> = (0..tasks.len()).collect();
-    let coarse = run_pass(pool, &setups, work, &tasks, &everything, &coarse_timings, Pass::Coarse, label, |setup, job, index, edge, timing, values| {
-        setup.read_coarse(job, index, edge, timing, values)
-    })?;
+    let Coarsened { tasks, setups, timings: coarse_timings, values: coarse } = coarse_pass(project, pool, label, work)?;
 
     // fine pass over the edges that the coarse pass measured
     let step = &project.config.step;
@@ -266,15 +258,28 @@ pub fn measure(project: &Project, pool: &Pool, label: &str, work: &[Work]) -> Re
     Ok(out)
 }
 
-/// Run the coarse pass alone, for choosing points by their delay.
-pub fn measure_coarse(project: &Project, pool: &Pool, label: &str, work: &[Work]) -> Result<Vec<Vec<[Coarse; 2]>>> {
+/// The coarse pass over every edge of the work, with what it needs.
+struct Coarsened<'a> {
+    tasks: Vec<Task>,
+    setups: Vec<CellSetup<'a>>,
+    timings: Vec<Timing>,
+    values: Vec<Option<Result<Coarse>>>,
+}
+
+fn coarse_pass<'a>(project: &'a Project, pool: &Pool, label: &str, work: &'a [Work]) -> Result<Coarsened<'a>> {
     let tasks = tasks(work);
     let setups: Vec<CellSetup> = work.iter().map(|(cell, corner, _, _)| project.setup(cell, corner)).collect::<Result<_>>()?;
     let timings: Vec<Timing> = tasks.iter().map(|task| setups[task.item].coarse_timing(&task.edge)).collect();
     let everything: Vec<usize> = (0..tasks.len()).collect();
-    let coarse = run_pass(pool, &setups, work, &tasks, &everything, &timings, Pass::Coarse, label, |setup, job, index, edge, timing, values| {
+    let values = run_pass(pool, &setups, work, &tasks, &everything, &timings, Pass::Coarse, label, |setup, job, index, edge, timing, values| {
         setup.read_coarse(job, index, edge, timing, values)
     })?;
+    Ok(Coarsened { tasks, setups, timings, values })
+}
+
+/// Run the coarse pass alone, for choosing points by their delay.
+pub fn measure_coarse(project: &Project, pool: &Pool, label: &str, work: &[Work]) -> Result<Vec<Vec<[Coarse; 2]>>> {
+    let Coarsened { tasks, values: coarse, .. } = coarse_pass(project, pool, label, work)?;
 
     let mut out: Vec<Vec<[Coarse; 2]>> = work.iter().map(|_| Vec::new()).collect();
     for (pair, values) in tasks.chunks(2).zip(coarse.chunks(2)) {
