@@ -1,72 +1,81 @@
 # CI budget
 
-CI must finish within 60 minutes on a machine that may have only 2 cores, so the plan's budget is 40 minutes on 2 cores, 4,800 CPU seconds. This report replaces the plan's estimates with measurements where the part exists, and says which figures are still estimates.
-
-## CI steps
-
-Each step of `.ci/run` and `make test` was run on its own in a clean clone of commit 4159235, pinned to two cores with `taskset -c 0,1`, and timed with `/usr/bin/time`. The cargo registry was fetched afresh into the clone's own `CARGO_HOME`. The parse-speed benchmark ran on two other cores of the machine at the same time.
-
-| Step | Command | Wall on 2 cores (s) | CPU, user and system (s) |
-|---|---|---|---|
-| Python packages | the venv part of `.ci/run` | 29.9 | 29.6 |
-| build | `cargo build --release --locked` | 89.8 | 169.9 |
-| tests, with the Liberty round trip | `cargo test --release --locked` | 65.8 | 111.9 |
-| peer check's own tests | `python -m unittest python/test_peer_check.py` | 2.1 | 2.3 |
-| characterise three cells at tt_025C_1v80, empty cache | `make fresh-library` | 269.6 | 473.5 |
-| peer check over the 18 kit files | `make peer-check` (2 jobs) | 208.7 | 413.4 |
-| characterisation and peer check side by side, as `make test` runs them | `make -j 2 fresh-library peer-check` | 453.9 | 845.7 |
-| sign-off | `signoff run signoff/imdel.toml` | 5.9 | 7.8 |
-| total of `.ci/run` | | 647.5 | 1,167.2 |
-
-The two Liberty steps are new. The round trip, timed alone as `cargo test --release --locked -p liberty --test kit every_kit_corner_round_trips`, took 27.0 s wall and 28.5 CPU seconds for the 18 files, and runs on one core beside the other tests. The peer check costs 413 CPU seconds, almost all of it in liberty-parser and the comparison in Python (13 to 20 s a 12.8 MB file, and 72 s and 85 s for the two ccsnoise files, which peak at 713 MB and 743 MB). Characterisation keeps two cores busy only 1.76 times on its own, so the peer check runs beside it, and the pair takes 454 s against 478 s one after the other.
-
-Characterisation cost 474 CPU seconds here, against 260 at commit 73d9d95 in an earlier session. Run again on this machine with nothing else running, the step took 492 CPU seconds. The same step at commit 47fd303 and at this commit, run side by side on separate core pairs, took 457 and 460 CPU seconds and wrote identical libraries. The difference therefore lies in the machine, not in the code, and the budget should be read with figures from one machine.
+CI must finish within 60 minutes on a machine that may have only 2 cores, so the plan's budget is 40 minutes on 2 cores, 4,800 CPU seconds. This report replaces the plan's estimates with measurements where the part exists, and says which figures are still estimates. Every figure names its command and commit. All runs are on this machine (8 cores), and CPU seconds are user plus system time from `/usr/bin/time`, children included.
 
 ## Cost of one table point
 
-`imdel cost` at commit 49abf2a ran each cell's first arc at the kit's smallest, middle and largest slew and load (9 points) in one deck, with one ngspice run at a time and no cache, under the step rule of `reports/step_rule.md` (the ramp over 50, at most 0.5 ps). The model load is a deck that loads the cell and the models and solves one operating point.
+`imdel cost` runs each cell's first arc at the smallest, middle and largest slew and load of its index (9 points), with one ngspice run at a time and no cache. It first times a deck that only loads the cell and the models and solves one operating point. The cost of a point is the CPU time of the decks less their model loads, divided by the points, and covers both edges of the point.
 
-| Cell | Model load (s) | CPU a point, both edges (s) |
-|---|---|---|
-| inv_1 | 4.68 | 0.234 |
-| inv_8 | 4.58 | 1.111 |
-| nand2_1 | 4.73 | 0.429 |
-| nand2_8 | 6.23 | 2.514 |
-| nor2_1 | 6.09 | 0.372 |
-| nor2_8 | 6.80 | 2.601 |
+Before, at commit 49abf2a, a deck loaded the whole tt section of the combined models, one transient gave both edges, and the largest step was the input ramp over 50, at most 0.5 ps. After, at commit fa6e6fb (`taskset -c 0 imdel cost --cells ...`, refined indices), a deck loads only the section's `.param` lines and continuous includes, and each edge runs from DC in a coarse pass and in a fine pass whose step follows the output edge (`reports/step_rule.md`).
 
-The x8 cells cost five to seven times the x1 cell of the same kind. Their transients at large loads run up to 25 ns at the 0.5 ps step cap, which is the likely place to save time. How much of the cost lies there has not been measured.
+| Cell | Model load before (s) | Model load after (s) | CPU a point before (s) | Coarse pass after (s) | Fine pass after (s) | CPU a point after (s) | Ratio |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 4.68 | 0.22 | 0.234 | 0.006 | 0.013 | 0.019 | 12 |
+| inv_8 | 4.58 | 0.20 | 1.111 | 0.020 | 0.077 | 0.097 | 11 |
+| nand2_1 | 4.73 | 0.14 | 0.429 | 0.004 | 0.038 | 0.042 | 10 |
+| nand2_8 | 6.23 | 0.27 | 2.514 | 0.058 | 0.131 | 0.189 | 13 |
+| nor2_1 | 6.09 | 0.13 | 0.372 | 0.007 | 0.070 | 0.077 | 5 |
+| nor2_8 | 6.80 | 0.27 | 2.601 | 0.060 | 0.278 | 0.338 | 8 |
+
+The clock of `/proc` counts in 0.01 s, so a figure a point is good to about 0.002 s. The load of an x8 cell includes its larger operating point.
+
+The targets of the issue were a model load of at most 0.5 s (met, 0.13 to 0.27 s) and a nand2_8 point of at most 0.1 CPU seconds (missed, 0.189 s). The probe behind the target measured 44 times; the rule as built saves 13 times on nand2_8. The reason found is the length of the fine window in steps. The fine pass of nand2_8 takes about 0.37 ms a step, and a point takes about 570 steps for its two edges. About 40 of them cross each output edge. The rest lie where the output does not move: before the output starts at slow input slews (at 1.5 ns, two thirds of the steps of a small-load edge), and in the settling after it, which the deck must see to check that the output settled. A step tied to the output edge cannot grow there, because ngspice takes one largest step for the whole transient. Edges whose delay is near zero are dearer still: the near-zero term's 0.1 ps floor over a 1.5 ns ramp is about 12,000 steps.
+
+## Characterisation of the six cells at one supply
+
+`imdel characterise` at commit fa6e6fb, from an empty cache (`rm -rf build/cache build/lib build/netlists build/runs`), writes the six cells at tt_025C_1v80, 2,250 points on the refined 15 by 15 grids. The coarse pass was cut into 35 decks and the fine pass into 36, taken largest first.
+
+| Workers | Command | Wall (s) | CPU (s) |
+|---|---|---|---|
+| 8 | `imdel characterise` | 55.9 | 396.8 |
+| 2 | `taskset -c 0,1 imdel --jobs 2 characterise` | 182.6 | 363.0 |
+
+The target of 60 s wall on 8 workers is met. The two runs cut their decks differently and wrote byte-identical libraries. On 8 workers the cores were busy 7.1 times on average, and on 2 workers 1.99 times. The same run at commit e13550f, with ngspice's default Newton tolerance, took 49.2 s and 363.6 CPU seconds on 8 workers.
+
+Grid refinement of the six cells from the kit's indices (`imdel grid` at commit 1dd301d, 8 workers, three passes) took 310 s wall and 2,325 CPU seconds. The step-rule study of the six cells (`imdel step-rule`, first run from an empty cache, 8 workers) took 139 s wall and 1,030 CPU seconds. Neither runs in CI.
+
+## CI steps
+
+Each step of `.ci/run` and `make test` was run on its own in a clean clone of commit 4b09fea, pinned to two cores with `taskset -c 0,1`, and timed with `/usr/bin/time`. The cargo registry was fetched afresh into the clone's own `CARGO_HOME`.
+
+| Step | Command | Wall on 2 cores (s) | CPU, user and system (s) |
+|---|---|---|---|
+| Python packages | the venv part of `.ci/run` | 33.7 | 32.7 |
+| build | `cargo build --release --locked` | 96.8 | 182.6 |
+| tests, with the Liberty round trip and the ngspice tests | `cargo test --release --locked` | 95.1 | 139.6 |
+| peer check's own tests | `python -m unittest python/test_peer_check.py` | 1.7 | 1.9 |
+| characterise six cells at tt_025C_1v80, empty cache | `make fresh-library` | 155.7 | 308.9 |
+| characterisation and peer check side by side, as `make test` runs them | `make -j 2 fresh-library peer-check` | 434.4 | 863.0 |
+| sign-off | `signoff run signoff/imdel.toml` | 10.1 | 15.1 |
+| total of `.ci/run` | | 671.8 | 1,234.9 |
+
+The total counts the pair and not the characterisation on its own. Characterisation alone cost 309 CPU seconds here against 363 in the 2-worker run above at commit fa6e6fb, which renders the same decks, so figures on this machine vary by about 15 % from run to run. The pair costs about what it did at commit 4159235 (846 CPU seconds), although characterisation alone is 165 CPU seconds cheaper, so running the two side by side on two cores costs CPU time that neither costs alone.
+
+The tests grew by about 28 CPU seconds against commit 4159235: the stack-history deck of nor2_1 and nor2_8 at a 0.05 ps step (about 20 s), the comparison of the whole tt section with its continuous part (about 9 s, nearly all of it the whole section's load) and the coarse-pass failure case.
 
 ## Whole set and CI sample
 
-`imdel grid` (commit 49abf2a) took all three x1 cells to its limit of 15 points an axis, so a table holds 225 points. The x8 cells are not refined yet and are assumed to reach the same size. The low flavour is not built and is assumed to cost as much as the high one.
+The six high-flavour cells at one supply cost 363 CPU seconds on 2 workers. The low flavour is not built and is assumed to cost as much as the high one, and every supply as much as 1.80 V, since the step follows the output edge at any supply.
 
-| Cell | Arcs | Points a supply | CPU a supply and flavour (s) |
-|---|---|---|---|
-| inv_1 | 1 | 225 | 57 |
-| inv_8 | 1 | 225 | 255 |
-| nand2_1 | 2 | 450 | 198 |
-| nand2_8 | 2 | 450 | 1,138 |
-| nor2_1 | 2 | 450 | 174 |
-| nor2_8 | 2 | 450 | 1,177 |
-| all six | 10 | 2,250 | 2,998 |
-
-The whole set at two flavours and five supplies is about 30,000 CPU seconds, six times the CI budget, so CI must sample as the plan says.
+| Set | CPU on 2 cores (s) |
+|---|---|
+| six cells, one flavour, one supply (measured, the larger of the two runs) | 363 |
+| twelve cells at five supplies (estimate) | 3,630 |
 
 The rest of CI is still the plan's estimate, except the steps measured above.
 
 | Work | CPU (s) | Source |
 |---|---|---|
-| build, tests less the round trip, and Python packages | 285 | measured |
-| Liberty round trip and peer check | 442 | measured |
+| build, tests, Python packages and the peer check's own tests | 357 | measured at 4b09fea |
+| Liberty peer check | 413 | measured at 4159235 |
 | scale and unseen points at 1v72 and 1v62 | 100 | plan estimate |
 | gate-voltage data | 150 | plan estimate |
 | droop reference | 750 | plan estimate |
 | ring reference | 60 | plan estimate |
 | sign-off with the four faults | 900 | plan estimate |
-| total | 2,687 | |
+| total | 2,730 | |
 
-That leaves about 2,110 CPU seconds for the sample at every supply. The plan's example sample (inv_1, nand2_8 and nor2_1 of each flavour) would cost 13,700 CPU seconds and does not fit. At these point costs, inv_1 and nor2_1 of both flavours at every supply (2,310 CPU seconds) no longer fit either. The point costs come from the earlier session, whose machine ran the characterisation step about 1.8 times faster than this one, so on this machine the gap is larger. A sample with both drives needs the cheaper output-edge step rule, which a probe measured 8 to 44 times cheaper a point. The choice belongs to the supply-grid step, and `plan:supplies/*` on the pending list keeps the CI sample open until then.
+That leaves about 2,070 CPU seconds for characterisation at every supply. The whole set of twelve cells at five supplies, about 3,630 CPU seconds, does not fit, so CI still samples. The plan's example sample, inv_1, nand2_8 and nor2_1 of each flavour at every supply, is about 1,420 CPU seconds (their share, 39 %, of the six cells' cost, from the table of points above and the refined grids, times two flavours and five supplies) and fits. The choice of the sample belongs to the supply-grid step, and `plan:supplies/*` on the pending list keeps it open until then.
 
 ## Share of the 5 % bound
 
@@ -74,9 +83,9 @@ The stage-delay gate under droop has the same 5 % or 2 ps bound as sign-off's ar
 
 | Source | Share | Status |
 |---|---|---|
-| time step against a 0.25 ps step | 0.2 % | measured worst 0.181 % (`reports/step_rule.md`, commit 49abf2a) |
-| table interpolation between grid points | 1.25 % or 0.5 ps target | measured worst 2.46 times the target, 3.1 %, on inv_1 at tt_025C_1v80 (`reports/grid.md`, commit 49abf2a); every cell is at the 15-point limit |
+| time step against a 0.05 ps step | 0.2 % or 0.004 ps | measured worst 0.68 of it, 0.136 % (`reports/step_rule.md`, commit fa6e6fb) |
+| table interpolation between grid points | 1.25 % or 0.5 ps target | measured worst 2.61 times the target on nor2_8 at tt_025C_1v80 (`reports/grid.md`, commit 1dd301d); every cell is at the 15-point limit |
 | interpolation between supplies | 1 % | plan estimate, measured with scale |
-| ramp input against a real driver's edge | the rest | measured with the droop study as the no-noise stage error |
+| ramp input against a real driver's edge | the rest | measured with the driver waveform as the no-noise stage error |
 
-The interpolation target is missed at 67 to 98 interval midpoints of each x1 cell, all of them below sign-off's 5 % or 2 ps. These midpoints lie mostly at the slow end of the slew axis, where the axis has no room left.
+The interpolation target is missed at 51 to 98 interval midpoints of each cell, all of them below sign-off's 5 % or 2 ps, whose `arcs` check passed all 90 items at commit fa6e6fb.
