@@ -53,7 +53,7 @@ Every edge runs twice. The coarse pass lets ngspice choose its own steps and mea
    * - Newton tolerance
      - ``reltol`` 1e-4 in both passes
 
-A step tied to the output edge keeps about 40 steps across every output transition, whether it takes 5 ps or 1.2 ns, and does not force sub-picosecond steps through nanoseconds of slow output as a step tied to the input ramp does. The near-zero term exists because a delay close to zero is a small difference of two crossing times, and its floor keeps the step from collapsing when the delay is almost exactly zero. ``reports/step_rule.md`` holds the study behind the rule: every cell at the corners and middle of its index and at one near-zero-delay point, against a 0.05 ps step, must move no delay or slew by more than 0.2 % or 0.004 ps, whichever is larger. In the run at commit fa6e6fb the largest change was 0.68 of that bound (nor2_8, A to Y falling at 10 ps and 433 fF, 0.136 %).
+A step tied to the output edge keeps about 40 steps across every output transition, whether it takes 5 ps or 1.2 ns, and does not force sub-picosecond steps through nanoseconds of slow output as a step tied to the input ramp does. The near-zero term exists because a delay close to zero is a small difference of two crossing times, and its floor keeps the step from collapsing when the delay is almost exactly zero. ``reports/step_rule.md`` holds the study behind the rule: every cell at the corners and middle of its index and at one near-zero-delay point, against a 0.05 ps step, must move no delay or slew by more than 0.2 % or 0.004 ps, whichever is larger. In the run at commit d088386 the largest change was 0.68 of that bound (nor2_8, A to Y falling at 10 ps and 433 fF, 0.136 %).
 
 The Newton tolerance is tightened because at ngspice's default of 1e-3 the waveform carries an error that shrinks only in proportion to the step. At the near-zero point of nor2_8 (2.3 ps at 1.5 ns and 3.2 fF) the delay moved by 0.016 ps between a 0.1 ps and a 0.05 ps step, four times the study's bound. At 1e-4 the same two steps agree within 0.001 ps. The six cells' characterisation from an empty cache took 397 CPU seconds at 1e-4 against 364 at the default, both on 8 workers.
 

@@ -32,7 +32,7 @@ The targets of the issue were a model load of at most 0.5 s (met, 0.13 to 0.27 s
 
 The target of 60 s wall on 8 workers is met. The two runs cut their decks differently and wrote byte-identical libraries. On 8 workers the cores were busy 7.1 times on average, and on 2 workers 1.99 times. The same run at commit e13550f, with ngspice's default Newton tolerance, took 49.2 s and 363.6 CPU seconds on 8 workers.
 
-Grid refinement of the six cells from the kit's indices (`imdel grid` at commit 1dd301d, 8 workers, three passes) took 310 s wall and 2,325 CPU seconds. The step-rule study of the six cells (`imdel step-rule`, first run from an empty cache, 8 workers) took 139 s wall and 1,030 CPU seconds. Neither runs in CI.
+Grid refinement of the six cells from the kit's indices (`imdel grid` at commit 1dd301d, 8 workers, three passes) took 310 s wall and 2,325 CPU seconds. The step-rule study of the six cells (`imdel step-rule` at commit d088386, from an empty cache, 8 workers) took 140 s wall and 1,027 CPU seconds. Neither runs in CI.
 
 ## CI steps
 
@@ -83,7 +83,7 @@ The stage-delay gate under droop has the same 5 % or 2 ps bound as sign-off's ar
 
 | Source | Share | Status |
 |---|---|---|
-| time step against a 0.05 ps step | 0.2 % or 0.004 ps | measured worst 0.68 of it, 0.136 % (`reports/step_rule.md`, commit fa6e6fb) |
+| time step against a 0.05 ps step | 0.2 % or 0.004 ps | measured worst 0.68 of it, 0.136 % (`reports/step_rule.md`, commit d088386) |
 | table interpolation between grid points | 1.25 % or 0.5 ps target | measured worst 2.61 times the target on nor2_8 at tt_025C_1v80 (`reports/grid.md`, commit 1dd301d); every cell is at the 15-point limit |
 | interpolation between supplies | 1 % | plan estimate, measured with scale |
 | ramp input against a real driver's edge | the rest | measured with the driver waveform as the no-noise stage error |

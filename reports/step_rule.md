@@ -6,7 +6,7 @@ Each edge of a point is its own transient from a settled DC state, run twice. Th
 
 The study runs every cell at tt_025C_1v80 with the rule and with a 0.05 ps largest step, at the fastest, middle and slowest slews of its index and at its smallest, middle and largest loads, on every arc. It adds one point whose delay is near zero: among the slowest slew at the three smallest loads and the midpoints between them, on the first arc, the point whose coarse delay is the smallest share of its output edge (marked 0 below). A value passes within 0.2 % or 0.004 ps, whichever is larger.
 
-Command: `imdel step-rule` at commit fa6e6fb, with ngspice-45 : Circuit level simulation program.
+Command: `imdel step-rule` at commit d088386, with ngspice-45 : Circuit level simulation program.
 
 | cell | values | rule steps (ps) | worst change (ps) | worst change (%) | of the bound | result |
 |---|---|---|---|---|---|---|
