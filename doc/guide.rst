@@ -4,7 +4,7 @@ IMDEL user guide
 Design
 ------
 
-IMDEL turns the sky130 hd cells' transistor netlists into NLDM Liberty tables by simulating them in ngspice. Each cell is simulated with the kit's own subcircuit and the kit's combined device models (``libs.tech/combined/sky130.lib.spice``, section ``tt``), the same models that sign-off simulates with. A deck carries only the continuous part of that section: its ``.param`` lines and its includes under ``continuous/``, which the ``spice`` crate reads from the section itself. The legacy includes of the section (``corners/`` and ``rescap/``) define none of the FET models the cells use, so the results are the same, and the models load in about 0.2 s instead of about 9 s. ``crates/spice/tests/models.rs`` runs one inv_1 deck both ways and requires identical measurements. The kit's shipped Liberty file is read for its header (units, thresholds, slew derating, templates, operating conditions, the driver waveform) and for each cell's pins, function and index grid. No table value of the kit is read into a written library.
+IMDEL turns the sky130 hd cells' transistor netlists into NLDM Liberty tables by simulating them in ngspice. Each cell is simulated with the kit's own subcircuit and the kit's combined device models (``libs.tech/combined/sky130.lib.spice``, section ``tt``), the same models that sign-off simulates with. A deck carries only the continuous part of that section: its ``.param`` lines and its includes under ``continuous/``, which the ``spice`` crate reads from the section itself. The legacy includes of the section (``corners/`` and ``rescap/``) define none of the FET models the cells use, so the results are the same, and the models load in about 0.2 s instead of about 9 s (``crates/spice/tests/models.rs`` prints both load times). ``crates/spice/tests/models.rs`` runs one inv_1 deck both ways and requires identical measurements. The kit's shipped Liberty file is read for its header (units, thresholds, slew derating, templates, operating conditions, the driver waveform) and for each cell's pins, function and index grid. No table value of the kit is read into a written library.
 
 The work is split into crates that each read the files written by the one before.
 
@@ -55,7 +55,7 @@ Every edge runs twice. The coarse pass lets ngspice choose its own steps and mea
 
 A step tied to the output edge keeps about 40 steps across every output transition, whether it takes 5 ps or 1.2 ns, and does not force sub-picosecond steps through nanoseconds of slow output as a step tied to the input ramp does. The near-zero term exists because a delay close to zero is a small difference of two crossing times, and its floor keeps the step from collapsing when the delay is almost exactly zero. ``reports/step_rule.md`` holds the study behind the rule: every cell at the corners and middle of its index and at one near-zero-delay point, against a 0.05 ps step, must move no delay or slew by more than 0.2 % or 0.004 ps, whichever is larger. In the run at commit d088386 the largest change was 0.68 of that bound (nor2_8, A to Y falling at 10 ps and 433 fF, 0.136 %).
 
-The Newton tolerance is tightened because at ngspice's default of 1e-3 the waveform carries an error that shrinks only in proportion to the step. At the near-zero point of nor2_8 (2.3 ps at 1.5 ns and 3.2 fF) the delay moved by 0.016 ps between a 0.1 ps and a 0.05 ps step, four times the study's bound. At 1e-4 the same two steps agree within 0.001 ps. The six cells' characterisation from an empty cache took 397 CPU seconds at 1e-4 against 364 at the default, both on 8 workers.
+The Newton tolerance is tightened because at ngspice's default of 1e-3 the waveform carries an error that shrinks only in proportion to the step. In ``tests/cases/characterise/nor2_8_reltol.sp``, a near-zero delay of nor2_8 (about 2.25 ps at 1.5 ns and 3.15 fF) moves by 0.016 ps between a 0.1 ps and a 0.05 ps step, four times the study's bound, and by 0.008 ps between 0.05 and 0.025 ps. At 1e-4 the 0.1 and 0.05 ps steps agree within 0.0011 ps. The deck prints these delays when you run it in ngspice with ``PDK_ROOT`` replaced by the kit's path. The six cells' characterisation from an empty cache took 397 CPU seconds at 1e-4 (commit fa6e6fb) against 364 at the default (commit e13550f), both on 8 workers.
 
 The points of every cell at a corner are cut into decks by their estimated cost (devices times steps), about four decks a worker in each pass, and the decks are handed to the workers largest first. A deck holds edges of one cell, so the models load once a deck.
 

@@ -273,7 +273,7 @@ fn study(project: &Project, pool: &spice::Pool, names: &[String], report: &Path)
          The fine pass stops {} output edges (20 to 80 % times) after it, and the edge that measures the pin charge never before the input ramp ends. Its largest step is the output's 20 to 80 % time over {}. \
          Where the delay is under {} of that time, the step is also kept below max(|delay|, {} ps) over {}, and no step is under {} ps. \
          The deck checks that the output has settled within 2 % of the rail at the end of the fine pass. \
-         Both passes run with ngspice's relative tolerance `reltol` at {}. At ngspice's default of 1e-3 the waveform carries an error that shrinks with the step, about 0.16 ps for every ps of step at a near-zero delay of nor2_8, so the 0.1 ps floor moved that delay by 0.016 ps against a 0.05 ps step.\n\n",
+         Both passes run with ngspice's relative tolerance `reltol` at {}. At ngspice's default of 1e-3 the waveform carries an error that shrinks only in proportion to the step: the near-zero delay of nor2_8 in `tests/cases/characterise/nor2_8_reltol.sp` moves by 0.016 ps from a 0.1 ps to a 0.05 ps step and by 0.008 ps from 0.05 to 0.025 ps, and at 1e-4 by 0.001 ps from 0.1 to 0.05 ps.\n\n",
         step.coarse_divisions,
         step.settle_ns,
         step.settle_floor_ps,

@@ -19,7 +19,7 @@ Before, at commit 49abf2a, a deck loaded the whole tt section of the combined mo
 
 The clock of `/proc` counts in 0.01 s, so a figure a point is good to about 0.002 s. The load of an x8 cell includes its larger operating point.
 
-The targets of the issue were a model load of at most 0.5 s (met, 0.13 to 0.27 s) and a nand2_8 point of at most 0.1 CPU seconds (missed, 0.189 s). The probe behind the target measured 44 times; the rule as built saves 13 times on nand2_8. The reason found is the length of the fine window in steps. The fine pass of nand2_8 takes about 0.37 ms a step, and a point takes about 570 steps for its two edges. About 40 of them cross each output edge. The rest lie where the output does not move: before the output starts at slow input slews (at 1.5 ns, two thirds of the steps of a small-load edge), and in the settling after it, which the deck must see to check that the output settled. A step tied to the output edge cannot grow there, because ngspice takes one largest step for the whole transient. Edges whose delay is near zero are dearer still: the near-zero term's 0.1 ps floor over a 1.5 ns ramp is about 12,000 steps.
+The targets of the issue were a model load of at most 0.5 s (met, 0.13 to 0.27 s) and a nand2_8 point of at most 0.1 CPU seconds (missed, 0.189 s). The probe behind the target measured 44 times; the rule as built saves 13 times on nand2_8. The reason found is the length of the fine window in steps. The fine deck of nand2_8 that `imdel cost` wrote at fa6e6fb, run again alone with ngspice's `rusage`, accepted 4,937 time points for its 18 edges in 1.27 CPU seconds after the model load: about 0.26 ms a step and 550 steps a point. About 40 of them cross each output edge. The rest lie where the output does not move: before the output starts at slow input slews (at 1.5 ns, two thirds of the steps of a small-load edge), and in the settling after it, which the deck must see to check that the output settled. A step tied to the output edge cannot grow there, because ngspice takes one largest step for the whole transient. Edges whose delay is near zero are dearer still: the near-zero term's 0.1 ps floor over a 1.5 ns ramp is about 12,000 steps.
 
 ## Characterisation of the six cells at one supply
 
