@@ -7,7 +7,7 @@ PYTHON := $(CURDIR)/build/venv/bin/python
 KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 JOBS := $(shell nproc)
 
-.PHONY: all build libraries grid step-rule cost test fresh-library peer-check clean
+.PHONY: all build libraries waveform grid step-rule cost paths test fresh-library peer-check clean
 
 all: libraries
 
@@ -18,7 +18,14 @@ build:
 libraries: build
 	$(IMDEL) characterise
 	mkdir -p lib
-	for corner in $(CORNERS); do cp build/lib/imdel_$$corner.lib lib/; done
+	for corner in $(CORNERS); do \
+		cp build/lib/imdel_$$corner.lib lib/; \
+		cp build/lib/imdel_$$corner.pins.md reports/pins_$$corner.md; \
+	done
+
+# measure real gate edges; writes grids/driver.toml and reports/waveform.*
+waveform: build
+	$(IMDEL) waveform
 
 grid: build
 	$(IMDEL) grid

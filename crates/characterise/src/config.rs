@@ -13,6 +13,7 @@ pub struct Config {
     pub cells: Cells,
     pub grid: GridSettings,
     pub step: StepSettings,
+    pub waveform: WaveformSettings,
     pub seeds: Seeds,
     pub paths: Paths,
 }
@@ -105,6 +106,45 @@ impl StepSettings {
     }
 }
 
+/// The driver-waveform study: drivers, receivers, loads and supplies.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct WaveformSettings {
+    pub shapes: PathBuf,
+    pub supplies: Vec<f64>,
+    pub pre_drivers: Vec<String>,
+    pub receivers: Vec<String>,
+    pub loads_ff: Vec<f64>,
+    pub input_slews_ps: Vec<f64>,
+    pub receiver_load_ff: f64,
+    pub step_ps: f64,
+    pub window_ns: f64,
+    pub tail_limit: f64,
+}
+
+impl WaveformSettings {
+    pub fn check(&self) -> std::result::Result<(), String> {
+        let lists = [("supplies", &self.supplies), ("loads_ff", &self.loads_ff), ("input_slews_ps", &self.input_slews_ps)];
+        for (name, values) in lists {
+            if values.is_empty() || values.iter().any(|value| !(*value > 0.0 && value.is_finite())) {
+                return Err(format!("[waveform] {name} must be a list of values above 0"));
+            }
+        }
+        if self.pre_drivers.is_empty() || self.receivers.is_empty() {
+            return Err("[waveform] needs pre_drivers and receivers".into());
+        }
+        for (name, value) in [("receiver_load_ff", self.receiver_load_ff), ("step_ps", self.step_ps), ("window_ns", self.window_ns)] {
+            if !(value > 0.0 && value.is_finite()) {
+                return Err(format!("[waveform] {name} must be above 0, not {value}"));
+            }
+        }
+        if !(self.tail_limit > 0.0 && self.tail_limit < 1.0) {
+            return Err(format!("[waveform] tail_limit must lie in (0, 1), not {}", self.tail_limit));
+        }
+        Ok(())
+    }
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Seeds {
@@ -135,6 +175,7 @@ impl Config {
             return Err(Error::file(path, "no cells"));
         }
         config.step.check().map_err(|message| Error::file(path, format!("[step] {message}")))?;
+        config.waveform.check().map_err(|message| Error::file(path, message))?;
         Ok(config)
     }
 
@@ -209,6 +250,11 @@ mod tests {
         assert!(with("reltol", "1e-3").is_ok());
         assert!(with("reltol", "1.1e-3").is_err());
         assert!(with("reltol", "0").is_err());
+        assert!(with("tail_limit", "0.999").is_ok());
+        assert!(with("tail_limit", "1.0").is_err());
+        assert!(with("window_ns", "0").is_err());
+        assert!(with("loads_ff", "[1, 0]").is_err());
+        assert!(with("loads_ff", "[]").is_err());
     }
 
     #[test]

@@ -3,6 +3,7 @@
 use crate::config::{Corner, StepSettings};
 use crate::kit::{KitCell, Subcircuit, Thresholds};
 use crate::logic::{sensitise, Expr, Sense};
+use crate::waveform::{EdgeShapes, Shape};
 use crate::{Error, Result};
 use spice::{Job, Measurements, Models, Template};
 use std::collections::BTreeMap;
@@ -127,7 +128,10 @@ pub struct Coarse {
 pub struct EdgeValues {
     pub delay: f64,
     pub transition: f64,
+    /// the pin charge to the pin's own 50 % crossing over half the swing, in pF
     pub charge: Option<f64>,
+    /// the whole edge's pin charge over the swing, in pF, a reported figure
+    pub charge_settled: Option<f64>,
     pub max_step: f64,
 }
 
@@ -140,6 +144,7 @@ pub struct Measured {
     pub rise_transition: f64,
     pub fall_transition: f64,
     pub capacitance: Option<(f64, f64)>,
+    pub settled_capacitance: Option<(f64, f64)>,
     pub fall_step: f64,
     pub rise_step: f64,
 }
@@ -153,6 +158,7 @@ impl Measured {
             rise_transition: fall.transition,
             fall_transition: rise.transition,
             capacitance: rise.charge.zip(fall.charge),
+            settled_capacitance: rise.charge_settled.zip(fall.charge_settled),
             fall_step: rise.max_step,
             rise_step: fall.max_step,
         }
@@ -232,10 +238,10 @@ impl Timing {
     }
 }
 
-/// Coarse pass: the edge waits the ramp and a settling time that grows with
-/// the load, and ngspice chooses its own steps within a fiftieth of the window.
-pub fn coarse_timing(step: &StepSettings, thresholds: &Thresholds, slew: f64, load: f64, largest_load: f64) -> Timing {
-    let ramp = thresholds.ramp(slew);
+/// Coarse pass: the edge waits the input edge (`ramp` ns from rail to rail)
+/// and a settling time that grows with the load, and ngspice chooses its own
+/// steps within a fiftieth of the window.
+pub fn coarse_timing(step: &StepSettings, ramp: f64, load: f64, largest_load: f64) -> Timing {
     let settle = (step.settle_ns * load / largest_load).max(step.settle_floor_ps * 1e-3);
     let first_edge = step.lead_ps * 1e-3;
     let stop = first_edge + ramp + settle;
@@ -278,6 +284,7 @@ pub struct CellSetup<'a> {
     pub step: &'a StepSettings,
     pub models: &'a Models,
     pub decks: &'a Decks,
+    pub shapes: &'a EdgeShapes,
     pub sides: BTreeMap<String, BTreeMap<String, bool>>,
 }
 
@@ -290,6 +297,7 @@ impl<'a> CellSetup<'a> {
         step: &'a StepSettings,
         models: &'a Models,
         decks: &'a Decks,
+        shapes: &'a EdgeShapes,
     ) -> Result<CellSetup<'a>> {
         let function = Expr::parse(&cell.function).map_err(|error| Error::Input(format!("{}: {error}", cell.name)))?;
         let mut sides = BTreeMap::new();
@@ -305,15 +313,39 @@ impl<'a> CellSetup<'a> {
                 return Err(Error::Input(format!("{}: subcircuit port {port} is neither a pin nor a supply", cell.name)));
             }
         }
-        Ok(CellSetup { cell, subcircuit, corner, thresholds, step, models, decks, sides })
+        Ok(CellSetup { cell, subcircuit, corner, thresholds, step, models, decks, shapes, sides })
     }
 
     fn largest_load(&self) -> f64 {
         self.cell.loads.iter().copied().fold(f64::MIN, f64::max)
     }
 
+    /// The input shape of an edge: a rising input is driven like a rising
+    /// gate output.
+    pub fn shape(&self, input: InputEdge) -> &Shape {
+        match input {
+            InputEdge::Rise => &self.shapes.rise,
+            InputEdge::Fall => &self.shapes.fall,
+        }
+    }
+
+    /// The 20 to 80 % time of the input edge at a slew, in ns.
+    fn span(&self, slew: f64) -> f64 {
+        slew * self.thresholds.slew_derate
+    }
+
+    /// From the start of the input edge to its crossing of the input threshold, in ns.
+    pub fn input_crossing(&self, edge: &Edge) -> f64 {
+        let share = match edge.input {
+            InputEdge::Rise => self.thresholds.input_rise / 100.0,
+            InputEdge::Fall => 1.0 - self.thresholds.input_fall / 100.0,
+        };
+        self.shape(edge.input).time_at(share, self.span(edge.slew))
+    }
+
     pub fn coarse_timing(&self, edge: &Edge) -> Timing {
-        coarse_timing(self.step, self.thresholds, edge.slew, edge.load, self.largest_load())
+        let ramp = self.shape(edge.input).duration(self.span(edge.slew));
+        coarse_timing(self.step, ramp, edge.load, self.largest_load())
     }
 
     /// A deck that loads the cell and its models, solves the operating point
@@ -347,11 +379,13 @@ impl<'a> CellSetup<'a> {
                 InputEdge::Rise => (0.0, vdd),
                 InputEdge::Fall => (vdd, 0.0),
             };
-            let ramp = format!(
-                "0 {start} {first}n {start} {top}n {end}",
-                first = ns(timing.first_edge),
-                top = ns(timing.first_edge + timing.ramp),
-            );
+            let shaped: Vec<String> = self
+                .shape(edge.input)
+                .pwl(timing.first_edge, self.span(edge.slew), start, end)
+                .iter()
+                .map(|(time, volts)| format!("{}n {volts:.6}", ns(*time)))
+                .collect();
+            let ramp = format!("0 {start} {}", shaped.join(" "));
             let side: Vec<String> = sides
                 .iter()
                 .map(|(pin, high)| {
@@ -412,8 +446,10 @@ impl<'a> CellSetup<'a> {
                         charge_values.insert("edge".to_string(), id.clone());
                         charge_values.insert("pin".to_string(), edge.pin.clone());
                         charge_values.insert("first_edge".to_string(), ns(timing.first_edge));
+                        charge_values.insert("half".to_string(), ns(timing.first_edge + self.input_crossing(edge)));
                         charge_values.insert("end".to_string(), ns(timing.end()));
                         expect.push(format!("{id}_charge"));
+                        expect.push(format!("{id}_charge_settled"));
                         self.decks.charge.render(&charge_values)?
                     } else {
                         String::new()
@@ -498,22 +534,29 @@ impl<'a> CellSetup<'a> {
         if transition <= 0.0 {
             return Err(Error::Measure(format!("{}: the slew is not positive", place())));
         }
-        let charge = if edge.charge {
-            // the source delivers charge on the rising edge, so its current is negative there
-            let charge = get("charge")?;
+        // the source delivers charge on the rising edge, so its current is negative there
+        let capacitance = |name: &str, swing: f64| -> Result<f64> {
+            let charge = get(name)?;
             let capacitance = match edge.input {
                 InputEdge::Rise => -charge,
                 InputEdge::Fall => charge,
-            } / vdd
+            } / swing
                 * 1e12;
             if capacitance <= 0.0 {
-                return Err(Error::Measure(format!("{}: pin charge has the wrong sign ({capacitance} pF)", place())));
+                return Err(Error::Measure(format!("{}: pin charge {name} has the wrong sign ({capacitance} pF)", place())));
             }
-            Some(capacitance)
-        } else {
-            None
+            Ok(capacitance)
         };
-        Ok(EdgeValues { delay: get("delay")? * 1e9, transition, charge, max_step: timing.step })
+        let (charge, charge_settled) = if edge.charge {
+            let share = match edge.input {
+                InputEdge::Rise => self.thresholds.input_rise,
+                InputEdge::Fall => 100.0 - self.thresholds.input_fall,
+            } / 100.0;
+            (Some(capacitance("charge", share * vdd)?), Some(capacitance("charge_settled", vdd)?))
+        } else {
+            (None, None)
+        };
+        Ok(EdgeValues { delay: get("delay")? * 1e9, transition, charge, charge_settled, max_step: timing.step })
     }
 }
 
@@ -553,20 +596,6 @@ pub fn cut_decks(groups: &[usize], costs: &[f64], target: f64) -> Vec<Vec<usize>
 mod tests {
     use super::*;
 
-    fn thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 50.0,
-            input_fall: 50.0,
-            output_rise: 50.0,
-            output_fall: 50.0,
-            slew_lower_rise: 20.0,
-            slew_upper_rise: 80.0,
-            slew_lower_fall: 20.0,
-            slew_upper_fall: 80.0,
-            slew_derate: 1.0,
-        }
-    }
-
     pub(crate) fn step() -> StepSettings {
         StepSettings {
             edge_divisions: 40.0,
@@ -590,11 +619,11 @@ mod tests {
 
     #[test]
     fn coarse_window_is_the_ramp_and_a_settling_time_with_a_floor() {
-        let timing = coarse_timing(&step(), &thresholds(), 0.06, 0.01, 0.1);
+        let timing = coarse_timing(&step(), 0.1, 0.01, 0.1);
         assert!((timing.ramp - 0.1).abs() < 1e-12);
         assert!((timing.stop - (0.02 + 0.1 + 1.0)).abs() < 1e-12);
         assert!((timing.step - timing.stop / 50.0).abs() < 1e-12);
-        let timing = coarse_timing(&step(), &thresholds(), 0.01, 0.0005, 0.18);
+        let timing = coarse_timing(&step(), 0.01 / 0.6, 0.0005, 0.18);
         assert!((timing.stop - timing.first_edge - (0.01 / 0.6 + 0.1)).abs() < 1e-12);
     }
 
@@ -637,7 +666,7 @@ mod tests {
 
     #[test]
     fn fine_window_ends_an_output_edge_past_the_settling_time() {
-        let coarse_window = coarse_timing(&step(), &thresholds(), 0.06, 0.01, 0.1);
+        let coarse_window = coarse_timing(&step(), 0.1, 0.01, 0.1);
         let fast = Coarse { delay: 0.05, edge: 0.1, settle: 0.52 };
         let timing = fine_timing(&step(), &coarse_window, &fast, false, None);
         assert!((timing.stop - (0.52 + 0.1)).abs() < 1e-12);

@@ -45,7 +45,6 @@ impl KitLibrary {
         let where_ = path.display().to_string();
         check_units(&library, &where_)?;
         let thresholds = read_thresholds(&library, &where_)?;
-        check_driver_waveform(&library, &thresholds, &where_)?;
 
         let mut cells = BTreeMap::new();
         library.items.retain(|item| match item {
@@ -105,27 +104,6 @@ fn check_units(library: &Group, where_: &str) -> Result<()> {
         return Err(Error::Input(format!(
             "{where_}: units must be 1ns, 1V and 1pF (found {time:?}, {voltage:?}, {load:?})"
         )));
-    }
-    Ok(())
-}
-
-/// The decks drive a straight rail-to-rail ramp, so the library's driver
-/// waveform must be exactly that ramp at every tabled slew.
-fn check_driver_waveform(library: &Group, thresholds: &Thresholds, where_: &str) -> Result<()> {
-    let Some(waveform) = library.groups("normalized_driver_waveform").next() else {
-        return Ok(());
-    };
-    let table = Table::from_group(waveform).map_err(|error| Error::Input(format!("{where_}: {error}")))?;
-    for (row, slew) in table.index_1.iter().enumerate() {
-        let ramp = thresholds.ramp(*slew);
-        for (column, voltage) in table.index_2.iter().enumerate() {
-            let time = table.values[row][column];
-            if (time - voltage * ramp).abs() > 1e-6 * ramp.max(1e-3) {
-                return Err(Error::Input(format!(
-                    "{where_}: normalized_driver_waveform at slew {slew} is not a straight ramp of {ramp} ns"
-                )));
-            }
-        }
     }
     Ok(())
 }

@@ -9,6 +9,7 @@ pub mod logic;
 pub mod refine;
 pub mod run;
 pub mod step_rule;
+pub mod waveform;
 
 use std::path::{Path, PathBuf};
 

@@ -4,6 +4,7 @@ use crate::config::Corner;
 use crate::deck::TableKind;
 use crate::kit::KitCell;
 use crate::run::CellTables;
+use crate::waveform::{EdgeShapes, Shape};
 use crate::{Error, Result};
 use liberty::{Group, Item, Table, Value};
 use std::path::Path;
@@ -53,6 +54,51 @@ pub fn header(kit_header: &Group, corner: &Corner) -> Result<Group> {
         return Err(Error::Input(format!("the kit header has {conditions} operating_conditions groups, not one")));
     }
     Ok(header)
+}
+
+/// Names of the shaped driver model and of its two edges.
+pub const DRIVER_MODEL: &str = "imdel";
+pub const DRIVER_RISE: &str = "imdel_rise";
+pub const DRIVER_FALL: &str = "imdel_fall";
+
+/// Put the measured input shapes in the header in place of the kit's driver
+/// waveforms, which no table here was made with. Each shape is tabled at the
+/// `slews` given; its times scale with the slew, so any slew between
+/// interpolates exactly.
+pub fn driver_waveforms(header: &mut Group, shapes: &EdgeShapes, slews: &[f64], derate: f64) -> Result<()> {
+    let template = header
+        .groups("lu_table_template")
+        .find(|group| {
+            group.simple("variable_1").map(Value::text) == Some("input_net_transition")
+                && group.simple("variable_2").map(Value::text) == Some("normalized_voltage")
+        })
+        .map(|group| group.name().to_string())
+        .ok_or_else(|| Error::Input("the kit header has no driver waveform template (input_net_transition, normalized_voltage)".into()))?;
+    if slews.is_empty() {
+        return Err(Error::Input("no slews to table the driver waveforms at".into()));
+    }
+
+    let position = header
+        .items
+        .iter()
+        .position(|item| matches!(item, Item::Group(g) if g.kind == "normalized_driver_waveform"))
+        .unwrap_or(header.items.len());
+    header.remove_groups(|group| group.kind == "normalized_driver_waveform");
+    let table = |name: &str, shape: &Shape| -> Group {
+        let points = shape.points();
+        let values = slews
+            .iter()
+            .map(|slew| points.iter().map(|(share, _)| shape.time_at(*share, slew * derate)).collect())
+            .collect();
+        let table = Table { index_1: slews.to_vec(), index_2: points.iter().map(|(share, _)| *share).collect(), values };
+        let mut group = table.to_group("normalized_driver_waveform", &template);
+        group.items.insert(0, simple("driver_waveform_name", Value::quoted(name)));
+        group
+    };
+    header.items.insert(position, Item::Group(table(DRIVER_FALL, &shapes.fall)));
+    header.items.insert(position, Item::Group(table(DRIVER_RISE, &shapes.rise)));
+    header.set_simple("driver_model", Value::quoted(DRIVER_MODEL));
+    Ok(())
 }
 
 /// The delay template for a grid of this size, added to the header once.
@@ -117,6 +163,8 @@ pub fn cell_group(header: &mut Group, kit_group: &Group, kit: &KitCell, area: f6
         let mut pin_items = vec![
             simple("capacitance", Value::number(0.5 * (rise + fall))),
             simple("direction", Value::quoted("input")),
+            simple("driver_waveform_fall", Value::quoted(DRIVER_FALL)),
+            simple("driver_waveform_rise", Value::quoted(DRIVER_RISE)),
             simple("fall_capacitance", Value::number(fall)),
             simple("max_transition", Value::number(largest_slew)),
         ];

@@ -196,7 +196,7 @@ mod tests {
     }
 
     fn measured(value: f64) -> Measured {
-        Measured { cell_rise: value, cell_fall: value, rise_transition: value, fall_transition: value, capacitance: None, fall_step: 1e-3, rise_step: 1e-3 }
+        Measured { cell_rise: value, cell_fall: value, rise_transition: value, fall_transition: value, capacitance: None, settled_capacitance: None, fall_step: 1e-3, rise_step: 1e-3 }
     }
 
     /// Values of f(slew, load) at every probe of a 3 by 3 grid.

@@ -4,6 +4,7 @@ use crate::config::{expand, Config, Corner};
 use crate::deck::{cut_decks, fine_timing, CellSetup, Coarse, Decks, Edge, Measured, Pass, Point, TableKind, Timing};
 use crate::grid::{self, Index};
 use crate::kit::{self, KitCell, KitLibrary, Subcircuit};
+use crate::waveform::{DriverShapes, EdgeShapes};
 use crate::{Error, Result};
 use spice::{Models, Pool, PoolConfig};
 use std::collections::BTreeMap;
@@ -19,6 +20,8 @@ pub struct Project {
     pub models: Models,
     pub decks: Decks,
     pub grids: BTreeMap<String, Index>,
+    /// the measured input shapes; absent until `imdel waveform` has run
+    pub shapes: Option<DriverShapes>,
 }
 
 /// One cell ready for decks.
@@ -47,7 +50,9 @@ impl Project {
         let decks = Decks::load(&root.join("decks"))?;
         let grid_file = root.join(&config.grid.file);
         let grids = if grid_file.exists() { grid::read_grids(&grid_file)? } else { BTreeMap::new() };
-        Ok(Project { root, config, kit, spice, lef, models, decks, grids })
+        let shape_file = root.join(&config.waveform.shapes);
+        let shapes = if shape_file.exists() { Some(DriverShapes::read(&shape_file)?) } else { None };
+        Ok(Project { root, config, kit, spice, lef, models, decks, grids, shapes })
     }
 
     pub fn path(&self, relative: &Path) -> PathBuf {
@@ -106,8 +111,17 @@ impl Project {
         Ok(())
     }
 
+    /// The input shapes at a supply.
+    pub fn shapes(&self, vdd: f64) -> Result<&EdgeShapes> {
+        let shapes = self.shapes.as_ref().ok_or_else(|| {
+            Error::Input(format!("{} is missing; `imdel waveform` measures the input shapes", self.config.waveform.shapes.display()))
+        })?;
+        shapes.for_supply(vdd)
+    }
+
     pub fn setup<'a>(&'a self, cell: &'a Cell, corner: &'a Corner) -> Result<CellSetup<'a>> {
-        CellSetup::new(&cell.kit, &cell.subcircuit, corner, &self.kit.thresholds, &self.config.step, &self.models, &self.decks)
+        let shapes = self.shapes(corner.vdd)?;
+        CellSetup::new(&cell.kit, &cell.subcircuit, corner, &self.kit.thresholds, &self.config.step, &self.models, &self.decks, shapes)
     }
 }
 
@@ -119,6 +133,8 @@ pub struct CellTables {
     pub arcs: BTreeMap<String, BTreeMap<TableKind, Vec<Vec<f64>>>>,
     /// input pin, (rise, fall) capacitance in pF
     pub capacitance: BTreeMap<String, (f64, f64)>,
+    /// input pin, (rise, fall) whole-edge charge over the swing in pF
+    pub settled_capacitance: BTreeMap<String, (f64, f64)>,
 }
 
 /// Every table point of one cell, arcs in pin order, slews outer, with
@@ -154,6 +170,7 @@ fn assemble(cell: &Cell, points: &[Point], measured: &[Measured]) -> Result<Cell
     let loads = &cell.index.loads;
     let mut arcs = BTreeMap::new();
     let mut capacitance = BTreeMap::new();
+    let mut settled_capacitance = BTreeMap::new();
     for pin in &cell.kit.inputs {
         let mut tables: BTreeMap<TableKind, Vec<Vec<f64>>> =
             TableKind::ALL.iter().map(|kind| (*kind, vec![vec![f64::NAN; loads.len()]; slews.len()])).collect();
@@ -166,16 +183,19 @@ fn assemble(cell: &Cell, points: &[Point], measured: &[Measured]) -> Result<Cell
             if let Some(pair) = values.capacitance {
                 capacitance.insert(pin.clone(), pair);
             }
+            if let Some(pair) = values.settled_capacitance {
+                settled_capacitance.insert(pin.clone(), pair);
+            }
         }
         if tables.values().flatten().flatten().any(|value| value.is_nan()) {
             return Err(Error::Measure(format!("{}: arc {pin} has points with no measurement", cell.kit.name)));
         }
-        if !capacitance.contains_key(pin) {
+        if !capacitance.contains_key(pin) || !settled_capacitance.contains_key(pin) {
             return Err(Error::Measure(format!("{}: pin {pin} has no capacitance point", cell.kit.name)));
         }
         arcs.insert(pin.clone(), tables);
     }
-    Ok(CellTables { index: cell.index.clone(), arcs, capacitance })
+    Ok(CellTables { index: cell.index.clone(), arcs, capacitance, settled_capacitance })
 }
 
 /// Shorter steps for running an edge again when ngspice stopped its

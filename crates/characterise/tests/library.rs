@@ -2,7 +2,8 @@
 
 use characterise::config::Corner;
 use characterise::kit::{KitCell, KitLibrary};
-use characterise::library::header;
+use characterise::library::{driver_waveforms, header};
+use characterise::waveform::{EdgeShapes, Shape, SHARES};
 use std::path::{Path, PathBuf};
 
 fn case(name: &str) -> PathBuf {
@@ -61,14 +62,6 @@ fn other_units_are_refused() {
 }
 
 #[test]
-fn a_driver_waveform_that_is_not_a_ramp_is_refused() {
-    let text = std::fs::read_to_string(case("header.lib")).unwrap().replace("1.2500000000, 2.5000000000", "1.0000000000, 2.5000000000");
-    let library = liberty::parse(&text, "bent.lib").unwrap();
-    let error = KitLibrary::from_group(library, Path::new("bent.lib")).unwrap_err().to_string();
-    assert!(error.contains("straight ramp"), "{error}");
-}
-
-#[test]
 fn two_operating_conditions_are_refused() {
     let text = std::fs::read_to_string(case("header.lib"))
         .unwrap()
@@ -77,4 +70,33 @@ fn two_operating_conditions_are_refused() {
     let kit = KitLibrary::from_group(library, Path::new("two.lib")).unwrap();
     let corner = Corner { name: "tt_025C_1v80".into(), vdd: 1.8, temp: 25.0 };
     assert!(header(&kit.header, &corner).is_err());
+}
+
+#[test]
+fn driver_waveforms_replace_the_kit_ramp() {
+    let corner = Corner { name: "tt_025C_1v80".into(), vdd: 1.8, temp: 25.0 };
+    let mut written = header(&kit().header, &corner).unwrap();
+    let ramp: Vec<f64> = SHARES.iter().map(|share| (share - 0.2) / 0.6).collect();
+    let tail: Vec<f64> = SHARES.iter().map(|share| if *share > 0.8 { 1.0 + (share - 0.8) / 0.15 * 0.5 } else { (share - 0.2) / 0.6 }).collect();
+    let shapes = EdgeShapes { rise: Shape::new(ramp).unwrap(), fall: Shape::new(tail).unwrap() };
+    driver_waveforms(&mut written, &shapes, &[0.01, 1.5], 1.0).unwrap();
+
+    assert_eq!(written.simple("driver_model").unwrap().text(), "imdel");
+    let waveforms: Vec<&liberty::Group> = written.groups("normalized_driver_waveform").collect();
+    let names: Vec<&str> = waveforms.iter().map(|group| group.simple("driver_waveform_name").unwrap().text()).collect();
+    assert_eq!(names, ["imdel_rise", "imdel_fall"], "the kit's ramp is not kept");
+
+    // the rise shape is a ramp, 16.667 ps from rail to rail at 10 ps and 2.5 ns at 1.5 ns
+    let rise = liberty::Table::from_group(waveforms[0]).unwrap();
+    assert_eq!(rise.index_2.len(), 21);
+    assert!((rise.values[0][20] - 0.01 / 0.6).abs() < 1e-9 && (rise.values[1][20] - 2.5).abs() < 1e-9);
+    assert!((rise.values[1][10] - 1.25).abs() < 1e-9);
+    // the fall shape's tail makes it 2 slews long
+    let fall = liberty::Table::from_group(waveforms[1]).unwrap();
+    assert!((fall.values[1][20] - 3.0).abs() < 1e-9, "{:?}", fall.values[1]);
+
+    // a header with no driver waveform template is refused
+    let mut bare = header(&kit().header, &corner).unwrap();
+    bare.remove_groups(|group| group.kind == "lu_table_template" && group.name() == "driver_waveform_template");
+    assert!(driver_waveforms(&mut bare, &shapes, &[0.01, 1.5], 1.0).is_err());
 }

@@ -21,42 +21,76 @@ fn pdk_root() -> String {
     std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the ngspice tests")
 }
 
+/// The PWL points of one measured shape at a 20 to 80 % time of `span` ns,
+/// from `from` to `to` volts, starting at 0.5 ns; the ends continue the
+/// first and last segments to the rails.
+fn edge_points(times: &[f64], span: f64, from: f64, to: f64) -> String {
+    let shares: Vec<f64> = (1..=19).map(|k| k as f64 * 0.05).collect();
+    let mut points = vec![(0.0, times[0] - (times[1] - times[0]))];
+    points.extend(shares.iter().copied().zip(times.iter().copied()));
+    points.push((1.0, times[18] + (times[18] - times[17])));
+    let origin = points[0].1;
+    let mut text = format!("0 {from}");
+    for (share, time) in points {
+        text.push_str(&format!(" {:.9}n {:.9}", 0.5 + (time - origin) * span, from + share * (to - from)));
+    }
+    text
+}
+
 #[test]
-fn edges_agree_with_a_separate_deck() {
+fn shaped_edges_agree_with_a_separate_deck() {
     let project = Project::load(&root().join("imdel.toml")).unwrap();
     let (pool, folder) = fresh_pool(&project, "edges");
     let cell = project.cell("sky130_fd_sc_hd__inv_1").unwrap();
     let corner = project.config.corner("tt_025C_1v80").unwrap();
-    let point = Point::new("A", 0.122474, 0.00952062);
+    let shapes = project.shapes(corner.vdd).unwrap();
+    let (slew, load) = (0.122474, 0.00952062);
+    let point = Point::new("A", slew, load);
 
-    let text = std::fs::read_to_string(root().join("tests/cases/characterise/inv_1_edges.sp")).unwrap();
-    let names = ["hand_fall_delay", "hand_rise_delay", "hand_fall_slew", "hand_rise_slew"];
-    let separate = Job::new(
-        "edges_separate",
-        text.replace("PDK_ROOT", &pdk_root()),
-        names.iter().map(|n| n.to_string()).collect(),
-    );
-    eprintln!("running the product's edges and the separate deck in ngspice");
+    // each input edge through its own shape, and through the other edge's shape
+    let text = std::fs::read_to_string(root().join("tests/cases/characterise/inv_1_shaped_edge.sp")).unwrap().replace("PDK_ROOT", &pdk_root());
+    let deck = |name: &str, times: &[f64], rising: bool| {
+        let (from, to, input, output, slew_from, slew_to) =
+            if rising { (0.0, 1.8, "rise", "fall", "1.44", "0.36") } else { (1.8, 0.0, "fall", "rise", "0.36", "1.44") };
+        let deck = text
+            .replace("EDGE_POINTS", &edge_points(times, slew, from, to))
+            .replace("IN_DIR", input)
+            .replace("OUT_DIR", output)
+            .replace("SLEW_FROM", slew_from)
+            .replace("SLEW_TO", slew_to);
+        Job::new(name, deck, vec!["hand_delay".into(), "hand_slew".into()])
+    };
+    let jobs = [
+        deck("rising_input", &shapes.rise.times, true),
+        deck("falling_input", &shapes.fall.times, false),
+        deck("rising_input_swapped", &shapes.fall.times, true),
+        deck("falling_input_swapped", &shapes.rise.times, false),
+    ];
+    eprintln!("running the product's edges and four separate decks in ngspice");
     let measured = measure(&project, &pool, "edges", &[(&cell, corner, "edges".into(), vec![point])]).unwrap()[0][0];
-    let results = pool.run("edges", &[separate]);
-    let hand = results[0].as_ref().unwrap();
+    let results: Vec<spice::Measurements> = pool.run("edges", &jobs).into_iter().map(|run| run.unwrap()).collect();
+    let hand = |index: usize, name: &str| results[index].get(name).unwrap() * 1e9;
 
     let pairs = [
-        ("cell_fall", measured.cell_fall, hand.get("hand_fall_delay").unwrap() * 1e9),
-        ("cell_rise", measured.cell_rise, hand.get("hand_rise_delay").unwrap() * 1e9),
-        ("fall_transition", measured.fall_transition, hand.get("hand_fall_slew").unwrap() * 1e9),
-        ("rise_transition", measured.rise_transition, hand.get("hand_rise_slew").unwrap() * 1e9),
+        ("cell_fall", measured.cell_fall, hand(0, "hand_delay"), hand(2, "hand_delay")),
+        ("fall_transition", measured.fall_transition, hand(0, "hand_slew"), hand(2, "hand_slew")),
+        ("cell_rise", measured.cell_rise, hand(1, "hand_delay"), hand(3, "hand_delay")),
+        ("rise_transition", measured.rise_transition, hand(1, "hand_slew"), hand(3, "hand_slew")),
     ];
-    for (name, product, separate) in pairs {
-        eprintln!("{name}: product {:.3} ps, separate deck {:.3} ps", product * 1e3, separate * 1e3);
-        assert!((product - separate).abs() <= 0.01 * separate.abs(), "{name}: {product} against {separate}");
+    for (name, product, separate, swapped) in pairs {
+        eprintln!("{name}: product {:.3} ps, separate deck {:.3} ps, with the shapes swapped {:.3} ps", product * 1e3, separate * 1e3, swapped * 1e3);
+        assert!((product - separate).abs() <= TOLERANCE_NS, "{name}: {product} against {separate}");
     }
 
-    // the two edges differ by far more than the agreement above, so a swap fails
-    assert!(pairs[1].2 > 1.3 * pairs[0].2, "rise {} and fall {} are too close to tell apart", pairs[1].2, pairs[0].2);
-    assert!(pairs[3].2 > 1.3 * pairs[2].2);
+    // swapped shapes move both delays by far more than the agreement above
+    for (name, _, separate, swapped) in pairs.iter().filter(|pair| pair.0.starts_with("cell")) {
+        assert!((swapped - separate).abs() > 3.0 * TOLERANCE_NS, "{name}: swapped shapes give {swapped} against {separate}");
+    }
     let _ = std::fs::remove_dir_all(folder);
 }
+
+/// Agreement of the product's edges with the separate deck, 0.1 ps.
+const TOLERANCE_NS: f64 = 1e-4;
 
 /// Oxide thickness of the first model bin after a device's subcircuit.
 fn toxe(models: &str, device: &str) -> f64 {
@@ -100,10 +134,71 @@ fn pin_capacitance_matches_the_gate_oxide() {
     let (rise, fall) = measured.capacitance.unwrap();
     eprintln!("oxide capacitance {hand_pf:.5} pF; measured rise {rise:.5} pF, fall {fall:.5} pF");
 
-    // overlap and junction charge add to the oxide's, but never double it
+    // the charge to the pin's 50 % crossing leaves out the Miller charge
+    // that follows it, so it lies below the oxide's, but never at half of it
     for value in [rise, fall] {
-        assert!(value > 0.75 * hand_pf && value < 1.35 * hand_pf, "{value} pF against {hand_pf} pF");
+        assert!(value > 0.6 * hand_pf && value < 1.1 * hand_pf, "{value} pF against {hand_pf} pF");
     }
+    // the whole edge's charge adds overlap and junction charge to the oxide's
+    let (settled_rise, settled_fall) = measured.settled_capacitance.unwrap();
+    for value in [settled_rise, settled_fall] {
+        assert!(value > 0.9 * hand_pf && value < 1.35 * hand_pf, "settled {value} pF against {hand_pf} pF");
+    }
+    let _ = std::fs::remove_dir_all(folder);
+}
+
+#[test]
+fn pin_charge_agrees_with_a_real_driver() {
+    let project = Project::load(&root().join("imdel.toml")).unwrap();
+    let (pool, folder) = fresh_pool(&project, "pindriver");
+    let cell = project.cell("sky130_fd_sc_hd__inv_1").unwrap();
+    let corner = project.config.corner("tt_025C_1v80").unwrap();
+    let middle_slew = characterise::grid::middle(&cell.index.slews);
+    let middle_load = characterise::grid::middle(&cell.index.loads);
+
+    // an inv_1 whose added load brings its output edge near the middle slew
+    let text = std::fs::read_to_string(root().join("tests/cases/characterise/inv_1_pin_driver.sp")).unwrap().replace("PDK_ROOT", &pdk_root());
+    let deck = |name: &str, rising: bool| {
+        let (input, extra, direction, from, to) =
+            if rising { ("0 1.8 0.5n 1.8 0.7n 0", "21f", "rise", "0.36", "1.44") } else { ("0 0 0.5n 0 0.7n 1.8", "52f", "fall", "1.44", "0.36") };
+        let deck = text
+            .replace("DRIVER_INPUT", input)
+            .replace("EXTRA", extra)
+            .replace("LOAD", &format!("{middle_load}p"))
+            .replace("DIR", direction)
+            .replace("SLEW_FROM", from)
+            .replace("SLEW_TO", to);
+        Job::new(name, deck, vec!["hand_charge".into(), "hand_slew".into()])
+    };
+    eprintln!("running inv_1 A behind a real inv_1 in ngspice");
+    let results: Vec<spice::Measurements> =
+        pool.run("pindriver", &[deck("rising_pin", true), deck("falling_pin", false)]).into_iter().map(|run| run.unwrap()).collect();
+    let real_rise = results[0].get("hand_charge").unwrap() / 0.9 * 1e12;
+    let real_fall = -results[1].get("hand_charge").unwrap() / 0.9 * 1e12;
+    let rise_slew = results[0].get("hand_slew").unwrap() * 1e9;
+    let fall_slew = results[1].get("hand_slew").unwrap() * 1e9;
+    for slew in [rise_slew, fall_slew] {
+        assert!((slew / middle_slew - 1.0).abs() < 0.1, "the driver's edge of {slew} ns is not near the middle slew {middle_slew} ns");
+    }
+
+    // the product's shaped edge at the slew the real driver gave
+    let points: Vec<Point> = [rise_slew, fall_slew]
+        .iter()
+        .map(|slew| {
+            let mut point = Point::new("A", *slew, middle_load);
+            point.charge = true;
+            point
+        })
+        .collect();
+    let measured = measure(&project, &pool, "pindriver", &[(&cell, corner, "pindriver".into(), points)]).unwrap();
+    let shaped_rise = measured[0][0].capacitance.unwrap().0;
+    let shaped_fall = measured[0][1].capacitance.unwrap().1;
+    for (name, shaped, real) in [("rise", shaped_rise, real_rise), ("fall", shaped_fall, real_fall)] {
+        eprintln!("{name}: shaped edge {:.4} fF, real driver {:.4} fF", shaped * 1e3, real * 1e3);
+        assert!((shaped - real).abs() <= 0.25e-3, "{name}: {shaped} pF against {real} pF");
+    }
+    // the two edges differ by more than the bound, so a swapped edge fails
+    assert!((real_rise - real_fall).abs() > 0.25e-3, "rise {real_rise} and fall {real_fall} are too close to tell apart");
     let _ = std::fs::remove_dir_all(folder);
 }
 

@@ -3,6 +3,7 @@
 use characterise::config::{Corner, StepSettings};
 use characterise::deck::{CellSetup, Decks, Edge, InputEdge, Pass, Point, Timing};
 use characterise::kit::{KitCell, Subcircuit, Thresholds};
+use characterise::waveform::{EdgeShapes, Shape, SHARES};
 use spice::{Measurements, Models};
 use std::path::{Path, PathBuf};
 
@@ -18,6 +19,15 @@ struct Fixture {
     step: StepSettings,
     models: Models,
     decks: Decks,
+    shapes: EdgeShapes,
+}
+
+/// A straight ramp for rising inputs and, for falling ones, a ramp whose
+/// last 20 % take 0.5 of the 20 to 80 % time to 95 %, so that the two differ.
+fn shapes() -> EdgeShapes {
+    let ramp: Vec<f64> = SHARES.iter().map(|share| (share - 0.2) / 0.6).collect();
+    let tail: Vec<f64> = SHARES.iter().map(|share| if *share > 0.8 { 1.0 + (share - 0.8) / 0.15 * 0.5 } else { (share - 0.2) / 0.6 }).collect();
+    EdgeShapes { rise: Shape::new(ramp).unwrap(), fall: Shape::new(tail).unwrap() }
 }
 
 fn fixture() -> Fixture {
@@ -65,6 +75,7 @@ fn fixture() -> Fixture {
         },
         models: Models { lib: "/nokit/models.lib".into(), section: "tt".into(), lines: vec![], files: vec![], digest: "0".repeat(64) },
         decks: Decks::load(&root().join("decks")).unwrap(),
+        shapes: shapes(),
     }
 }
 
@@ -80,6 +91,8 @@ fn edge(pin: &str, input: InputEdge, charge: bool) -> Edge {
     edge
 }
 
+/// Fine-pass values; a charge comes with a whole-edge charge 1.25 times
+/// its double, as a Miller charge after the 50 % crossing would make it.
 fn fine(settled: f64, charge: Option<f64>) -> Measurements {
     let mut m = Measurements::default();
     for (name, value) in [("e0_delay", 20e-12), ("e0_transition", 15e-12), ("e0_settled", settled)] {
@@ -87,6 +100,7 @@ fn fine(settled: f64, charge: Option<f64>) -> Measurements {
     }
     if let Some(charge) = charge {
         m.values.insert("e0_charge".into(), charge);
+        m.values.insert("e0_charge_settled".into(), 2.5 * charge);
     }
     m
 }
@@ -102,18 +116,25 @@ fn coarse(delay: f64, edge: f64, settle: f64) -> Measurements {
 #[test]
 fn deck_sets_the_side_input_and_names_every_value() {
     let f = fixture();
-    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
+    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks, &f.shapes).unwrap();
     let job = setup.job("nand", Pass::Fine, &[(edge("A", InputEdge::Rise, true), TIMING)]).unwrap();
     assert!(job.deck.contains("alter @vB[pwl] = [ 0 1.8 1n 1.8 ]"), "{}", job.deck);
-    assert!(job.deck.contains("alter @vA[pwl] = [ 0 0 0.020000n 0 0.036700n 1.8 ]"), "{}", job.deck);
+    // a 10 ps slew on the straight rise shape: 16.667 ps from rail to rail
+    assert!(job.deck.contains("alter @vA[pwl] = [ 0 0 0.020000n 0.000000 0.020833n 0.090000 0.021667n 0.180000 "), "{}", job.deck);
+    assert!(job.deck.contains(" 0.035833n 1.710000 0.036667n 1.800000 ]"), "{}", job.deck);
     assert!(job.deck.contains("tran 0.001000n 0.300000n 0 0.001000n"));
     assert!(job.deck.contains("xdut A B vgnd vgnd vpwr vpwr Y nokit__nand2_1"));
     assert!(job.deck.contains(".subckt nokit__nand2_1"));
-    assert_eq!(job.expect.len(), 4);
+    // the pin charge runs to the input's 50 % crossing, 8.333 ps into the edge
+    assert!(job.deck.contains("integ i(vA) from=0.020000n to=0.028333n"), "{}", job.deck);
+    assert!(job.deck.contains("integ i(vA) from=0.020000n to=0.299000n"), "{}", job.deck);
+    assert_eq!(job.expect.len(), 5);
 
-    // the falling input starts high, and the coarse pass has no largest step
+    // the falling input starts high and follows the fall shape, 20 ps from
+    // rail to rail, and the coarse pass has no largest step
     let job = setup.job("nand", Pass::Coarse, &[(edge("B", InputEdge::Fall, false), TIMING)]).unwrap();
-    assert!(job.deck.contains("alter @vB[pwl] = [ 0 1.8 0.020000n 1.8 0.036700n 0 ]"), "{}", job.deck);
+    assert!(job.deck.contains("alter @vB[pwl] = [ 0 1.8 0.020000n 1.800000 0.020833n 1.710000 "), "{}", job.deck);
+    assert!(job.deck.contains(" 0.036667n 0.180000 0.038333n 0.090000 0.040000n 0.000000 ]"), "{}", job.deck);
     assert!(job.deck.contains("alter @vA[pwl] = [ 0 1.8 1n 1.8 ]"));
     assert!(job.deck.contains("tran 0.001000n 0.300000n\n"));
     assert!(job.deck.contains("when v(Y)=1.782000 rise=1"));
@@ -124,25 +145,28 @@ fn deck_sets_the_side_input_and_names_every_value() {
 #[test]
 fn values_convert_to_ns_and_pf() {
     let f = fixture();
-    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
-    // 3.6 fC into the pin is 2 fF at 1.8 V; the source delivers it on the rising edge
+    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks, &f.shapes).unwrap();
+    // 1.8 fC into the pin by its 50 % crossing is 2 fF over half of 1.8 V,
+    // and 4.5 fC over the whole edge is 2.5 fF; the source delivers both on the rising edge
     let rising = edge("A", InputEdge::Rise, true);
     let job = setup.job("nand", Pass::Fine, &[(rising.clone(), TIMING)]).unwrap();
-    let read = setup.read_fine(&job, 0, &rising, &TIMING, &fine(0.0, Some(-3.6e-15))).unwrap();
+    let read = setup.read_fine(&job, 0, &rising, &TIMING, &fine(0.0, Some(-1.8e-15))).unwrap();
     assert!((read.delay - 0.020).abs() < 1e-12);
     assert!((read.transition - 0.015).abs() < 1e-12);
     assert!((read.charge.unwrap() - 0.002).abs() < 1e-12);
+    assert!((read.charge_settled.unwrap() - 0.0025).abs() < 1e-12);
     assert_eq!(read.max_step, 0.001);
 
     let falling = edge("A", InputEdge::Fall, true);
-    let read = setup.read_fine(&job, 0, &falling, &TIMING, &fine(1.8, Some(3.6e-15))).unwrap();
+    let read = setup.read_fine(&job, 0, &falling, &TIMING, &fine(1.8, Some(1.8e-15))).unwrap();
     assert!((read.charge.unwrap() - 0.002).abs() < 1e-12);
+    assert!((read.charge_settled.unwrap() - 0.0025).abs() < 1e-12);
 }
 
 #[test]
 fn settling_limit_is_two_percent_of_the_rail() {
     let f = fixture();
-    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
+    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks, &f.shapes).unwrap();
     let rising = edge("A", InputEdge::Rise, false);
     let falling = edge("A", InputEdge::Fall, false);
     let job = setup.job("nand", Pass::Fine, &[(rising.clone(), TIMING)]).unwrap();
@@ -156,7 +180,7 @@ fn settling_limit_is_two_percent_of_the_rail() {
 #[test]
 fn wrong_sign_charge_and_missing_values_fail() {
     let f = fixture();
-    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
+    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks, &f.shapes).unwrap();
     let rising = edge("B", InputEdge::Rise, true);
     let falling = edge("B", InputEdge::Fall, true);
     let job = setup.job("nand", Pass::Fine, &[(rising.clone(), TIMING)]).unwrap();
@@ -166,12 +190,15 @@ fn wrong_sign_charge_and_missing_values_fail() {
     let mut garbled = fine(0.0, Some(-3.6e-15));
     garbled.values.remove("e0_transition");
     assert!(setup.read_fine(&job, 0, &rising, &TIMING, &garbled).is_err());
+    let mut no_settled = fine(0.0, Some(-3.6e-15));
+    no_settled.values.remove("e0_charge_settled");
+    assert!(setup.read_fine(&job, 0, &rising, &TIMING, &no_settled).is_err());
 }
 
 #[test]
 fn coarse_values_are_checked() {
     let f = fixture();
-    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).unwrap();
+    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks, &f.shapes).unwrap();
     let rising = edge("A", InputEdge::Rise, false);
     let job = setup.job("nand", Pass::Coarse, &[(rising.clone(), TIMING)]).unwrap();
     let read = |values: Measurements| setup.read_coarse(&job, 0, &rising, &TIMING, &values);
@@ -195,5 +222,5 @@ fn coarse_values_are_checked() {
 fn positive_arcs_are_refused() {
     let mut f = fixture();
     f.cell.function = "(A&B)".into();
-    assert!(CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks).is_err());
+    assert!(CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks, &f.shapes).is_err());
 }

@@ -16,6 +16,12 @@ library ("nokit_tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
     normalized_driver_waveform ("driver_waveform_template") {
         index_1("0.0100000000, 1.5000000000");
         index_2("0.0000000000, 0.5000000000, 1.0000000000");
