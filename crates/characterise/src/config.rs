@@ -15,6 +15,7 @@ pub struct Config {
     pub step: StepSettings,
     pub seeds: Seeds,
     pub paths: Paths,
+    pub paths_study: PathStudy,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -120,6 +121,35 @@ pub struct Paths {
     pub cache: PathBuf,
 }
 
+/// Random paths of the no-noise study: counts, load range and the first
+/// stage's slew.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathStudy {
+    pub seed: u64,
+    pub paths: usize,
+    pub stages: usize,
+    pub load_min_ff: f64,
+    pub load_max_ff: f64,
+    pub first_slew_ps: f64,
+    pub max_step_ps: f64,
+}
+
+impl PathStudy {
+    pub fn check(&self) -> std::result::Result<(), String> {
+        if self.paths == 0 || self.stages == 0 {
+            return Err("paths and stages must be at least 1".into());
+        }
+        if !(self.load_min_ff > 0.0 && self.load_min_ff < self.load_max_ff && self.load_max_ff.is_finite()) {
+            return Err(format!("loads must rise from above 0 fF, not {} to {}", self.load_min_ff, self.load_max_ff));
+        }
+        if !(self.first_slew_ps > 0.0 && self.first_slew_ps.is_finite() && self.max_step_ps > 0.0 && self.max_step_ps.is_finite()) {
+            return Err("first_slew_ps and max_step_ps must be above 0".into());
+        }
+        Ok(())
+    }
+}
+
 impl Config {
     pub fn load(path: &Path) -> Result<Config> {
         let text = std::fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
@@ -135,6 +165,7 @@ impl Config {
             return Err(Error::file(path, "no cells"));
         }
         config.step.check().map_err(|message| Error::file(path, format!("[step] {message}")))?;
+        config.paths_study.check().map_err(|message| Error::file(path, format!("[paths_study] {message}")))?;
         Ok(config)
     }
 
