@@ -45,6 +45,20 @@ enum Command {
         #[arg(long, default_value = "reports/step_rule.md")]
         report: PathBuf,
     },
+    /// Time random paths from a library and in ngspice and write the errors
+    Paths {
+        /// Paths without supply noise; droop paths come with the droop step
+        #[arg(long)]
+        no_noise: bool,
+        /// Library to time the paths with (default: lib/imdel_CORNER.lib of the first corner)
+        #[arg(long)]
+        lib: Option<PathBuf>,
+        /// A second library whose summary stands beside the first's
+        #[arg(long)]
+        baseline: Option<PathBuf>,
+        #[arg(long, default_value = "reports/paths_no_noise.md")]
+        report: PathBuf,
+    },
     /// Measure the CPU cost of one table point, one deck at a time
     Cost {
         #[arg(long, num_args = 1.., required = true)]
@@ -159,6 +173,85 @@ fn run_project(cli: Cli) -> Result<()> {
             let project = Project::load(&cli.config)?;
             cost(&project, &cells)
         }
+        Command::Paths { no_noise, lib, baseline, report } => {
+            if !no_noise {
+                return Err("imdel paths runs only with --no-noise for now; droop paths come with the droop step".into());
+            }
+            let project = Project::load(&cli.config)?;
+            let pool = project.pool(cli.jobs)?;
+            paths_no_noise(&project, &pool, lib, baseline, &report)
+        }
+    }
+}
+
+fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, baseline: Option<PathBuf>, report: &Path) -> Result<()> {
+    use characterise::paths::{self, PathCell, PathLibrary};
+    let settings = &project.config.paths_study;
+
+    // libraries
+    let lib = match lib {
+        Some(file) => file,
+        None => {
+            let corner = project.config.corners.first().ok_or("no corner")?;
+            project.path(Path::new("lib")).join(format!("{}.lib", library::library_name(corner)))
+        }
+    };
+    let mut libraries = vec![PathLibrary::load(&lib)?];
+    if let Some(file) = &baseline {
+        libraries.push(PathLibrary::load(file)?);
+    }
+
+    // paths
+    let cells: Vec<PathCell> = project
+        .config
+        .cells
+        .high
+        .iter()
+        .map(|name| PathCell::from_kit(&characterise::kit::KitCell::read(project.kit.cell(name)?)?))
+        .collect::<std::result::Result<_, _>>()?;
+    let drawn = paths::draw(&cells, settings)?;
+    eprintln!("drew {} paths of {} stages from seed {} over {} cells", drawn.len(), settings.stages, settings.seed, cells.len());
+
+    let study = paths::run_study(project, pool, &libraries, &drawn)?;
+    let command = std::iter::once("imdel".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+    let info = paths::ReportRun { command: &command, commit: &commit(), ngspice: pool.version(), settings };
+    let text = paths::report(&info, &study, &drawn);
+    if let Some(folder) = report.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(report, &text)?;
+    eprintln!("wrote {}", report.display());
+
+    // figures on stderr
+    for run in &study.runs {
+        let summary = paths::summarise(run, &drawn);
+        let worst = summary.worst_path.as_ref().map(|path| format!("{:+.2} % (path {})", path.error_pct(), path.path)).unwrap_or_else(|| "none".into());
+        eprintln!(
+            "{}: {} of {} paths timed, worst path {worst}, mean |error| {:.2} %, {} of {} stages out",
+            run.file.display(),
+            summary.timed,
+            summary.paths,
+            summary.mean_abs_pct,
+            summary.out,
+            summary.stages
+        );
+    }
+
+    // failures after the report is written
+    let failed: usize = study.runs.iter().map(|run| run.ngspice_failures()).sum();
+    if failed > 0 {
+        return Err(format!("{failed} path deck(s) failed in ngspice; see the misses in {}", report.display()).into());
+    }
+    match &study.step {
+        Some(check) if !check.met() => Err(format!(
+            "path {} moves by {:.4} ps at half the step, over {} ps",
+            check.path,
+            check.change_ps,
+            paths::STEP_CHANGE_PS
+        )
+        .into()),
+        Some(_) => Ok(()),
+        None => Err("no path was timed by the library, so nothing was compared".into()),
     }
 }
 
