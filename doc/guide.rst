@@ -18,7 +18,7 @@ The work is split into crates that each read the files written by the one before
    * - ``spice``
      - deck templates with ``{{name}}`` placeholders, the ngspice job pool, the cache and the reading of ``name = value`` lines
    * - ``characterise``
-     - kit reading, sensitising states, cell decks, grid refinement, the step-rule study and library assembly
+     - kit reading, sensitising states, cell decks, grid refinement, the step-rule study, library assembly and the path study
    * - ``imdel``
      - the command line
 
@@ -153,6 +153,53 @@ Index grids
 
 Each cell starts from the kit's seven slews and seven loads. ``imdel grid`` simulates the middle of every slew interval at each grid load, the middle of every load interval at each grid slew, and the centre of every cell of the table. Where linear or bilinear interpolation of the neighbours misses the simulation by more than 1.25 % or 0.5 ps, whichever is larger, the interval gets its midpoint. This repeats for at most three rounds and 15 points an axis, and a last pass lists what still misses. The result is committed as ``grids/hd.toml``, and ``imdel characterise`` reads it. A cell has one index for all its arcs.
 
+No-noise paths
+--------------
+
+``imdel paths --no-noise`` times random paths of the library's cells twice, once from the library's tables and once in ngspice, and writes the stage and path errors to ``reports/paths_no_noise.md`` (``--report`` names another file). You choose the library with ``--lib``, which defaults to ``lib/imdel_CORNER.lib`` of the first corner. The corner is the one of ``imdel.toml`` at the library's ``nom_voltage`` and ``nom_temperature``, and a library whose ``default_operating_conditions`` names a corner must match that corner. Without ``--no-noise`` the command stops, because paths under supply droop come with the droop step.
+
+The paths are drawn from the ``[paths_study]`` table of ``imdel.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Meaning
+   * - ``seed``
+     - 1
+     - seed of the ChaCha8 generator
+   * - ``paths``, ``stages``
+     - 20, 10
+     - paths drawn, and stages a path
+   * - ``load_min_ff``, ``load_max_ff``
+     - 1, 30
+     - range of each stage's own load, drawn uniformly
+   * - ``first_slew_ps``
+     - 100
+     - slew of the first stage's input
+   * - ``max_step_ps``
+     - 0.5
+     - largest time step of the ngspice transients
+
+Each stage takes a cell of ``[cells]`` and one of its input pins at random. The other input of a NAND2 is tied to VPWR and that of a NOR2 to VGND, so that the chosen pin controls the output. Every cell inverts, so the edges alternate from a rising first input.
+
+The library times a stage at its input slew and at its own load plus the next stage's ``rise_capacitance`` or ``fall_capacitance``, whichever edge that pin sees. The last stage has its own load only. The delay comes from ``cell_rise`` or ``cell_fall``, and the output transition from ``rise_transition`` or ``fall_transition`` becomes the next stage's input slew. Lookups are bilinear and never extrapolate. A cell that the library lacks, or a point outside a table, fails that path with the cell and value named, and the report lists the path under its misses while the other paths go on.
+
+The first input follows the library's own driver waveform. The pin's ``driver_waveform_rise`` names a ``normalized_driver_waveform`` group of the header by its ``driver_waveform_name``. A pin without one takes the group named by the library's ``driver_model``, and a library with neither fails. The row whose slew lies nearest the first slew is scaled in time so that the slew thresholds' shares of the swing lie the first slew times ``slew_derate_from_library`` apart, and it becomes a PWL source. A library with the kit's straight ``ramp`` therefore drives a ramp, and a library with shaped groups such as ``imdel_rise`` drives that shape.
+
+ngspice runs each path in one deck (``decks/path.sp``): the kit's subcircuits, the wells tied to their rails, every stage output driving the next stage's pin and its own load capacitor, and one transient from DC with the fixed largest step. The stop time leaves room for a path half again as slow as the library says. Each stage's input and output crossings are measured at the library's thresholds, and the stage delay is their difference. One path of the run is simulated again at half the step, and the command fails if a stage delay moves by 0.05 ps or more. A deck that fails in ngspice is listed under the misses, and the command fails once the report is written.
+
+A stage error is the library delay less the ngspice delay, in ps and in percent of the ngspice delay. A stage is out when the error exceeds 5 % of the ngspice delay or 2 ps, whichever is larger. A path error is in percent of the ngspice path delay. The report gives the paths with their cells, a summary (worst and mean path error, stages out, worst stage), and the stage figures by cell and output edge, with the x8 cells in a table of their own.
+
+``--baseline FILE`` times the same paths with a second library, drives its decks with that library's own waveform, and puts its summary beside the first one's. For example, you compare a library with a shaped waveform against the ramp library with:
+
+.. code-block:: sh
+
+   imdel paths --no-noise --lib build/lib/imdel_tt_025C_1v80.lib --baseline lib/imdel_tt_025C_1v80.lib --jobs 2
+
+The tests check the product's deck on one inv_1 stage against ``tests/cases/paths/inv_1_shaped.sp``, a deck written apart from it that drives the same waveform, and require the delays to agree within 0.05 ps. ``tests/cases/paths/shaped.lib`` is the test library, with a made-up shaped waveform.
+
 Liberty files
 -------------
 
@@ -212,6 +259,7 @@ The first characterises every cell of ``imdel.toml`` and copies ``build/lib/imde
    imdel grid
    imdel step-rule
    imdel cost --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_8
+   imdel paths --no-noise --jobs 2
    imdel lib show lib/imdel_tt_025C_1v80.lib
    signoff run signoff/imdel.toml
 

@@ -229,7 +229,7 @@ impl PathLibrary {
             .next()
             .ok_or_else(|| Error::Input(format!("{place}: no table in {}", self.where_())))?;
 
-        // the template must put the slew first and the load second
+        // check the template's axes
         let template = self
             .header
             .group("lu_table_template", group.name())
@@ -348,7 +348,7 @@ impl Stimulus {
             }
         }
 
-        // nearest row
+        // pick the nearest row
         let row = (0..table.index_1.len())
             .min_by(|a, b| (table.index_1[*a] - slew).abs().total_cmp(&(table.index_1[*b] - slew).abs()))
             .ok_or_else(|| fail("no rows".into()))?;
@@ -422,7 +422,7 @@ impl PathDeck<'_> {
             let subcircuit = kit::subcircuit(&self.project.spice, &stage.cell)?;
             subckts.entry(&stage.cell).or_insert_with(|| subcircuit.text.trim_end().to_string());
 
-            // ports in the subcircuit's order
+            // map ports in the subcircuit's order
             let mut nodes = Vec::new();
             for port in &subcircuit.ports {
                 let node = match port.as_str() {
@@ -440,7 +440,7 @@ impl PathDeck<'_> {
             }
             stages.push(format!("x{number} {} {}\nc{number} n{number} vgnd {:.6}f", nodes.join(" "), stage.cell, stage.load * 1e3));
 
-            // crossings at the library's thresholds
+            // measure crossings at the library's thresholds
             let output = other(stage.input);
             let (input_pct, output_pct) = match stage.input {
                 InputEdge::Rise => (self.thresholds.input_rise, self.thresholds.output_fall),
@@ -568,7 +568,7 @@ pub fn run_study(project: &Project, pool: &Pool, libraries: &[PathLibrary], path
     let lead = project.config.step.lead_ps * 1e-3;
     let template = PathDeck::load_template(project)?;
 
-    // library timing and decks
+    // time with each library and write decks
     let mut runs = Vec::new();
     let mut jobs = Vec::new();
     let mut owners = Vec::new();
@@ -601,7 +601,7 @@ pub fn run_study(project: &Project, pool: &Pool, libraries: &[PathLibrary], path
         runs.push(LibraryRun { file: library.file.clone(), corner: corner.clone(), results });
     }
 
-    // ngspice
+    // run ngspice
     let outcomes = pool.run("paths", &jobs);
     let mut half_reference = None;
     for (owner, outcome) in owners.into_iter().zip(outcomes) {
@@ -615,7 +615,7 @@ pub fn run_study(project: &Project, pool: &Pool, libraries: &[PathLibrary], path
         }
     }
 
-    // the same path at half the step
+    // compare one path at half the step
     let step = match (half, half_reference) {
         (Some(index), Some(Ok(finer))) => match &runs[0].results[index].ngspice {
             Some(Ok(coarse)) => {
@@ -916,7 +916,7 @@ pub fn report(run_info: &ReportRun, study: &Study, paths: &[DrawnPath]) -> Strin
         settings.max_step_ps
     ));
 
-    // run
+    // describe the run
     text.push_str("## Run\n\n| item | value |\n|---|---|\n");
     text.push_str(&format!("| library | `{}` |\n", main.file.display()));
     if let Some(baseline) = baseline {
@@ -931,7 +931,7 @@ pub fn report(run_info: &ReportRun, study: &Study, paths: &[DrawnPath]) -> Strin
     }
     text.push_str(&format!("| largest step | {} ps |\n| simulator | {} |\n\n", settings.max_step_ps, run_info.ngspice));
 
-    // summary
+    // give the summary
     text.push_str("## Summary\n\n");
     let main_rows = summary_rows(&summarise(main, paths));
     match baseline {
@@ -951,7 +951,7 @@ pub fn report(run_info: &ReportRun, study: &Study, paths: &[DrawnPath]) -> Strin
     }
     text.push('\n');
 
-    // paths
+    // list the paths
     text.push_str("## Paths\n\n| path | stages (cell.pin) | library (ps) | ngspice (ps) | error (%) |\n|---|---|---|---|---|\n");
     let errors = main.path_errors();
     for path in paths {
@@ -963,7 +963,7 @@ pub fn report(run_info: &ReportRun, study: &Study, paths: &[DrawnPath]) -> Strin
     }
     text.push('\n');
 
-    // stages
+    // tabulate the stages
     let stage_errors = main.stage_errors(paths);
     let (x8, x1): (Vec<StageError>, Vec<StageError>) = stage_errors.into_iter().partition(|row| row.cell.ends_with("_8"));
     text.push_str("## Stages by cell and output edge\n\n");
@@ -976,7 +976,7 @@ pub fn report(run_info: &ReportRun, study: &Study, paths: &[DrawnPath]) -> Strin
     }
     text.push('\n');
 
-    // misses
+    // list the misses
     let mut misses: Vec<(String, usize, String)> = main.misses().into_iter().map(|(path, reason)| ("library".to_string(), path, reason)).collect();
     if let Some(baseline) = baseline {
         misses.extend(baseline.misses().into_iter().map(|(path, reason)| ("baseline".to_string(), path, reason)));
@@ -992,7 +992,7 @@ pub fn report(run_info: &ReportRun, study: &Study, paths: &[DrawnPath]) -> Strin
         text.push('\n');
     }
 
-    // step check
+    // report the step check
     text.push_str("## Time step\n\n");
     match &study.step {
         Some(check) => text.push_str(&format!(
@@ -1081,7 +1081,7 @@ mod tests {
             }
         }
 
-        // side inputs: NAND2 high, NOR2 low
+        // check the side inputs, NAND2 high and NOR2 low
         let stages: Vec<&Stage> = first.iter().flat_map(|path| &path.stages).collect();
         let nand = stages.iter().find(|stage| stage.cell.contains("nand2") && stage.pin == "A").expect("a nand2 A stage");
         assert_eq!(nand.ties, BTreeMap::from([("B".to_string(), true)]));
@@ -1127,7 +1127,7 @@ mod tests {
         assert!((timing.stages[0].delay - fall_delay).abs() < 1e-12, "{} against {fall_delay}", timing.stages[0].delay);
         assert!((timing.stages[0].transition - fall_transition).abs() < 1e-12);
 
-        // stage 2: A falls at that transition (rows 3, 4: 0.0380917500, 0.0531329000), load 7 fF alone (columns 8, 9)
+        // stage 2: A falls at that transition (rows 3 and 4, 0.0380917500 and 0.0531329000), load 7 fF alone (columns 8, 9)
         let x = (fall_transition - 0.0380917500) / (0.0531329000 - 0.0380917500);
         let y = (0.007 - 0.0065429750) / (0.0095206200 - 0.0065429750);
         assert!(x > 0.0 && x < 1.0, "slew {fall_transition} lies in rows 3 and 4");

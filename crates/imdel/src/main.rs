@@ -188,7 +188,7 @@ fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, b
     use characterise::paths::{self, PathCell, PathLibrary};
     let settings = &project.config.paths_study;
 
-    // libraries
+    // load the libraries
     let lib = match lib {
         Some(file) => file,
         None => {
@@ -201,7 +201,7 @@ fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, b
         libraries.push(PathLibrary::load(file)?);
     }
 
-    // paths
+    // draw the paths
     let cells: Vec<PathCell> = project
         .config
         .cells
@@ -222,7 +222,7 @@ fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, b
     std::fs::write(report, &text)?;
     eprintln!("wrote {}", report.display());
 
-    // figures on stderr
+    // print the figures
     for run in &study.runs {
         let summary = paths::summarise(run, &drawn);
         let worst = summary.worst_path.as_ref().map(|path| format!("{:+.2} % (path {})", path.error_pct(), path.path)).unwrap_or_else(|| "none".into());
@@ -237,7 +237,7 @@ fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, b
         );
     }
 
-    // failures after the report is written
+    // fail after the report is written
     let failed: usize = study.runs.iter().map(|run| run.ngspice_failures()).sum();
     if failed > 0 {
         return Err(format!("{failed} path deck(s) failed in ngspice; see the misses in {}", report.display()).into());
