@@ -311,7 +311,9 @@ pub fn time_path(library: &PathLibrary, path: &DrawnPath, first_slew: f64) -> Re
     for (index, stage) in path.stages.iter().enumerate() {
         let fail = |error: Error| Error::Input(format!("path {} stage {}: {error}", path.number, index + 1));
         let next = match path.stages.get(index + 1) {
-            Some(next) => library.pin_capacitance(next).map_err(fail)?,
+            Some(next) => library
+                .pin_capacitance(next)
+                .map_err(|error| Error::Input(format!("path {} stage {}: {error}", path.number, index + 2)))?,
             None => 0.0,
         };
         let load = stage.load + next;

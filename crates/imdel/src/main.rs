@@ -225,16 +225,18 @@ fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, b
     // print the figures
     for run in &study.runs {
         let summary = paths::summarise(run, &drawn);
-        let worst = summary.worst_path.as_ref().map(|path| format!("{:+.2} % (path {})", path.error_pct(), path.path)).unwrap_or_else(|| "none".into());
-        eprintln!(
-            "{}: {} of {} paths timed, worst path {worst}, mean |error| {:.2} %, {} of {} stages out",
-            run.file.display(),
-            summary.timed,
-            summary.paths,
-            summary.mean_abs_pct,
-            summary.out,
-            summary.stages
-        );
+        let figures = match &summary.worst_path {
+            Some(path) => format!(
+                "worst path {:+.2} % (path {}), mean |error| {:.2} %, {} of {} stages out",
+                path.error_pct(),
+                path.path,
+                summary.mean_abs_pct,
+                summary.out,
+                summary.stages
+            ),
+            None => "no path to compare".to_string(),
+        };
+        eprintln!("{}: {} of {} paths timed, {figures}", run.file.display(), summary.timed, summary.paths);
     }
 
     // fail after the report is written
