@@ -336,11 +336,14 @@ pub struct Study {
     pub limit: f64,
 }
 
-struct Setting {
-    cell: usize,
-    receiver: usize,
-    supply: f64,
-    edges: Vec<(f64, f64, OutputEdge)>,
+/// One deck of the study: a driver, its receiver and a supply, with the
+/// load (fF), pre-driver ramp (ps) and output edge of each of its edges.
+pub struct WaveformDeck {
+    pub cell: String,
+    pub receiver: String,
+    pub supply: f64,
+    pub edges: Vec<(f64, f64, OutputEdge)>,
+    pub job: Job,
 }
 
 fn short(name: &str) -> &str {
@@ -379,22 +382,21 @@ fn pre_driver<'a>(cell: &Cell, inverters: &'a [Cell]) -> &'a Cell {
     inverters.iter().find(|inverter| inverter.kit.name.ends_with(&format!("_{drive}"))).unwrap_or(&inverters[inverters.len() - 1])
 }
 
-/// Measure the output edges of every cell driving every receiver, at each
-/// supply, load and pre-driver slew, and take the median shapes.
-pub fn study(project: &Project, pool: &Pool, settings: &WaveformSettings) -> Result<Study> {
+/// Write the study's decks, one a driver, receiver and supply.
+pub fn decks(project: &Project, settings: &WaveformSettings) -> Result<Vec<WaveformDeck>> {
     settings.check().map_err(Error::Input)?;
-    check_thresholds(&project.kit.thresholds)?;
     let cells = project.cells()?;
     let inverters: Vec<Cell> = settings.pre_drivers.iter().map(|name| project.cell(name)).collect::<Result<_>>()?;
     let receivers: Vec<Cell> = settings.receivers.iter().map(|name| project.cell(name)).collect::<Result<_>>()?;
     let deck = spice::Template::load(&project.root.join("decks/waveform.sp"))?;
     let block = spice::Template::load(&project.root.join("decks/waveform_edge.sp"))?;
     let temp = project.config.corners[0].temp;
+    let lead = project.config.step.lead_ps * 1e-3;
 
-    let mut settings_list = Vec::new();
-    for supply in &settings.supplies {
-        for cell in 0..cells.len() {
-            for receiver in 0..receivers.len() {
+    let mut decks = Vec::new();
+    for vdd in &settings.supplies {
+        for cell in &cells {
+            for receiver in &receivers {
                 let mut edges = Vec::new();
                 for load in &settings.loads_ff {
                     for slew in &settings.input_slews_ps {
@@ -403,79 +405,85 @@ pub fn study(project: &Project, pool: &Pool, settings: &WaveformSettings) -> Res
                         }
                     }
                 }
-                settings_list.push(Setting { cell, receiver, supply: *supply, edges });
+                let pre = pre_driver(cell, &inverters);
+                let mut subcircuits: Vec<&str> = Vec::new();
+                for text in [&pre.subcircuit.text, &cell.subcircuit.text, &receiver.subcircuit.text] {
+                    if !subcircuits.contains(&text.as_str()) {
+                        subcircuits.push(text);
+                    }
+                }
+
+                let mut blocks = Vec::new();
+                let mut expect = Vec::new();
+                for (index, (load, slew, edge)) in edges.iter().enumerate() {
+                    let id = format!("e{index}");
+                    let ramp = project.kit.thresholds.ramp(slew * 1e-3);
+                    let (from, to, direction) = match edge {
+                        OutputEdge::Rise => (0.0, *vdd, "rise"),
+                        OutputEdge::Fall => (*vdd, 0.0, "fall"),
+                    };
+                    let mut measures = Vec::new();
+                    for (number, share) in SHARES.iter().enumerate() {
+                        let level = match edge {
+                            OutputEdge::Rise => share * vdd,
+                            OutputEdge::Fall => (1.0 - share) * vdd,
+                        };
+                        let name = format!("{id}_s{number:02}");
+                        measures.push(format!("meas tran v_{name} when v(y)={level:.6} {direction}=1"));
+                        measures.push(format!("echo \"{name} = $&v_{name}\""));
+                        expect.push(name);
+                    }
+                    let mut values = BTreeMap::new();
+                    values.insert("edge".to_string(), id.clone());
+                    values.insert("output_dir".to_string(), direction.to_string());
+                    values.insert("slew".to_string(), format!("{}", slew * 1e-3));
+                    values.insert("load".to_string(), format!("{}", load * 1e-3));
+                    values.insert("ramp".to_string(), format!("0 {from} {lead:.6}n {from} {:.6}n {to}", lead + ramp));
+                    values.insert("step".to_string(), format!("{:.6}", settings.step_ps * 1e-3));
+                    values.insert("stop".to_string(), format!("{:.6}", lead + ramp + settings.window_ns));
+                    values.insert("measures".to_string(), measures.join("\n"));
+                    blocks.push(block.render(&values)?);
+                }
+
+                let mut values = BTreeMap::new();
+                values.insert("cell".to_string(), cell.kit.name.clone());
+                values.insert("receiver".to_string(), receiver.kit.name.clone());
+                values.insert("pre".to_string(), pre.kit.name.clone());
+                values.insert("vdd".to_string(), format!("{vdd}"));
+                values.insert("models".to_string(), project.models.deck_lines());
+                values.insert("temp".to_string(), format!("{temp}"));
+                values.insert("options".to_string(), format!("nopage reltol={}", project.config.step.reltol));
+                values.insert("subckts".to_string(), subcircuits.iter().map(|text| text.trim_end()).collect::<Vec<_>>().join("\n"));
+                values.insert("pre_line".to_string(), instance("pre", pre, "in", "a")?);
+                values.insert("driver_line".to_string(), instance("drv", cell, "a", "y")?);
+                values.insert("receiver_line".to_string(), instance("rcv", receiver, "y", "z")?);
+                values.insert("receiver_load".to_string(), format!("{}p", settings.receiver_load_ff * 1e-3));
+                values.insert("edges".to_string(), blocks.join("\n").trim_end().to_string());
+                let name = format!("waveform_{}_{}_{}", short(&cell.kit.name), short(&receiver.kit.name), supply_key(*vdd).replace('.', "v"));
+                decks.push(WaveformDeck {
+                    cell: cell.kit.name.clone(),
+                    receiver: receiver.kit.name.clone(),
+                    supply: *vdd,
+                    edges,
+                    job: Job::new(&name, deck.render(&values)?, expect),
+                });
             }
         }
     }
+    Ok(decks)
+}
 
-    let mut jobs = Vec::new();
-    for setting in &settings_list {
-        let cell = &cells[setting.cell];
-        let receiver = &receivers[setting.receiver];
-        let pre = pre_driver(cell, &inverters);
-        let vdd = setting.supply;
-        let mut subcircuits: Vec<&str> = Vec::new();
-        for text in [&pre.subcircuit.text, &cell.subcircuit.text, &receiver.subcircuit.text] {
-            if !subcircuits.contains(&text.as_str()) {
-                subcircuits.push(text);
-            }
-        }
-
-        let mut blocks = Vec::new();
-        let mut expect = Vec::new();
-        for (index, (load, slew, edge)) in setting.edges.iter().enumerate() {
-            let id = format!("e{index}");
-            let ramp = slew * 1e-3 / 0.6;
-            let lead = project.config.step.lead_ps * 1e-3;
-            let (from, to, direction) = match edge {
-                OutputEdge::Rise => (0.0, vdd, "rise"),
-                OutputEdge::Fall => (vdd, 0.0, "fall"),
-            };
-            let mut measures = Vec::new();
-            for (number, share) in SHARES.iter().enumerate() {
-                let level = match edge {
-                    OutputEdge::Rise => share * vdd,
-                    OutputEdge::Fall => (1.0 - share) * vdd,
-                };
-                let name = format!("{id}_s{number:02}");
-                measures.push(format!("meas tran v_{name} when v(y)={level:.6} {direction}=1"));
-                measures.push(format!("echo \"{name} = $&v_{name}\""));
-                expect.push(name);
-            }
-            let mut values = BTreeMap::new();
-            values.insert("edge".to_string(), id.clone());
-            values.insert("output_dir".to_string(), direction.to_string());
-            values.insert("slew".to_string(), format!("{}", slew * 1e-3));
-            values.insert("load".to_string(), format!("{}", load * 1e-3));
-            values.insert("ramp".to_string(), format!("0 {from} {lead:.6}n {from} {:.6}n {to}", lead + ramp));
-            values.insert("step".to_string(), format!("{:.6}", settings.step_ps * 1e-3));
-            values.insert("stop".to_string(), format!("{:.6}", lead + ramp + settings.window_ns));
-            values.insert("measures".to_string(), measures.join("\n"));
-            blocks.push(block.render(&values)?);
-        }
-
-        let mut values = BTreeMap::new();
-        values.insert("cell".to_string(), cell.kit.name.clone());
-        values.insert("receiver".to_string(), receiver.kit.name.clone());
-        values.insert("pre".to_string(), pre.kit.name.clone());
-        values.insert("vdd".to_string(), format!("{vdd}"));
-        values.insert("models".to_string(), project.models.deck_lines());
-        values.insert("temp".to_string(), format!("{temp}"));
-        values.insert("options".to_string(), format!("nopage reltol={}", project.config.step.reltol));
-        values.insert("subckts".to_string(), subcircuits.iter().map(|text| text.trim_end()).collect::<Vec<_>>().join("\n"));
-        values.insert("pre_line".to_string(), instance("pre", pre, "in", "a")?);
-        values.insert("driver_line".to_string(), instance("drv", cell, "a", "y")?);
-        values.insert("receiver_line".to_string(), instance("rcv", receiver, "y", "z")?);
-        values.insert("receiver_load".to_string(), format!("{}", settings.receiver_load_ff * 1e-3));
-        values.insert("edges".to_string(), blocks.join("\n").trim_end().to_string());
-        let name = format!("waveform_{}_{}_{}", short(&cell.kit.name), short(&receiver.kit.name), supply_key(vdd).replace('.', "v"));
-        jobs.push(Job::new(&name, deck.render(&values)?, expect));
-    }
-
+/// Measure the output edges of every cell driving every receiver, at each
+/// supply, load and pre-driver slew, and take the median shapes.
+pub fn study(project: &Project, pool: &Pool, settings: &WaveformSettings) -> Result<Study> {
+    check_thresholds(&project.kit.thresholds)?;
+    let decks = decks(project, settings)?;
+    let jobs: Vec<Job> = decks.iter().map(|deck| deck.job.clone()).collect();
     let runs = pool.run("waveform", &jobs);
     let mut samples = Vec::new();
     let mut failures = Vec::new();
-    for ((setting, job), run) in settings_list.iter().zip(&jobs).zip(runs) {
+    for (setting, run) in decks.iter().zip(runs) {
+        let job = &setting.job;
         let values = match run {
             Ok(values) => values,
             Err(error) => {
@@ -491,8 +499,8 @@ pub fn study(project: &Project, pool: &Pool, settings: &WaveformSettings) -> Res
             };
             match normalise(&crossings) {
                 Ok(shape) => samples.push(Sample {
-                    cell: cells[setting.cell].kit.name.clone(),
-                    receiver: receivers[setting.receiver].kit.name.clone(),
+                    cell: setting.cell.clone(),
+                    receiver: setting.receiver.clone(),
                     supply: supply_key(setting.supply),
                     load: *load,
                     input_slew: *slew,
