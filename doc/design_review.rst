@@ -101,27 +101,27 @@ A second reading of the revised plan found R10 to R14, and a reading of the chan
      - inv_1 cannot drive an x8 pin at the mid slew (its fastest rising edge into inv_8 A is 196 ps), so the second pin-capacitance route has no solution there.
      - high
      - Size the driver to the pin, with its input slew as a second knob, and fail a pin that no driver reaches by name.
-     - Not built. It comes with the second pin-capacitance route, under ``plan:supplies/*``.
+     - Partly built. ``pin_charge_agrees_with_a_real_driver`` drives inv_1 A from a real inv_1 near the middle slew and compares the 50 % charge with the product's within 0.25 fF. The route with a driver sized to every pin, and the failure by name of a pin that no driver reaches, come with the supply grid under ``plan:supplies/*``.
    * - R16
      - With the shaped input and the 50 % pin charge, 12 of 200 no-noise x1 stages still miss 5 % or 2 ps, which leaves little of the stage gate for droop.
      - high
      - Measure the floor on the project's own paths and set the stage class's bound once from it, at most 10 % or 4 ps.
-     - Not built. It comes with the driver waveform and the droop study.
+     - The floor is measured: ``imdel paths --no-noise`` writes the stage figures of 20 paths of all six cells, x8 stages apart, to ``reports/paths_no_noise.md``. The stage class's bound is set from them with the droop step, under ``plan:droop/*``.
    * - R17
      - The low flavour's rising tail is 0.05 to 0.10 of the slew longer than the high flavour's.
      - medium
      - Run the waveform study on the low flavour too and give it its own shapes where the tails differ by more than 0.05.
-     - Not built. It comes with the threshold flavours, under ``plan:flavours/*``.
+     - Not built. ``imdel waveform`` applies the 0.05 rule across supplies (1.60 V against 1.80 V), and the flavours come with the threshold flavours, under ``plan:flavours/*``.
    * - R18
      - The waveform step asked for path and ring figures before any path or ring tool existed.
      - low
      - Build a no-noise path study with the waveform step, and take the ring figure with the ring.
-     - Not built. It comes with the driver waveform.
+     - Built. ``imdel paths --no-noise`` draws, times and simulates the paths in parts that the droop step extends. The ring figure comes with the ring.
    * - R19
      - The header kept the kit's ``ramp`` driver while every table used the shaped edge, and a committed shape could be read as a committed waveform.
      - low
      - Name the shaped model in ``driver_model``, drop the kit's ramp group, and commit the 19-number shapes in ``grids/driver.toml`` as a model input.
-     - Not built. It comes with the driver waveform.
+     - Built. The header carries ``imdel_rise`` and ``imdel_fall`` and ``driver_model : "imdel"``, the kit's ``ramp`` group is dropped, and ``grids/driver.toml`` names its generator in its first line. ``driver_waveforms_replace_the_kit_ramp`` in ``crates/characterise/tests/library.rs`` checks the header.
 
 Later cases
 -----------

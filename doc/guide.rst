@@ -4,7 +4,7 @@ IMDEL user guide
 Design
 ------
 
-IMDEL turns the sky130 hd cells' transistor netlists into NLDM Liberty tables by simulating them in ngspice. Each cell is simulated with the kit's own subcircuit and the kit's combined device models (``libs.tech/combined/sky130.lib.spice``, section ``tt``), the same models that sign-off simulates with. A deck carries only the continuous part of that section: its ``.param`` lines and its includes under ``continuous/``, which the ``spice`` crate reads from the section itself. The legacy includes of the section (``corners/`` and ``rescap/``) define none of the FET models the cells use, so the results are the same, and the models load in about 0.2 s instead of about 9 s (``crates/spice/tests/models.rs`` prints both load times). ``crates/spice/tests/models.rs`` runs one inv_1 deck both ways and requires identical measurements. The kit's shipped Liberty file is read for its header (units, thresholds, slew derating, templates, operating conditions, the driver waveform) and for each cell's pins, function and index grid. No table value of the kit is read into a written library.
+IMDEL turns the sky130 hd cells' transistor netlists into NLDM Liberty tables by simulating them in ngspice. Each cell is simulated with the kit's own subcircuit and the kit's combined device models (``libs.tech/combined/sky130.lib.spice``, section ``tt``), the same models that sign-off simulates with. A deck carries only the continuous part of that section: its ``.param`` lines and its includes under ``continuous/``, which the ``spice`` crate reads from the section itself. The legacy includes of the section (``corners/`` and ``rescap/``) define none of the FET models the cells use, so the results are the same, and the models load in about 0.2 s instead of about 9 s (``crates/spice/tests/models.rs`` prints both load times). ``crates/spice/tests/models.rs`` runs one inv_1 deck both ways and requires identical measurements. The kit's shipped Liberty file is read for its header (units, thresholds, slew derating, templates, operating conditions) and for each cell's pins, function and index grid. Its ``ramp`` driver waveform is not used. No table value of the kit is read into a written library.
 
 The work is split into crates that each read the files written by the one before.
 
@@ -27,7 +27,7 @@ Characterisation
 
 Each arc is driven with the other input at its non-controlling level (1 for NAND2, 0 for NOR2), which IMDEL finds by evaluating the cell's Liberty function. Every cell of the first release is inverting, so each arc is ``negative_unate`` with one sensitising state and no ``when``.
 
-A point drives a straight rail-to-rail ramp that lasts ``slew / 0.6``, which is the kit's ``normalized_driver_waveform`` for 20 to 80 % slews. Each of its two edges is a transient of its own that starts from the settled DC state before the edge (see below). Delays run from 50 % of the input swing to 50 % of the output swing. Slews are the 20 to 80 % time divided by ``slew_derate_from_library``. The load is a capacitor on the output, and the wells are tied to their rails.
+A point drives its input with the measured edge of a real gate at the point's slew (see Driver waveform below). Each of its two edges is a transient of its own that starts from the settled DC state before the edge (see below). Delays run from 50 % of the input swing to 50 % of the output swing. Slews are the 20 to 80 % time divided by ``slew_derate_from_library``. The load is a capacitor on the output, and the wells are tied to their rails.
 
 Every edge runs twice. The coarse pass lets ngspice choose its own steps and measures the delay, the output's 20 to 80 % time and the time at which the output comes within 1 % of its final rail. The fine pass then runs the edge with a largest step taken from that output edge, and ends soon after the output has settled.
 
@@ -37,7 +37,7 @@ Every edge runs twice. The coarse pass lets ngspice choose its own steps and mea
    * - Setting
      - Value
    * - coarse window
-     - 20 ps, then the input ramp, then 10 ns times the load over the cell's largest load, at least 250 ps
+     - 20 ps, then the input edge from rail to rail, then 10 ns times the load over the cell's largest load, at least 250 ps
    * - coarse step
      - ngspice's own, within a fiftieth of the window
    * - largest fine step
@@ -47,7 +47,7 @@ Every edge runs twice. The coarse pass lets ngspice choose its own steps and mea
    * - smallest fine step
      - 0.1 ps
    * - fine window
-     - until half an output edge after the coarse settling time, and for the edge that measures pin charge, at least until the input ramp ends
+     - until half an output edge after the coarse settling time, and for the edge that measures pin charge, at least until the input edge ends
    * - settled output
      - within 2 % of the rail at the end of the fine window, or the edge fails
    * - Newton tolerance
@@ -143,10 +143,25 @@ The other input is held at 0 V, and 0.5 fF is also the first load of nor2_8's in
 
 The test fails unless the A arc of nor2_1 at 10 ps rises at least 1 ps sooner after an edge than from DC.
 
+Driver waveform
+---------------
+
+A gate's output edge is not a straight ramp. It has a slow tail, and tables made with a ramp of the same 20 to 80 % slew time real paths short. ``imdel waveform`` therefore measures the edges that the cells give and makes their median the input edge of every deck.
+
+Each cell of ``[cells]`` drives, on its A pin, each receiver listed in ``[waveform]`` of ``imdel.toml`` plus a load of 1, 3, 10 or 30 fF. The other inputs of both sit at their sensitising levels. The driver's own input comes from a pre-driver inverter of the driver's drive (inv_1 for x1 cells, inv_8 for x8 cells) fed by a ramp of 20, 150 or 600 ps, and the receiver drives 5 fF. Every edge is a transient from DC with a 0.5 ps largest step, at 1.80 V and at 1.60 V. The time at which the driver's output crosses 5, 10, ... 95 % of the swing is counted from its 20 % crossing in units of its 20 to 80 % time, and the median of each share over all edges of one direction is the shape of that edge. A shape is 19 numbers, 0 at 20 % and 1 at 80 %, and a falling edge counts its shares from the top. One shape an edge serves every supply when the median tail (80 to 95 %) at 1.60 V lies within 0.05 of the slew of the 1.80 V one for both edges; otherwise each supply gets its own. The shapes are written to ``grids/driver.toml``, a model input beside the index grids, and ``reports/waveform.md`` gives the spread of the tails and heads, with a plot in ``reports/waveform.svg``.
+
+In the run at commit d0dcbff (1,728 edges, 8 to 1,303 ps) the median rising tail is 0.663 of the slew and the falling one 0.554, against 0.25 for a ramp, and the heads (5 to 20 %) are 0.202 and 0.299. The 1.60 V tails differ from the 1.80 V ones by -0.004 and +0.006, so one shape an edge serves both supplies. The tails follow the driver more than the load: x8 drivers have the longer rising tails (0.71 to 0.74 against 0.58 for x1 cells).
+
+A deck drives an edge of slew S along the shape. Share p of the swing is reached (u(p) - u(0)) S after the edge starts, where u is the shape and u(0) and u(1) continue its first and last segments to the rails, so that the edge lasts about 2.25 S rising and 2.2 S falling. A rising input follows the rise shape and a falling input the fall shape.
+
+Every library carries the shapes as ``normalized_driver_waveform`` groups named ``imdel_rise`` and ``imdel_fall`` on the kit's ``driver_waveform_template``, tabled at the smallest and largest slew of the library with 21 shares from 0 to 1. The times scale with the slew, so any slew in between interpolates exactly. Every input pin names them in ``driver_waveform_rise`` and ``driver_waveform_fall``, and ``driver_model`` is ``imdel``. The kit's ``ramp`` group is left out, because no table was made with it. Sign-off's ``arcs`` check simulates each table with the pin's own waveform.
+
 Pin capacitance
 ---------------
 
-``rise_capacitance`` and ``fall_capacitance`` are the charge that the input source delivers for one edge, from the settled DC state before the edge to the settled state after it with the output switched, divided by the swing. They are measured in the fine transients of the arc's middle slew and middle load. ``capacitance`` is their mean. Because both edges run between the same two settled states, the two values agree to within the leakage charge.
+``rise_capacitance`` and ``fall_capacitance`` are the charge that the input source delivers from the start of the edge until the pin crosses 50 %, divided by half the swing. This is the charge that a driver must deliver by the time its own delay is measured, and the convention of the first receiver capacitance of CCS. They are measured with the shaped edge at the arc's middle slew and middle load, and ``capacitance`` is their mean. The charge of the whole edge from one settled state to the next adds the Miller charge that arrives after the 50 % crossing. It is written to ``reports/pins_CORNER.md`` beside the library values and is not a library value.
+
+Two tests guard the definition. ``pin_capacitance_matches_the_gate_oxide`` computes inv_1 A's gate capacitance from the device sizes and the models' oxide thickness and requires the 50 % values to lie between 0.6 and 1.1 times it, and the whole-edge values between 0.9 and 1.35 times it, so that a factor of two fails. ``pin_charge_agrees_with_a_real_driver`` drives inv_1 A from a real inv_1 whose added load brings its output edge within 10 % of the middle slew (``tests/cases/characterise/inv_1_pin_driver.sp``), integrates the current into the pin until the pin crosses 50 %, and requires the product's shaped edge at the same slew to agree within 0.25 fF on both edges.
 
 Index grids
 -----------

@@ -160,7 +160,7 @@ fn pin_charge_agrees_with_a_real_driver() {
     let text = std::fs::read_to_string(root().join("tests/cases/characterise/inv_1_pin_driver.sp")).unwrap().replace("PDK_ROOT", &pdk_root());
     let deck = |name: &str, rising: bool| {
         let (input, extra, direction, from, to) =
-            if rising { ("0 1.8 0.5n 1.8 0.7n 0", "21f", "rise", "0.36", "1.44") } else { ("0 0 0.5n 0 0.7n 1.8", "52f", "fall", "1.44", "0.36") };
+            if rising { ("0 1.8 0.5n 1.8 0.7n 0", "16.5f", "rise", "0.36", "1.44") } else { ("0 0 0.5n 0 0.7n 1.8", "45f", "fall", "1.44", "0.36") };
         let deck = text
             .replace("DRIVER_INPUT", input)
             .replace("EXTRA", extra)

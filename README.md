@@ -7,7 +7,7 @@ make
 make test
 ```
 
-`make` builds the `imdel` program, characterises every cell of `imdel.toml` at every corner, and copies the libraries into `lib/`. `make test` builds, runs `cargo test` (with the Liberty round trip over every shipped hd file) and the peer check's own tests, runs the peer check beside a rebuild of the library from an empty cache, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails. It needs `build/venv`, which `.ci/run` makes before it calls `make test`.
+`make` builds the `imdel` program, characterises every cell of `imdel.toml` at every corner, and copies the libraries into `lib/` and their pin-charge figures into `reports/`. Every deck drives its input with the measured gate edge of `grids/driver.toml`, which `make waveform` makes again. `make test` builds, runs `cargo test` (with the Liberty round trip over every shipped hd file) and the peer check's own tests, runs the peer check beside a rebuild of the library from an empty cache, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails. It needs `build/venv`, which `.ci/run` makes before it calls `make test`.
 
 ## What you need
 
@@ -26,7 +26,8 @@ make test
 
 | Command | What it does |
 |---|---|
-| `imdel characterise [--corner NAME]` | writes `build/netlists/CELL.sp` and `build/lib/imdel_CORNER.lib` |
+| `imdel waveform` | measures the output edges of real gates and writes the input shapes to `grids/driver.toml`, with `reports/waveform.md` |
+| `imdel characterise [--corner NAME]` | writes `build/netlists/CELL.sp`, `build/lib/imdel_CORNER.lib` and its pin-charge figures `build/lib/imdel_CORNER.pins.md` |
 | `imdel grid` | refines each cell's index grid and writes `grids/hd.toml` |
 | `imdel step-rule` | compares the time-step rule with a 0.05 ps step on every cell and writes `reports/step_rule.md` |
 | `imdel cost --cells ...` | measures the model load and the CPU seconds of one table point, one deck at a time |
