@@ -81,7 +81,7 @@ A second reading of the revised plan found R10 to R14, and a reading of the chan
      - A time step tied to the delay has no floor near zero delay (0.888 ps on inv_1 at 1.2877 ns and 1.614 fF would ask for 87 times the cost).
      - high
      - Keep the step below max(\|delay\|, 2 ps) over 20 and never under 0.1 ps, judge at 0.2 % or 0.004 ps against a finer reference, and study one near-zero point.
-     - Built. ``rule_step`` in ``crates/characterise/src/deck.rs`` has tests just past the quarter-edge threshold in both directions and at a 0.001 ps delay. ``imdel step-rule`` compares the rule with a 0.05 ps step on all six cells, one near-zero point each included, and writes ``reports/step_rule.md``.
+     - Built. ``rule_step`` in ``crates/characterise/src/deck.rs`` has tests just past the quarter-edge threshold in both directions and at a 0.001 ps delay. ``imdel step-rule`` compares the rule with a 0.05 ps step on all six cells, one near-zero point each included, and writes ``reports/step_rule.md``. With the shaped input the divisor became 40, because at 20 one near-zero delay of nor2_8 missed the study's bound (the user guide gives the figures).
    * - R12
      - NOR2's series node keeps history from a previous edge (46.05 ps from DC against 44.32 ps after a first edge on nor2_1).
      - medium
