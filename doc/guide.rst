@@ -53,7 +53,7 @@ Every edge runs twice. The coarse pass lets ngspice choose its own steps and mea
    * - Newton tolerance
      - ``reltol`` 1e-4 in both passes
 
-A step tied to the output edge keeps about 40 steps across every output transition, whether it takes 5 ps or 1.2 ns, and does not force sub-picosecond steps through nanoseconds of slow output as a step tied to the input ramp does. The near-zero term exists because a delay close to zero is a small difference of two crossing times, and its floor keeps the step from collapsing when the delay is almost exactly zero. ``reports/step_rule.md`` holds the study behind the rule: every cell at the corners and middle of its index and at one near-zero-delay point, against a 0.05 ps step, must move no delay or slew by more than 0.2 % or 0.004 ps, whichever is larger. The near-zero divisor is 40 and not the plan's 20 because the shaped input needs it. With 20, the study at commit ab20043 found nor2_8's A to Y fall delay at 1.5 ns and 0.5 fF (-4.09 ps) moved by 0.0119 ps between the rule's 0.242 ps step and the 0.05 ps reference, 1.46 times the bound, while every other value stayed within 0.44 of it. With 40 the largest change is 0.57 of the bound, and characterisation of the six cells from an empty cache costs 553 CPU seconds on 8 workers against 516 with 20 (both with the shaped input). The figures of the current rule are in ``reports/step_rule.md``.
+A step tied to the output edge keeps about 40 steps across every output transition, whether it takes 5 ps or 1.2 ns, and does not force sub-picosecond steps through nanoseconds of slow output as a step tied to the input ramp does. The near-zero term exists because a delay close to zero is a small difference of two crossing times, and its floor keeps the step from collapsing when the delay is almost exactly zero. ``reports/step_rule.md`` holds the study behind the rule: every cell at the corners and middle of its index and at one near-zero-delay point, against a 0.05 ps step, must move no delay or slew by more than 0.2 % or 0.004 ps, whichever is larger. The near-zero divisor is 40 and not the plan's 20 because the shaped input needs it. With 20, the study at commit ab20043 found nor2_8's A to Y fall delay at 1.5 ns and 0.5 fF (-4.09 ps) moved by 0.0119 ps between the rule's 0.242 ps step and the 0.05 ps reference, 1.46 times the bound, while every other value stayed within 0.44 of it. With 40 the largest change is 0.57 of the bound, and characterisation of the six cells from an empty cache costs 553 CPU seconds on 8 workers against 500 with 20 (both with the shaped input). The figures of the current rule are in ``reports/step_rule.md``.
 
 The Newton tolerance is tightened because at ngspice's default of 1e-3 the waveform carries an error that shrinks only in proportion to the step. In ``tests/cases/characterise/nor2_8_reltol.sp``, a near-zero delay of nor2_8 (about 2.25 ps at 1.5 ns and 3.15 fF) moves by 0.016 ps between a 0.1 ps and a 0.05 ps step, four times the study's bound, and by 0.008 ps between 0.05 and 0.025 ps. At 1e-4 the 0.1 and 0.05 ps steps agree within 0.0011 ps. The deck prints these delays when you run it in ngspice with ``PDK_ROOT`` replaced by the kit's path. The six cells' characterisation from an empty cache took 397 CPU seconds at 1e-4 (commit fa6e6fb) against 364 at the default (commit e13550f), both on 8 workers.
 
