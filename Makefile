@@ -23,6 +23,13 @@ libraries: build
 		cp build/lib/imdel_$$corner.pins.md reports/pins_$$corner.md; \
 	done
 
+# time random paths from lib/ and in ngspice, beside the last ramp library (commit 649d215)
+RAMP_LIBRARY := build/ramp/imdel_tt_025C_1v80.lib
+paths: build
+	mkdir -p build/ramp
+	git show 649d215:lib/imdel_tt_025C_1v80.lib > $(RAMP_LIBRARY)
+	$(IMDEL) paths --no-noise --lib lib/imdel_tt_025C_1v80.lib --baseline $(RAMP_LIBRARY)
+
 # measure real gate edges; writes grids/driver.toml and reports/waveform.*
 waveform: build
 	$(IMDEL) waveform

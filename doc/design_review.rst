@@ -106,7 +106,7 @@ A second reading of the revised plan found R10 to R14, and a reading of the chan
      - With the shaped input and the 50 % pin charge, 12 of 200 no-noise x1 stages still miss 5 % or 2 ps, which leaves little of the stage gate for droop.
      - high
      - Measure the floor on the project's own paths and set the stage class's bound once from it, at most 10 % or 4 ps.
-     - The floor is measured: ``imdel paths --no-noise`` writes the stage figures of 20 paths of all six cells, x8 stages apart, to ``reports/paths_no_noise.md``. The stage class's bound is set from them with the droop step, under ``plan:droop/*``.
+     - The floor is measured: ``imdel paths --no-noise`` writes the stage figures of 20 paths of all six cells, x8 stages apart, to ``reports/paths_no_noise.md``. In the run at commit 1a75d46, 25 of 200 stages are beyond 5 % or 2 ps (6 of 88 x1 and 19 of 112 x8 stages), the worst +79 % (+10.9 ps) on an inv_8, and the worst path is -2.31 %. The stage class's bound is set from them with the droop step, under ``plan:droop/*``.
    * - R17
      - The low flavour's rising tail is 0.05 to 0.10 of the slew longer than the high flavour's.
      - medium

@@ -213,6 +213,8 @@ A stage error is the library delay less the ngspice delay, in ps and in percent 
 
    imdel paths --no-noise --lib build/lib/imdel_tt_025C_1v80.lib --baseline lib/imdel_tt_025C_1v80.lib --jobs 2
 
+``make paths`` runs the study on ``lib/`` with the last ramp library (commit 649d215, straight ramp and settled pin charge) as the baseline. In the run at commit 1a75d46 the shaped library's worst path error is -2.31 % and its mean absolute path error 0.97 %, against -1.95 % and 1.05 % for the ramp library. 25 of 200 stages are beyond 5 % or 2 ps, against 42 with the ramp: 6 of the 88 x1 stages and 19 of the 112 x8 stages. The worst stage is an inv_8 falling output behind a rising nor2_1 edge, 10.9 ps (79 %) long on a 13.7 ps delay, and the rising outputs of inv_8 and nand2_8 are the stage kinds most often out (7 of 17 and 7 of 21). These stage figures are the measured floor from which the droop step sets the stage class's bound.
+
 The tests check the product's deck on one inv_1 stage against ``tests/cases/paths/inv_1_shaped.sp``, a deck written apart from it that drives the same waveform, and require the delays to agree within 0.05 ps. ``tests/cases/paths/shaped.lib`` is the test library, with a made-up shaped waveform.
 
 Liberty files

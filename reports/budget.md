@@ -30,9 +30,9 @@ The targets of the issue were a model load of at most 0.5 s (met, 0.13 to 0.27 s
 | 8 | `imdel characterise` | 55.9 | 396.8 |
 | 2 | `taskset -c 0,1 imdel --jobs 2 characterise` | 182.6 | 363.0 |
 
-The target of 60 s wall on 8 workers is met. The two runs cut their decks differently and wrote byte-identical libraries. On 8 workers the cores were busy 7.1 times on average, and on 2 workers 1.99 times. The same run at commit e13550f, with ngspice's default Newton tolerance, took 49.2 s and 363.6 CPU seconds on 8 workers.
+With the shaped input edge and the near-zero divisor of 40, the same command from an empty cache on 8 workers took 77.3 s wall and 553 CPU seconds (the settings of commit 5709a54, run on ab20043 with the divisor changed in the working tree, which 5709a54 then committed). It was 70.6 s and 500 CPU seconds with the divisor at 20 (commit 8176c8f). The shaped edge lasts about 2.25 slews from rail to rail against 1.67 for the ramp, so slow-slew edges have longer windows, and the point costs above predate it and were not measured again. The target of 60 s wall on 8 workers was met at fa6e6fb and is now missed by 17 s. The two runs cut their decks differently and wrote byte-identical libraries. On 8 workers the cores were busy 7.1 times on average, and on 2 workers 1.99 times. The same run at commit e13550f, with ngspice's default Newton tolerance, took 49.2 s and 363.6 CPU seconds on 8 workers.
 
-Grid refinement of the six cells from the kit's indices (`imdel grid` at commit 1dd301d, 8 workers, three passes) took 310 s wall and 2,325 CPU seconds. The step-rule study of the six cells (`imdel step-rule` at commit d088386, from an empty cache, 8 workers) took 140 s wall and 1,027 CPU seconds. Neither runs in CI.
+Grid refinement of the six cells from the kit's indices took 310 s wall and 2,325 CPU seconds with the ramp (`imdel grid` at commit 1dd301d, 8 workers) and 437 s wall and 3,188 CPU seconds with the shaped edge (commit 114c464). The step-rule study of the six cells took 140 s wall and 1,027 CPU seconds at commit d088386 from an empty cache, and 144 s wall and 1,081 CPU seconds at commit 5709a54 from a cache that held only the characterisation's decks, both on 8 workers. The driver-waveform study (`imdel waveform`, 72 decks of 24 edges at a fixed 0.5 ps step) took 676 s wall and 4,139 CPU seconds on 7 workers at commit d0dcbff. None of these runs in CI.
 
 ## CI steps
 
@@ -83,9 +83,9 @@ The stage-delay gate under droop has the same 5 % or 2 ps bound as sign-off's ar
 
 | Source | Share | Status |
 |---|---|---|
-| time step against a 0.05 ps step | 0.2 % or 0.004 ps | measured worst 0.68 of it, 0.136 % (`reports/step_rule.md`, commit d088386) |
-| table interpolation between grid points | 1.25 % or 0.5 ps target | measured worst 2.61 times the target on nor2_8 at tt_025C_1v80 (`reports/grid.md`, commit 1dd301d); every cell is at the 15-point limit |
+| time step against a 0.05 ps step | 0.2 % or 0.004 ps | measured worst 0.57 of it, nor2_8 near zero delay (`reports/step_rule.md`, commit 5709a54) |
+| table interpolation between grid points | 1.25 % or 0.5 ps target | measured worst 2.59 times the target on inv_8 at tt_025C_1v80 (`reports/grid.md`, commit 114c464); every cell is at the 15-point limit |
 | interpolation between supplies | 1 % | plan estimate, measured with scale |
-| ramp input against a real driver's edge | the rest | measured with the driver waveform as the no-noise stage error |
+| one shaped input edge against every real driver's edge | the rest | measured by the no-noise paths: 25 of 200 stages beyond 5 % or 2 ps, worst +79 % (+10.9 ps) on an inv_8 (`reports/paths_no_noise.md`, commit 1a75d46) |
 
-The interpolation target is missed at 51 to 98 interval midpoints of each cell, all of them below sign-off's 5 % or 2 ps, whose `arcs` check passed all 90 items at commit fa6e6fb.
+The interpolation target is missed at 35 to 65 interval midpoints of each cell, all of them below sign-off's 5 % or 2 ps, whose `arcs` check passed all 90 items with the library of commit 1a75d46.
