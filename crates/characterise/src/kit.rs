@@ -69,7 +69,7 @@ fn number(group: &Group, name: &str, where_: &str) -> Result<f64> {
         .ok_or_else(|| Error::Input(format!("{where_}: no numeric {name} in the library header")))
 }
 
-pub fn read_thresholds(library: &Group, where_: &str) -> Result<Thresholds> {
+fn read_thresholds(library: &Group, where_: &str) -> Result<Thresholds> {
     let get = |name: &str| number(library, name, where_);
     let thresholds = Thresholds {
         input_rise: get("input_threshold_pct_rise")?,
@@ -93,7 +93,7 @@ pub fn read_thresholds(library: &Group, where_: &str) -> Result<Thresholds> {
 }
 
 /// Refuse units other than those the decks are written in (ns, pF, V).
-pub fn check_units(library: &Group, where_: &str) -> Result<()> {
+fn check_units(library: &Group, where_: &str) -> Result<()> {
     let time = library.simple("time_unit").map(Value::text).unwrap_or_default();
     let voltage = library.simple("voltage_unit").map(Value::text).unwrap_or_default();
     let load = library.complex("capacitive_load_unit").unwrap_or(&[]);

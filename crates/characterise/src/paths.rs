@@ -2,11 +2,11 @@
 
 use crate::config::{Corner, PathStudy};
 use crate::deck::{InputEdge, TableKind};
-use crate::kit::{self, KitCell, Thresholds};
+use crate::kit::{self, KitCell, KitLibrary, Thresholds};
 use crate::logic::{sensitise, Expr, Sense};
 use crate::run::Project;
 use crate::{Error, Result};
-use liberty::{Group, Item, Table, Value};
+use liberty::{Group, Table, Value};
 use rand::{Rng, SeedableRng};
 use rand_chacha::ChaCha8Rng;
 use spice::{Job, Measurements, Pool, Template};
@@ -134,19 +134,9 @@ impl PathLibrary {
         PathLibrary::from_group(library, file)
     }
 
-    pub fn from_group(mut library: Group, file: &Path) -> Result<PathLibrary> {
-        let where_ = file.display().to_string();
-        kit::check_units(&library, &where_)?;
-        let thresholds = kit::read_thresholds(&library, &where_)?;
-        let mut cells = BTreeMap::new();
-        library.items.retain(|item| match item {
-            Item::Group(group) if group.kind == "cell" => {
-                cells.insert(group.name().to_string(), group.clone());
-                false
-            }
-            _ => true,
-        });
-        Ok(PathLibrary { file: file.to_path_buf(), header: library, thresholds, cells })
+    pub fn from_group(library: Group, file: &Path) -> Result<PathLibrary> {
+        let KitLibrary { header, thresholds, cells } = KitLibrary::from_group(library, file)?;
+        Ok(PathLibrary { file: file.to_path_buf(), header, thresholds, cells })
     }
 
     fn where_(&self) -> String {
