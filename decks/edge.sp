@@ -1,5 +1,5 @@
 * edge {{edge}}: {{pin}} {{input_dir}} to {{output}} {{output_dir}}, slew {{slew}} ns, load {{load}} pF, from DC
-alter @v{{pin}}[pwl] = [ {{ramp}} ]
+alter @v{{pin}}[pwl] = [ {{points}} ]
 {{side}}
 alter cload = {{load}}p
 tran {{max_step}}n {{stop}}n 0 {{max_step}}n

@@ -224,7 +224,8 @@ impl Pass {
 /// fine pass it is the largest step.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Timing {
-    pub ramp: f64,
+    /// the input edge from rail to rail
+    pub input_edge: f64,
     pub first_edge: f64,
     pub stop: f64,
     pub step: f64,
@@ -238,14 +239,14 @@ impl Timing {
     }
 }
 
-/// Coarse pass: the edge waits the input edge (`ramp` ns from rail to rail)
+/// Coarse pass: the edge waits the input edge (`input_edge` ns from rail to rail)
 /// and a settling time that grows with the load, and ngspice chooses its own
 /// steps within a fiftieth of the window.
-pub fn coarse_timing(step: &StepSettings, ramp: f64, load: f64, largest_load: f64) -> Timing {
+pub fn coarse_timing(step: &StepSettings, input_edge: f64, load: f64, largest_load: f64) -> Timing {
     let settle = (step.settle_ns * load / largest_load).max(step.settle_floor_ps * 1e-3);
     let first_edge = step.lead_ps * 1e-3;
-    let stop = first_edge + ramp + settle;
-    Timing { ramp, first_edge, stop, step: stop / step.coarse_divisions }
+    let stop = first_edge + input_edge + settle;
+    Timing { input_edge, first_edge, stop, step: stop / step.coarse_divisions }
 }
 
 /// Step rule: the largest step is the output edge's 20 to 80 % time over
@@ -263,12 +264,12 @@ pub fn rule_step(step: &StepSettings, coarse: &Coarse) -> f64 {
 
 /// Fine pass: the step from the rule, or a fixed one, and a stop
 /// `settle_margin` output edges past the coarse pass's settling time. An edge
-/// that measures the pin charge also waits for the input ramp to end.
+/// that measures the pin charge also waits for the input edge to end.
 pub fn fine_timing(step: &StepSettings, coarse_timing: &Timing, coarse: &Coarse, charge: bool, fixed: Option<f64>) -> Timing {
-    let ramp_end = coarse_timing.first_edge + coarse_timing.ramp;
-    let settled = if charge { coarse.settle.max(ramp_end) } else { coarse.settle };
+    let input_end = coarse_timing.first_edge + coarse_timing.input_edge;
+    let settled = if charge { coarse.settle.max(input_end) } else { coarse.settle };
     Timing {
-        ramp: coarse_timing.ramp,
+        input_edge: coarse_timing.input_edge,
         first_edge: coarse_timing.first_edge,
         stop: settled + step.settle_margin * coarse.edge,
         step: fixed.unwrap_or_else(|| rule_step(step, coarse)),
@@ -344,8 +345,8 @@ impl<'a> CellSetup<'a> {
     }
 
     pub fn coarse_timing(&self, edge: &Edge) -> Timing {
-        let ramp = self.shape(edge.input).duration(self.span(edge.slew));
-        coarse_timing(self.step, ramp, edge.load, self.largest_load())
+        let input_edge = self.shape(edge.input).duration(self.span(edge.slew));
+        coarse_timing(self.step, input_edge, edge.load, self.largest_load())
     }
 
     /// A deck that loads the cell and its models, solves the operating point
@@ -385,7 +386,7 @@ impl<'a> CellSetup<'a> {
                 .iter()
                 .map(|(time, volts)| format!("{}n {volts:.6}", ns(*time)))
                 .collect();
-            let ramp = format!("0 {start} {}", shaped.join(" "));
+            let points = format!("0 {start} {}", shaped.join(" "));
             let side: Vec<String> = sides
                 .iter()
                 .map(|(pin, high)| {
@@ -421,7 +422,7 @@ impl<'a> CellSetup<'a> {
             put("output_dir", edge.input.output_word().to_string());
             put("slew", format!("{}", edge.slew));
             put("load", format!("{}", edge.load));
-            put("ramp", ramp);
+            put("points", points);
             put("side", side.join("\n"));
             put("stop", ns(timing.stop));
             put("input_level", level(input_level));
@@ -618,9 +619,9 @@ mod tests {
     }
 
     #[test]
-    fn coarse_window_is_the_ramp_and_a_settling_time_with_a_floor() {
+    fn coarse_window_is_the_input_edge_and_a_settling_time_with_a_floor() {
         let timing = coarse_timing(&step(), 0.1, 0.01, 0.1);
-        assert!((timing.ramp - 0.1).abs() < 1e-12);
+        assert!((timing.input_edge - 0.1).abs() < 1e-12);
         assert!((timing.stop - (0.02 + 0.1 + 1.0)).abs() < 1e-12);
         assert!((timing.step - timing.stop / 50.0).abs() < 1e-12);
         let timing = coarse_timing(&step(), 0.01 / 0.6, 0.0005, 0.18);
@@ -672,7 +673,7 @@ mod tests {
         assert!((timing.stop - (0.52 + 0.1)).abs() < 1e-12);
         assert!((timing.step - 0.1 / 40.0).abs() < 1e-12);
 
-        // an output that settles before the input ramp ends waits for it only when the pin charge is measured
+        // an output that settles before the input edge ends waits for it only when the pin charge is measured
         let early = Coarse { delay: 0.01, edge: 0.02, settle: 0.07 };
         let timing = fine_timing(&step(), &coarse_window, &early, false, Some(0.05e-3));
         assert!((timing.stop - (0.07 + 0.02)).abs() < 1e-12);

@@ -79,7 +79,7 @@ fn fixture() -> Fixture {
     }
 }
 
-const TIMING: Timing = Timing { ramp: 0.0167, first_edge: 0.02, stop: 0.3, step: 0.001 };
+const TIMING: Timing = Timing { input_edge: 0.0167, first_edge: 0.02, stop: 0.3, step: 0.001 };
 
 fn edge(pin: &str, input: InputEdge, charge: bool) -> Edge {
     let mut edge = Point::new(pin, 0.01, 0.001).edges()[match input {
