@@ -2,6 +2,7 @@
 
 use characterise::deck::Point;
 use characterise::run::{measure, Project};
+use characterise::waveform::{DriverShapes, EdgeShapes, Shape, SHARES};
 use spice::{Job, Models, Pool, PoolConfig};
 use std::path::{Path, PathBuf};
 
@@ -131,8 +132,11 @@ fn nor2_a_rises_sooner_after_an_edge() {
         check_shorter("nor2_1_a_10ps", value("nor2_1_a_10ps_dc".into()), value("nor2_1_a_10ps_edge".into()), 1.0).err(),
     );
 
-    // the product's own edge of the same point starts from DC too
-    let project = Project::load(&root().join("imdel.toml")).unwrap();
+    // the product's own edge of the same point starts from DC too; the
+    // hand deck drives straight ramps, so the product does here as well
+    let mut project = Project::load(&root().join("imdel.toml")).unwrap();
+    let ramp = Shape::new(SHARES.iter().map(|share| (share - 0.2) / 0.6).collect()).unwrap();
+    project.shapes = Some(DriverShapes::Every(EdgeShapes { rise: ramp.clone(), fall: ramp }));
     let config = PoolConfig { workers: 2, runs: folder.join("product_runs"), cache: folder.join("product_cache"), ngspice: "ngspice".into() };
     let pool = Pool::new(config, project.models.clone()).unwrap();
     let cell = project.cell("sky130_fd_sc_hd__nor2_1").unwrap();
