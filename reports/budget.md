@@ -49,6 +49,8 @@ Each step of `.ci/run` and `make test` was run on its own in a clean clone of co
 | sign-off | `signoff run signoff/imdel.toml` | 10.1 | 15.1 |
 | total of `.ci/run` | | 671.8 | 1,234.9 |
 
+The whole of `.ci/run` in a clean clone of commit 65c585b, with the shaped input edge, pinned to two cores the same way and with an empty HOME, took 680.7 s wall and 1,259.9 CPU seconds (`make test` 656 s), against the 671.8 s above. The steps were not timed one by one in that run.
+
 The total counts the pair and not the characterisation on its own. Characterisation alone cost 309 CPU seconds here against 363 in the 2-worker run above at commit fa6e6fb, which renders the same decks, so figures on this machine vary by about 15 % from run to run. The pair costs about what it did at commit 4159235 (846 CPU seconds), although characterisation alone is 165 CPU seconds cheaper, so running the two side by side on two cores costs CPU time that neither costs alone.
 
 The tests grew by about 28 CPU seconds against commit 4159235: the stack-history deck of nor2_1 and nor2_8 at a 0.05 ps step (about 20 s), the comparison of the whole tt section with its continuous part (about 9 s, nearly all of it the whole section's load) and the coarse-pass failure case.
