@@ -152,7 +152,7 @@ Each cell of ``[cells]`` drives, on its A pin, each receiver listed in ``[wavefo
 
 In the run at commit d0dcbff (1,728 edges, 8 to 1,303 ps) the median rising tail is 0.663 of the slew and the falling one 0.554, against 0.25 for a ramp, and the heads (5 to 20 %) are 0.202 and 0.299. The 1.60 V tails differ from the 1.80 V ones by -0.004 and +0.006, so one shape an edge serves both supplies. The tails follow the driver more than the load: x8 drivers have the longer rising tails (0.71 to 0.74 against 0.58 for x1 cells).
 
-A deck drives an edge of slew S along the shape. Share p of the swing is reached (u(p) - u(0)) S after the edge starts, where u is the shape and u(0) and u(1) continue its first and last segments to the rails, so that the edge lasts about 2.25 S rising and 2.2 S falling. A rising input follows the rise shape and a falling input the fall shape.
+A deck drives an edge of slew S along the shape. Share p of the swing is reached (u(p) - u(0)) S after the edge starts, where u is the shape and u(0) and u(1) continue its first and last segments to the rails, so that with the shapes of ``grids/driver.toml`` the edge lasts 2.25 S rising and 2.24 S falling. A rising input follows the rise shape and a falling input the fall shape.
 
 Every library carries the shapes as ``normalized_driver_waveform`` groups named ``imdel_rise`` and ``imdel_fall`` on the kit's ``driver_waveform_template``, tabled at the smallest and largest slew of the library with 21 shares from 0 to 1. The times scale with the slew, so any slew in between interpolates exactly. Every input pin names them in ``driver_waveform_rise`` and ``driver_waveform_fall``, and ``driver_model`` is ``imdel``. The kit's ``ramp`` group is left out, because no table was made with it. Sign-off's ``arcs`` check simulates each table with the pin's own waveform.
 

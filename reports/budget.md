@@ -30,7 +30,9 @@ The targets of the issue were a model load of at most 0.5 s (met, 0.13 to 0.27 s
 | 8 | `imdel characterise` | 55.9 | 396.8 |
 | 2 | `taskset -c 0,1 imdel --jobs 2 characterise` | 182.6 | 363.0 |
 
-With the shaped input edge and the near-zero divisor of 40, the same command from an empty cache on 8 workers took 77.3 s wall and 553 CPU seconds (the settings of commit 5709a54, run on ab20043 with the divisor changed in the working tree, which 5709a54 then committed). It was 70.6 s and 500 CPU seconds with the divisor at 20 (commit 8176c8f). The shaped edge lasts about 2.25 slews from rail to rail against 1.67 for the ramp, so slow-slew edges have longer windows, and the point costs above predate it and were not measured again. The target of 60 s wall on 8 workers was met at fa6e6fb and is now missed by 17 s. The two runs cut their decks differently and wrote byte-identical libraries. On 8 workers the cores were busy 7.1 times on average, and on 2 workers 1.99 times. The same run at commit e13550f, with ngspice's default Newton tolerance, took 49.2 s and 363.6 CPU seconds on 8 workers.
+The two runs cut their decks differently and wrote byte-identical libraries. On 8 workers the cores were busy 7.1 times on average, and on 2 workers 1.99 times. The same run at commit e13550f, with ngspice's default Newton tolerance, took 49.2 s and 363.6 CPU seconds on 8 workers.
+
+With the shaped input edge and the near-zero divisor of 40, the same command from an empty cache on 8 workers took 77.3 s wall and 553 CPU seconds (the settings of commit 5709a54, run on ab20043 with the divisor changed in the working tree, which 5709a54 then committed). It was 70.6 s and 500 CPU seconds with the divisor at 20 (commit 8176c8f). The shaped edge lasts 2.25 slews from rail to rail against 1.67 for the ramp, so slow-slew edges have longer windows, and the point costs above predate it and were not measured again. The target of 60 s wall on 8 workers, met at fa6e6fb, is now missed by 17 s.
 
 Grid refinement of the six cells from the kit's indices took 310 s wall and 2,325 CPU seconds with the ramp (`imdel grid` at commit 1dd301d, 8 workers) and 437 s wall and 3,188 CPU seconds with the shaped edge (commit 114c464). The step-rule study of the six cells took 140 s wall and 1,027 CPU seconds at commit d088386 from an empty cache, and 144 s wall and 1,081 CPU seconds at commit 5709a54 from a cache that held only the characterisation's decks, both on 8 workers. The driver-waveform study (`imdel waveform`, 72 decks of 24 edges at a fixed 0.5 ps step) took 676 s wall and 4,139 CPU seconds on 7 workers at commit d0dcbff. None of these runs in CI.
 
