@@ -41,6 +41,19 @@ pub struct Corner {
 #[serde(deny_unknown_fields)]
 pub struct Cells {
     pub high: Vec<String>,
+    /// kit cells whose low-threshold flavour is derived
+    pub low: Vec<String>,
+}
+
+impl Cells {
+    /// Every cell name: the kit's cells, then the derived ones.
+    pub fn names(&self) -> crate::Result<Vec<String>> {
+        let mut names = self.high.clone();
+        for kit in &self.low {
+            names.push(crate::flavour::low_name(kit)?);
+        }
+        Ok(names)
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]

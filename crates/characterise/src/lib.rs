@@ -2,6 +2,7 @@
 
 pub mod config;
 pub mod deck;
+pub mod flavour;
 pub mod grid;
 pub mod kit;
 pub mod library;

@@ -3,6 +3,7 @@
 use crate::config::{expand, Config, Corner};
 use crate::deck::{cut_decks, fine_timing, CellSetup, Coarse, Decks, Edge, Measured, Pass, Point, TableKind, Timing};
 use crate::grid::{self, Index};
+use crate::flavour::{self, Flavour};
 use crate::kit::{self, KitCell, KitLibrary, Subcircuit};
 use crate::waveform::{DriverShapes, EdgeShapes};
 use crate::{Error, Result};
@@ -26,6 +27,7 @@ pub struct Project {
 
 /// One cell ready for decks.
 pub struct Cell {
+    pub flavour: Flavour,
     pub kit: KitCell,
     pub subcircuit: Subcircuit,
     pub index: Index,
@@ -73,9 +75,21 @@ impl Project {
     /// The cell with the committed grid, or the kit's own index where the
     /// grid file has none for it.
     pub fn cell(&self, name: &str) -> Result<Cell> {
-        let kit = KitCell::read(self.kit.cell(name)?)?;
-        let subcircuit = kit::subcircuit(&self.spice, name)?;
-        let area = kit::lef_area(&self.lef, name)?;
+        let flavour = Flavour::of(name);
+        let kit_name = match flavour {
+            Flavour::High => name,
+            Flavour::Low => flavour::kit_name(name, &self.config.cells.low)?,
+        };
+        let mut kit = KitCell::read(self.kit.cell(kit_name)?)?;
+        let kit_subcircuit = kit::subcircuit(&self.spice, kit_name)?;
+        let subcircuit = match flavour {
+            Flavour::High => kit_subcircuit,
+            Flavour::Low => {
+                kit.name = name.to_string();
+                return Err(Error::Input(format!("{name}: the low flavour is not derived yet")));
+            }
+        };
+        let area = kit::lef_area(&self.lef, kit_name)?;
         let index = match self.grids.get(name) {
             Some(index) => index.clone(),
             None => {
@@ -83,11 +97,11 @@ impl Project {
                 Index { slews: kit.slews.clone(), loads: kit.loads.clone() }
             }
         };
-        Ok(Cell { kit, subcircuit, index, area })
+        Ok(Cell { flavour, kit, subcircuit, index, area })
     }
 
     pub fn cells(&self) -> Result<Vec<Cell>> {
-        self.config.cells.high.iter().map(|name| self.cell(name)).collect()
+        self.config.cells.names()?.iter().map(|name| self.cell(name)).collect()
     }
 
     /// The cells with the kit's own index, where refinement starts.
