@@ -43,6 +43,8 @@ pub struct Cells {
     pub high: Vec<String>,
     /// kit cells whose low-threshold flavour is derived
     pub low: Vec<String>,
+    /// largest factor by which a derived device's side may change to fit a bin
+    pub resize_limit: f64,
 }
 
 impl Cells {
@@ -217,6 +219,14 @@ impl Config {
         if config.cells.high.is_empty() {
             return Err(Error::file(path, "no cells"));
         }
+        if !(config.cells.resize_limit >= 1.0 && config.cells.resize_limit.is_finite()) {
+            return Err(Error::file(path, format!("[cells] resize_limit must be at least 1, not {}", config.cells.resize_limit)));
+        }
+        for kit in &config.cells.low {
+            if !config.cells.high.contains(kit) {
+                return Err(Error::file(path, format!("[cells] low names {kit}, which is not in high")));
+            }
+        }
         config.step.check().map_err(|message| Error::file(path, format!("[step] {message}")))?;
         config.waveform.check().map_err(|message| Error::file(path, message))?;
         config.paths_study.check().map_err(|message| Error::file(path, format!("[paths_study] {message}")))?;
@@ -294,6 +304,8 @@ mod tests {
         assert!(with("reltol", "1e-3").is_ok());
         assert!(with("reltol", "1.1e-3").is_err());
         assert!(with("reltol", "0").is_err());
+        assert!(with("resize_limit", "1.0").is_ok());
+        assert!(with("resize_limit", "0.999").is_err());
         assert!(with("tail_limit", "0.999").is_ok());
         assert!(with("tail_limit", "1.0").is_err());
         assert!(with("window_ns", "0").is_err());
