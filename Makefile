@@ -7,17 +7,21 @@ PYTHON := $(CURDIR)/build/venv/bin/python
 KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 JOBS := $(shell nproc)
 
-.PHONY: all build libraries waveform grid step-rule cost paths test fresh-library peer-check clean
+.PHONY: all build characterise libraries waveform grid step-rule cost paths test fresh-library peer-check clean
 
 all: libraries
 
 build:
 	cargo build --release --locked
 
-# characterise every cell and keep the libraries in lib/
-libraries: build
+# characterise every cell into build/lib, reusing cached runs
+characterise: build
 	$(IMDEL) characterise
+
+# characterise every cell and keep the libraries in lib/
+libraries: characterise
 	mkdir -p lib
+	cp build/netlists/resize.csv reports/resize.csv
 	for corner in $(CORNERS); do \
 		cp build/lib/imdel_$$corner.lib lib/; \
 		cp build/lib/imdel_$$corner.pins.md reports/pins_$$corner.md; \

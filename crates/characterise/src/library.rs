@@ -2,6 +2,7 @@
 
 use crate::config::Corner;
 use crate::deck::TableKind;
+use crate::flavour::Flavour;
 use crate::kit::KitCell;
 use crate::run::CellTables;
 use crate::waveform::{EdgeShapes, Shape};
@@ -56,16 +57,27 @@ pub fn header(kit_header: &Group, corner: &Corner) -> Result<Group> {
     Ok(header)
 }
 
-/// Names of the shaped driver model and of its two edges.
+/// Names of the shaped driver model and of its edges.
 pub const DRIVER_MODEL: &str = "imdel";
 pub const DRIVER_RISE: &str = "imdel_rise";
 pub const DRIVER_FALL: &str = "imdel_fall";
+pub const LOW_DRIVER_RISE: &str = "imdel_lvt_rise";
+pub const LOW_DRIVER_FALL: &str = "imdel_lvt_fall";
+
+/// The rise and fall waveform names on the pins of a cell of `flavour`.
+pub fn waveform_names(flavour: Flavour, low_has_own: bool) -> (&'static str, &'static str) {
+    match (flavour, low_has_own) {
+        (Flavour::Low, true) => (LOW_DRIVER_RISE, LOW_DRIVER_FALL),
+        _ => (DRIVER_RISE, DRIVER_FALL),
+    }
+}
 
 /// Put the measured input shapes in the header in place of the kit's driver
-/// waveforms, which no table here was made with. Each shape is tabled at the
+/// waveforms, which no table here was made with: the high flavour's, and
+/// the low flavour's own where it has them. Each shape is tabled at the
 /// `slews` given; its times scale with the slew, so any slew between
 /// interpolates exactly.
-pub fn driver_waveforms(header: &mut Group, shapes: &EdgeShapes, slews: &[f64], derate: f64) -> Result<()> {
+pub fn driver_waveforms(header: &mut Group, shapes: &EdgeShapes, low: Option<&EdgeShapes>, slews: &[f64], derate: f64) -> Result<()> {
     let template = header
         .groups("lu_table_template")
         .find(|group| {
@@ -95,8 +107,14 @@ pub fn driver_waveforms(header: &mut Group, shapes: &EdgeShapes, slews: &[f64], 
         group.items.insert(0, simple("driver_waveform_name", Value::quoted(name)));
         group
     };
-    header.items.insert(position, Item::Group(table(DRIVER_FALL, &shapes.fall)));
-    header.items.insert(position, Item::Group(table(DRIVER_RISE, &shapes.rise)));
+    let mut tables = vec![table(DRIVER_RISE, &shapes.rise), table(DRIVER_FALL, &shapes.fall)];
+    if let Some(low) = low {
+        tables.push(table(LOW_DRIVER_RISE, &low.rise));
+        tables.push(table(LOW_DRIVER_FALL, &low.fall));
+    }
+    for (offset, group) in tables.into_iter().enumerate() {
+        header.items.insert(position + offset, Item::Group(group));
+    }
     header.set_simple("driver_model", Value::quoted(DRIVER_MODEL));
     Ok(())
 }
@@ -142,7 +160,14 @@ fn supply_attributes(kit_pin: Option<&Group>) -> Vec<Item> {
 }
 
 /// One cell group from its measured tables.
-pub fn cell_group(header: &mut Group, kit_group: &Group, kit: &KitCell, area: f64, tables: &CellTables) -> Result<Group> {
+pub fn cell_group(
+    header: &mut Group,
+    kit_group: &Group,
+    kit: &KitCell,
+    area: f64,
+    tables: &CellTables,
+    waveforms: (&str, &str),
+) -> Result<Group> {
     let slews = &tables.index.slews;
     let loads = &tables.index.loads;
     let template = template(header, slews.len(), loads.len());
@@ -163,8 +188,8 @@ pub fn cell_group(header: &mut Group, kit_group: &Group, kit: &KitCell, area: f6
         let mut pin_items = vec![
             simple("capacitance", Value::number(0.5 * (rise + fall))),
             simple("direction", Value::quoted("input")),
-            simple("driver_waveform_fall", Value::quoted(DRIVER_FALL)),
-            simple("driver_waveform_rise", Value::quoted(DRIVER_RISE)),
+            simple("driver_waveform_fall", Value::quoted(waveforms.1)),
+            simple("driver_waveform_rise", Value::quoted(waveforms.0)),
             simple("fall_capacitance", Value::number(fall)),
             simple("max_transition", Value::number(largest_slew)),
         ];

@@ -30,6 +30,8 @@ pub struct Project {
 /// One cell ready for decks.
 pub struct Cell {
     pub flavour: Flavour,
+    /// the kit cell it is, or is derived from
+    pub source: String,
     pub kit: KitCell,
     pub subcircuit: Subcircuit,
     pub index: Index,
@@ -102,7 +104,7 @@ impl Project {
                 Index { slews: kit.slews.clone(), loads: kit.loads.clone() }
             }
         };
-        Ok(Cell { flavour, kit, subcircuit, index, area, resizes })
+        Ok(Cell { flavour, source: kit_name.to_string(), kit, subcircuit, index, area, resizes })
     }
 
     pub fn cells(&self) -> Result<Vec<Cell>> {
@@ -130,7 +132,7 @@ impl Project {
                 Flavour::High => "from the kit's SPICE".to_string(),
                 Flavour::Low => format!(
                     "derived from {} with low-threshold devices ({} resized)",
-                    flavour::kit_name(&cell.kit.name, &self.config.cells.low)?,
+                    cell.source,
                     cell.resizes.len()
                 ),
             };
@@ -144,16 +146,20 @@ impl Project {
         Ok(())
     }
 
-    /// The input shapes at a supply.
-    pub fn shapes(&self, vdd: f64) -> Result<&EdgeShapes> {
-        let shapes = self.shapes.as_ref().ok_or_else(|| {
+    /// The committed input shapes.
+    pub fn driver_shapes(&self) -> Result<&DriverShapes> {
+        self.shapes.as_ref().ok_or_else(|| {
             Error::Input(format!("{} is missing; `imdel waveform` measures the input shapes", self.config.waveform.shapes.display()))
-        })?;
-        shapes.for_supply(vdd)
+        })
+    }
+
+    /// The input shapes that drive a cell of `flavour` at a supply.
+    pub fn shapes(&self, flavour: Flavour, vdd: f64) -> Result<&EdgeShapes> {
+        self.driver_shapes()?.for_cell(flavour, vdd)
     }
 
     pub fn setup<'a>(&'a self, cell: &'a Cell, corner: &'a Corner) -> Result<CellSetup<'a>> {
-        let shapes = self.shapes(corner.vdd)?;
+        let shapes = self.shapes(cell.flavour, corner.vdd)?;
         CellSetup::new(&cell.kit, &cell.subcircuit, corner, &self.kit.thresholds, &self.config.step, &self.models, &self.decks, shapes)
     }
 }

@@ -3,6 +3,7 @@
 use crate::config::WaveformSettings;
 use crate::kit::Thresholds;
 use crate::logic::{sensitise, Expr};
+use crate::flavour::Flavour;
 use crate::run::{Cell, Project};
 use crate::{Error, Result};
 use serde::Deserialize;
@@ -107,17 +108,55 @@ pub struct EdgeShapes {
     pub fall: Shape,
 }
 
-/// The committed shapes: one pair for every supply, or a pair a supply.
+/// The shapes of one flavour: one pair for every supply, or a pair a supply.
 #[derive(Debug, Clone, PartialEq)]
-pub enum DriverShapes {
+pub enum SupplyShapes {
     Every(EdgeShapes),
     BySupply(BTreeMap<String, EdgeShapes>),
+}
+
+impl SupplyShapes {
+    pub fn for_supply(&self, vdd: f64) -> Result<&EdgeShapes> {
+        match self {
+            SupplyShapes::Every(shapes) => Ok(shapes),
+            SupplyShapes::BySupply(shapes) => shapes
+                .get(&supply_key(vdd))
+                .ok_or_else(|| Error::Input(format!("the driver shapes have none for {} V", supply_key(vdd)))),
+        }
+    }
+
+    /// Each shape with a label, for reports and plots.
+    pub fn labelled(&self, flavour: &str) -> Vec<(String, &Shape)> {
+        match self {
+            SupplyShapes::Every(shapes) => vec![(format!("{flavour}rise"), &shapes.rise), (format!("{flavour}fall"), &shapes.fall)],
+            SupplyShapes::BySupply(by_supply) => by_supply
+                .iter()
+                .flat_map(|(supply, shapes)| [(format!("{flavour}rise {supply} V"), &shapes.rise), (format!("{flavour}fall {supply} V"), &shapes.fall)])
+                .collect(),
+        }
+    }
+}
+
+/// The committed shapes: the high flavour's, and the low flavour's where
+/// its tails differ from them by more than the limit.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DriverShapes {
+    pub high: SupplyShapes,
+    pub low: Option<SupplyShapes>,
 }
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct ShapeFile {
     shares: Vec<f64>,
+    every: Option<EdgeTimes>,
+    supply: Option<BTreeMap<String, EdgeTimes>>,
+    lvt: Option<FlavourTimes>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct FlavourTimes {
     every: Option<EdgeTimes>,
     supply: Option<BTreeMap<String, EdgeTimes>>,
 }
@@ -142,6 +181,29 @@ impl EdgeTimes {
     }
 }
 
+fn supply_shapes(
+    every: Option<EdgeTimes>,
+    supply: Option<BTreeMap<String, EdgeTimes>>,
+    place: &str,
+) -> std::result::Result<SupplyShapes, String> {
+    match (every, supply) {
+        (Some(every), None) => Ok(SupplyShapes::Every(every.shapes(&format!("{place}every"))?)),
+        (None, Some(supplies)) if !supplies.is_empty() => {
+            let mut shapes = BTreeMap::new();
+            for (supply, times) in supplies {
+                let vdd: f64 = supply.parse().map_err(|_| format!("{place}supply {supply:?} is not a voltage"))?;
+                if supply_key(vdd) != supply {
+                    return Err(format!("{place}supply {supply:?} is not written with two decimals"));
+                }
+                shapes.insert(supply.clone(), times.shapes(&format!("{place}supply {supply}"))?);
+            }
+            Ok(SupplyShapes::BySupply(shapes))
+        }
+        (Some(_), Some(_)) => Err(format!("the file has both an {place}every table and {place}supply tables")),
+        _ => Err(format!("the file has no {place}shapes")),
+    }
+}
+
 impl DriverShapes {
     pub fn read(path: &Path) -> Result<DriverShapes> {
         let text = std::fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
@@ -155,31 +217,26 @@ impl DriverShapes {
         if !shares_match {
             return Err(format!("shares must be 0.05 to 0.95 in steps of 0.05 (found {:?})", file.shares));
         }
-        match (file.every, file.supply) {
-            (Some(every), None) => Ok(DriverShapes::Every(every.shapes("every")?)),
-            (None, Some(supplies)) if !supplies.is_empty() => {
-                let mut shapes = BTreeMap::new();
-                for (supply, times) in supplies {
-                    let vdd: f64 = supply.parse().map_err(|_| format!("supply {supply:?} is not a voltage"))?;
-                    if supply_key(vdd) != supply {
-                        return Err(format!("supply {supply:?} is not written with two decimals"));
-                    }
-                    shapes.insert(supply.clone(), times.shapes(&format!("supply {supply}"))?);
-                }
-                Ok(DriverShapes::BySupply(shapes))
-            }
-            (Some(_), Some(_)) => Err("the file has both an every table and supply tables".into()),
-            _ => Err("the file has no shapes".into()),
+        let high = supply_shapes(file.every, file.supply, "")?;
+        let low = match file.lvt {
+            Some(lvt) => Some(supply_shapes(lvt.every, lvt.supply, "lvt.")?),
+            None => None,
+        };
+        Ok(DriverShapes { high, low })
+    }
+
+    /// The shapes that drive a cell of `flavour`: the low flavour's own
+    /// where it has them, else the high flavour's.
+    pub fn for_cell(&self, flavour: Flavour, vdd: f64) -> Result<&EdgeShapes> {
+        match (flavour, &self.low) {
+            (Flavour::Low, Some(low)) => low.for_supply(vdd),
+            _ => self.high.for_supply(vdd),
         }
     }
 
-    pub fn for_supply(&self, vdd: f64) -> Result<&EdgeShapes> {
-        match self {
-            DriverShapes::Every(shapes) => Ok(shapes),
-            DriverShapes::BySupply(shapes) => shapes
-                .get(&supply_key(vdd))
-                .ok_or_else(|| Error::Input(format!("the driver shapes have none for {} V", supply_key(vdd)))),
-        }
+    /// Whether a flavour drives with shapes of its own.
+    pub fn own(&self, flavour: Flavour) -> bool {
+        flavour == Flavour::High || self.low.is_some()
     }
 
     pub fn to_toml(&self, first_line: &str) -> String {
@@ -187,20 +244,55 @@ impl DriverShapes {
         let pair = |shapes: &EdgeShapes| format!("rise = [{}]\nfall = [{}]\n", list(&shapes.rise), list(&shapes.fall));
         let shares = SHARES.iter().map(|share| format!("{share:.2}")).collect::<Vec<_>>().join(", ");
         let mut text = format!("{first_line}\n\n# time at each share of the swing, in 20 to 80 % times from the 20 % crossing\nshares = [{shares}]\n");
-        match self {
-            DriverShapes::Every(shapes) => {
-                text.push_str("\n# one shape an edge serves every supply\n[every]\n");
+        let mut tables = |shapes: &SupplyShapes, prefix: &str, note: &str| match shapes {
+            SupplyShapes::Every(shapes) => {
+                text.push_str(&format!("\n# {note}, one shape an edge for every supply\n[{prefix}every]\n"));
                 text.push_str(&pair(shapes));
             }
-            DriverShapes::BySupply(shapes) => {
-                for (supply, pair_shapes) in shapes {
-                    text.push_str(&format!("\n[supply.\"{supply}\"]\n"));
+            SupplyShapes::BySupply(by_supply) => {
+                for (supply, pair_shapes) in by_supply {
+                    text.push_str(&format!("\n# {note} at {supply} V\n[{prefix}supply.\"{supply}\"]\n"));
                     text.push_str(&pair(pair_shapes));
                 }
             }
+        };
+        tables(&self.high, "", "high flavour, and the low flavour where it has no table");
+        if let Some(low) = &self.low {
+            tables(low, "lvt.", "low flavour");
         }
         text
     }
+}
+
+/// How the low flavour's median tails at one supply compare with the high
+/// flavour's shapes at that supply.
+#[derive(Debug, Clone, PartialEq)]
+pub struct FlavourDifference {
+    pub supply: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+/// Give the low flavour its own shapes when its median tail at any supply
+/// differs from the high flavour's shape by more than `limit` of the slew.
+pub fn choose_flavour(
+    high: &SupplyShapes,
+    low_by_supply: &[(String, EdgeShapes)],
+    low_chosen: &SupplyShapes,
+    limit: f64,
+) -> Result<(Option<SupplyShapes>, Vec<FlavourDifference>)> {
+    let mut differences = Vec::new();
+    for (supply, shapes) in low_by_supply {
+        let vdd: f64 = supply.parse().map_err(|_| Error::Input(format!("supply {supply:?} is not a voltage")))?;
+        let reference = high.for_supply(vdd)?;
+        differences.push(FlavourDifference {
+            supply: supply.clone(),
+            rise: shapes.rise.tail() - reference.rise.tail(),
+            fall: shapes.fall.tail() - reference.fall.tail(),
+        });
+    }
+    let apart = differences.iter().any(|difference| difference.rise.abs().max(difference.fall.abs()) > limit + ROUNDING);
+    Ok((apart.then(|| low_chosen.clone()), differences))
 }
 
 /// How one supply's median tails compare with the reference supply's.
@@ -214,7 +306,7 @@ pub struct TailDifference {
 /// Keep one pair of shapes when no supply's median tail differs from the
 /// reference supply's by more than `limit` of the slew, else a pair a supply.
 /// The first supply is the reference.
-pub fn choose(by_supply: &[(String, EdgeShapes)], pooled: &EdgeShapes, limit: f64) -> (DriverShapes, Vec<TailDifference>) {
+pub fn choose(by_supply: &[(String, EdgeShapes)], pooled: &EdgeShapes, limit: f64) -> (SupplyShapes, Vec<TailDifference>) {
     let reference = &by_supply[0].1;
     let differences: Vec<TailDifference> = by_supply[1..]
         .iter()
@@ -226,9 +318,9 @@ pub fn choose(by_supply: &[(String, EdgeShapes)], pooled: &EdgeShapes, limit: f6
         .collect();
     let apart = differences.iter().any(|difference| difference.rise.abs().max(difference.fall.abs()) > limit + ROUNDING);
     let chosen = if apart {
-        DriverShapes::BySupply(by_supply.iter().cloned().collect())
+        SupplyShapes::BySupply(by_supply.iter().cloned().collect())
     } else {
-        DriverShapes::Every(pooled.clone())
+        SupplyShapes::Every(pooled.clone())
     };
     (chosen, differences)
 }
@@ -331,7 +423,8 @@ pub struct Study {
     pub samples: Vec<Sample>,
     pub by_supply: Vec<(String, EdgeShapes)>,
     pub pooled: EdgeShapes,
-    pub chosen: DriverShapes,
+    pub flavour: Flavour,
+    pub chosen: SupplyShapes,
     pub differences: Vec<TailDifference>,
     pub limit: f64,
 }
@@ -382,12 +475,25 @@ fn pre_driver<'a>(cell: &Cell, inverters: &'a [Cell]) -> &'a Cell {
     inverters.iter().find(|inverter| inverter.kit.name.ends_with(&format!("_{drive}"))).unwrap_or(&inverters[inverters.len() - 1])
 }
 
-/// Write the study's decks, one a driver, receiver and supply.
-pub fn decks(project: &Project, settings: &WaveformSettings) -> Result<Vec<WaveformDeck>> {
+/// The name of a kit cell in a flavour.
+fn in_flavour(name: &str, flavour: Flavour) -> Result<String> {
+    match flavour {
+        Flavour::High => Ok(name.to_string()),
+        Flavour::Low => crate::flavour::low_name(name),
+    }
+}
+
+/// Write the study's decks for one flavour, one a driver, receiver and
+/// supply. Drivers, pre-drivers and receivers are all of that flavour.
+pub fn decks(project: &Project, settings: &WaveformSettings, flavour: Flavour) -> Result<Vec<WaveformDeck>> {
     settings.check().map_err(Error::Input)?;
-    let cells = project.cells()?;
-    let inverters: Vec<Cell> = settings.pre_drivers.iter().map(|name| project.cell(name)).collect::<Result<_>>()?;
-    let receivers: Vec<Cell> = settings.receivers.iter().map(|name| project.cell(name)).collect::<Result<_>>()?;
+    let cells: Vec<Cell> = project.cells()?.into_iter().filter(|cell| cell.flavour == flavour).collect();
+    if cells.is_empty() {
+        return Err(Error::Input(format!("imdel.toml has no cell of the {} flavour", flavour.word())));
+    }
+    let pick = |names: &[String]| -> Result<Vec<Cell>> { names.iter().map(|name| project.cell(&in_flavour(name, flavour)?)).collect() };
+    let inverters = pick(&settings.pre_drivers)?;
+    let receivers = pick(&settings.receivers)?;
     let deck = spice::Template::load(&project.root.join("decks/waveform.sp"))?;
     let block = spice::Template::load(&project.root.join("decks/waveform_edge.sp"))?;
     let temp = project.config.corners[0].temp;
@@ -475,9 +581,9 @@ pub fn decks(project: &Project, settings: &WaveformSettings) -> Result<Vec<Wavef
 
 /// Measure the output edges of every cell driving every receiver, at each
 /// supply, load and pre-driver slew, and take the median shapes.
-pub fn study(project: &Project, pool: &Pool, settings: &WaveformSettings) -> Result<Study> {
+pub fn study(project: &Project, pool: &Pool, settings: &WaveformSettings, flavour: Flavour) -> Result<Study> {
     check_thresholds(&project.kit.thresholds)?;
-    let decks = decks(project, settings)?;
+    let decks = decks(project, settings, flavour)?;
     let jobs: Vec<Job> = decks.iter().map(|deck| deck.job.clone()).collect();
     let runs = pool.run("waveform", &jobs);
     let mut samples = Vec::new();
@@ -530,13 +636,19 @@ pub fn study(project: &Project, pool: &Pool, settings: &WaveformSettings) -> Res
     }
     let pooled = pair(&|_| true)?;
     let (chosen, differences) = choose(&by_supply, &pooled, settings.tail_limit);
-    Ok(Study { samples, by_supply, pooled, chosen, differences, limit: settings.tail_limit })
+    Ok(Study { samples, by_supply, pooled, flavour, chosen, differences, limit: settings.tail_limit })
 }
 
 /// The study as a short markdown report.
-pub fn report(study: &Study, run: &str) -> String {
-    let mut text = String::from("# Driver waveform\n\n");
-    text.push_str(&format!("Generated by `imdel waveform` ({run}). The shapes themselves are in `grids/driver.toml`.\n\n"));
+pub fn report(study: &Study, run: &str, against_high: Option<(&Option<SupplyShapes>, &[FlavourDifference])>) -> String {
+    let mut text = match study.flavour {
+        Flavour::High => String::from("# Driver waveform\n\n"),
+        Flavour::Low => String::from("# Driver waveform of the low flavour\n\n"),
+    };
+    text.push_str(&format!(
+        "Generated by `imdel waveform --flavour {}` ({run}). The shapes themselves are in `grids/driver.toml`.\n\n",
+        study.flavour.word()
+    ));
     let cells: std::collections::BTreeSet<&str> = study.samples.iter().map(|s| short(&s.cell)).collect();
     let receivers: std::collections::BTreeSet<&str> = study.samples.iter().map(|s| short(&s.receiver)).collect();
     text.push_str(&format!(
@@ -597,17 +709,38 @@ pub fn report(study: &Study, run: &str) -> String {
         ));
     }
     match &study.chosen {
-        DriverShapes::Every(_) => text.push_str(&format!(
+        SupplyShapes::Every(_) => text.push_str(&format!(
             "\nBoth lie within {} of the slew, so one shape an edge, the median of every edge at every supply, serves every supply.\n",
             study.limit
         )),
-        DriverShapes::BySupply(_) => text.push_str(&format!(
+        SupplyShapes::BySupply(_) => text.push_str(&format!(
             "\nAt least one lies beyond {} of the slew, so each supply has its own shapes, the median of its own edges.\n",
             study.limit
         )),
     }
 
-    text.push_str("\n## Shapes\n\n![shapes](waveform.svg)\n\n| share |");
+    if let Some((own, differences)) = against_high {
+        text.push_str("\n## Against the high flavour\n\n");
+        for difference in differences {
+            text.push_str(&format!(
+                "At {} V the low flavour's median tail differs from the high flavour's shape by {:+.3} (rise) and {:+.3} (fall) of the slew.\n",
+                difference.supply, difference.rise, difference.fall
+            ));
+        }
+        text.push_str(&match own {
+            Some(_) => format!(
+                "\nAt least one lies beyond {} of the slew, so the low flavour carries its own shapes, `imdel_lvt_rise` and `imdel_lvt_fall`, on its pins.\n",
+                study.limit
+            ),
+            None => format!("\nAll lie within {} of the slew, so the low flavour is driven with the high flavour's shapes.\n", study.limit),
+        });
+    }
+
+    let plot = match study.flavour {
+        Flavour::High => "waveform.svg",
+        Flavour::Low => "waveform_lvt.svg",
+    };
+    text.push_str(&format!("\n## Shapes\n\n![shapes]({plot})\n\n| share |"));
     let columns: Vec<(String, &Shape)> = study
         .by_supply
         .iter()
@@ -751,15 +884,26 @@ mod tests {
     #[test]
     fn reader_takes_a_written_file_back() {
         // the file keeps four decimals, so a second writing is the first
-        let shapes = DriverShapes::Every(pair(0.62, 0.5));
+        let shapes = DriverShapes { high: SupplyShapes::Every(pair(0.62, 0.5)), low: None };
         let text = shapes.to_toml("# test");
         assert_eq!(DriverShapes::parse(&text).unwrap().to_toml("# test"), text);
-        let by_supply = DriverShapes::BySupply(BTreeMap::from([("1.60".to_string(), pair(0.7, 0.5)), ("1.80".to_string(), pair(0.6, 0.5))]));
-        let text = by_supply.to_toml("# test");
+        let by_supply = SupplyShapes::BySupply(BTreeMap::from([("1.60".to_string(), pair(0.7, 0.5)), ("1.80".to_string(), pair(0.6, 0.5))]));
+        let shapes = DriverShapes { high: by_supply, low: Some(SupplyShapes::Every(pair(0.68, 0.52))) };
+        let text = shapes.to_toml("# test");
         let read = DriverShapes::parse(&text).unwrap();
         assert_eq!(read.to_toml("# test"), text);
-        assert!((read.for_supply(1.6).unwrap().rise.tail() - 0.7).abs() < 1e-4);
-        assert!(read.for_supply(1.7).is_err());
+        assert!((read.for_cell(Flavour::High, 1.6).unwrap().rise.tail() - 0.7).abs() < 1e-4);
+        assert!((read.for_cell(Flavour::Low, 1.6).unwrap().rise.tail() - 0.68).abs() < 1e-4);
+        assert!(read.for_cell(Flavour::High, 1.7).is_err());
+    }
+
+    #[test]
+    fn the_low_flavour_takes_the_high_shapes_unless_it_has_its_own() {
+        let shapes = DriverShapes { high: SupplyShapes::Every(pair(0.62, 0.5)), low: None };
+        assert!((shapes.for_cell(Flavour::Low, 1.8).unwrap().rise.tail() - 0.62).abs() < 1e-4);
+        assert!(!shapes.own(Flavour::Low) && shapes.own(Flavour::High));
+        let text = shapes.to_toml("# test").replace("[every]", "[lvt.every]");
+        assert!(DriverShapes::parse(&text).unwrap_err().contains("no shapes"), "a file with only low shapes");
     }
 
     #[test]
@@ -782,7 +926,7 @@ mod tests {
     fn tails_at_the_limit_keep_one_shape() {
         let by_supply = vec![("1.80".to_string(), pair(0.60, 0.50)), ("1.60".to_string(), pair(0.65, 0.45))];
         let (chosen, differences) = choose(&by_supply, &pair(0.62, 0.48), 0.05);
-        assert!(matches!(chosen, DriverShapes::Every(_)));
+        assert!(matches!(chosen, SupplyShapes::Every(_)));
         assert!((differences[0].rise - 0.05).abs() < 1e-9 && (differences[0].fall + 0.05).abs() < 1e-9);
     }
 
@@ -792,10 +936,36 @@ mod tests {
             let by_supply = vec![("1.80".to_string(), pair(0.60, 0.50)), ("1.60".to_string(), pair(rise, fall))];
             let (chosen, _) = choose(&by_supply, &pair(0.62, 0.48), 0.05);
             match chosen {
-                DriverShapes::BySupply(shapes) => assert_eq!(shapes.len(), 2),
+                SupplyShapes::BySupply(shapes) => assert_eq!(shapes.len(), 2),
                 other => panic!("one shape kept for tails {rise} and {fall}: {other:?}"),
             }
         }
+    }
+
+    #[test]
+    fn low_tails_at_the_limit_share_the_high_shapes() {
+        let high = SupplyShapes::Every(pair(0.60, 0.50));
+        for (rise, fall) in [(0.65, 0.50), (0.55, 0.50), (0.60, 0.45), (0.60, 0.55)] {
+            let low = vec![("1.80".to_string(), pair(rise, fall))];
+            let (own, differences) = choose_flavour(&high, &low, &SupplyShapes::Every(pair(rise, fall)), 0.05).unwrap();
+            assert!(own.is_none(), "tails {rise} and {fall}");
+            assert!((differences[0].rise - (rise - 0.60)).abs() < 1e-9 && (differences[0].fall - (fall - 0.50)).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn low_tails_just_past_the_limit_get_their_own_shapes() {
+        let high = SupplyShapes::BySupply(BTreeMap::from([("1.60".to_string(), pair(0.70, 0.50)), ("1.80".to_string(), pair(0.60, 0.50))]));
+        // each supply and edge, longer and shorter
+        for (supply, rise, fall) in [("1.80", 0.6501, 0.50), ("1.80", 0.5499, 0.50), ("1.60", 0.70, 0.5501), ("1.60", 0.70, 0.4499)] {
+            let mut low = vec![("1.80".to_string(), pair(0.60, 0.50)), ("1.60".to_string(), pair(0.70, 0.50))];
+            let entry = low.iter_mut().find(|(key, _)| key == supply).unwrap();
+            entry.1 = pair(rise, fall);
+            let (own, _) = choose_flavour(&high, &low, &SupplyShapes::Every(pair(0.66, 0.5)), 0.05).unwrap();
+            assert!(own.is_some(), "{supply} V tails {rise} and {fall}");
+        }
+        let missing = vec![("1.70".to_string(), pair(0.60, 0.50))];
+        assert!(choose_flavour(&high, &missing, &SupplyShapes::Every(pair(0.6, 0.5)), 0.05).is_err());
     }
 
     #[test]

@@ -2,7 +2,8 @@
 
 use characterise::config::Corner;
 use characterise::kit::{KitCell, KitLibrary};
-use characterise::library::{driver_waveforms, header};
+use characterise::flavour::Flavour;
+use characterise::library::{driver_waveforms, header, waveform_names};
 use characterise::waveform::{EdgeShapes, Shape, SHARES};
 use std::path::{Path, PathBuf};
 
@@ -79,7 +80,7 @@ fn driver_waveforms_replace_the_kit_ramp() {
     let ramp: Vec<f64> = SHARES.iter().map(|share| (share - 0.2) / 0.6).collect();
     let tail: Vec<f64> = SHARES.iter().map(|share| if *share > 0.8 { 1.0 + (share - 0.8) / 0.15 * 0.5 } else { (share - 0.2) / 0.6 }).collect();
     let shapes = EdgeShapes { rise: Shape::new(ramp).unwrap(), fall: Shape::new(tail).unwrap() };
-    driver_waveforms(&mut written, &shapes, &[0.01, 1.5], 1.0).unwrap();
+    driver_waveforms(&mut written, &shapes, None, &[0.01, 1.5], 1.0).unwrap();
 
     assert_eq!(written.simple("driver_model").unwrap().text(), "imdel");
     let waveforms: Vec<&liberty::Group> = written.groups("normalized_driver_waveform").collect();
@@ -95,8 +96,21 @@ fn driver_waveforms_replace_the_kit_ramp() {
     let fall = liberty::Table::from_group(waveforms[1]).unwrap();
     assert!((fall.values[1][20] - 3.0).abs() < 1e-9, "{:?}", fall.values[1]);
 
+    // the low flavour's own shapes follow the high flavour's, swapped here so that each is told apart
+    let low = EdgeShapes { rise: shapes.fall.clone(), fall: shapes.rise.clone() };
+    let mut both = header(&kit().header, &corner).unwrap();
+    driver_waveforms(&mut both, &shapes, Some(&low), &[0.01, 1.5], 1.0).unwrap();
+    let waveforms: Vec<&liberty::Group> = both.groups("normalized_driver_waveform").collect();
+    let names: Vec<&str> = waveforms.iter().map(|group| group.simple("driver_waveform_name").unwrap().text()).collect();
+    assert_eq!(names, ["imdel_rise", "imdel_fall", "imdel_lvt_rise", "imdel_lvt_fall"]);
+    let low_rise = liberty::Table::from_group(waveforms[2]).unwrap();
+    assert!((low_rise.values[1][20] - 3.0).abs() < 1e-9, "the low rise table is the low rise shape: {:?}", low_rise.values[1]);
+    assert_eq!(waveform_names(Flavour::Low, true), ("imdel_lvt_rise", "imdel_lvt_fall"));
+    assert_eq!(waveform_names(Flavour::Low, false), ("imdel_rise", "imdel_fall"));
+    assert_eq!(waveform_names(Flavour::High, true), ("imdel_rise", "imdel_fall"));
+
     // a header with no driver waveform template is refused
     let mut bare = header(&kit().header, &corner).unwrap();
     bare.remove_groups(|group| group.kind == "lu_table_template" && group.name() == "driver_waveform_template");
-    assert!(driver_waveforms(&mut bare, &shapes, &[0.01, 1.5], 1.0).is_err());
+    assert!(driver_waveforms(&mut bare, &shapes, None, &[0.01, 1.5], 1.0).is_err());
 }

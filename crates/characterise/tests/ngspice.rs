@@ -1,5 +1,6 @@
 // Product decks against independent figures
 
+use characterise::flavour::Flavour;
 use characterise::deck::Point;
 use characterise::run::{measure, Project};
 use spice::{Job, Pool, PoolConfig};
@@ -43,7 +44,7 @@ fn shaped_edges_agree_with_a_separate_deck() {
     let (pool, folder) = fresh_pool(&project, "edges");
     let cell = project.cell("sky130_fd_sc_hd__inv_1").unwrap();
     let corner = project.config.corner("tt_025C_1v80").unwrap();
-    let shapes = project.shapes(corner.vdd).unwrap();
+    let shapes = project.shapes(Flavour::High, corner.vdd).unwrap();
     let (slew, load) = (0.122474, 0.00952062);
     let point = Point::new("A", slew, load);
 
@@ -91,6 +92,46 @@ fn shaped_edges_agree_with_a_separate_deck() {
 
 /// Agreement of the product's edges with the separate deck, 0.1 ps.
 const TOLERANCE_NS: f64 = 1e-4;
+
+#[test]
+fn low_flavour_fall_agrees_with_a_separate_deck() {
+    let project = Project::load(&root().join("imdel.toml")).unwrap();
+    let (pool, folder) = fresh_pool(&project, "lvt-edge");
+    let cell = project.cell("imdel_lvt__inv_1").unwrap();
+    let corner = project.config.corner("tt_025C_1v80").unwrap();
+    let shapes = project.shapes(Flavour::Low, corner.vdd).unwrap();
+    let slew = characterise::grid::middle(&cell.index.slews);
+    let load = characterise::grid::middle(&cell.index.loads);
+    let point = Point::new("A", slew, load);
+
+    // the hand deck with the low-threshold models, and with the kit's own
+    let text = std::fs::read_to_string(root().join("tests/cases/characterise/lvt_inv_1_fall.sp"))
+        .unwrap()
+        .replace("PDK_ROOT", &pdk_root())
+        .replace("EDGE_POINTS", &edge_points(&shapes.rise.times, slew, 0.0, 1.8))
+        .replace("LOAD", &format!("{}p", load));
+    let deck = |name: &str, nmodel: &str, pmodel: &str| {
+        Job::new(name, text.replace("NMODEL", nmodel).replace("PMODEL", pmodel), vec!["hand_delay".into()])
+    };
+    let jobs = [
+        deck("low_models", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"),
+        deck("swapped_models", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"),
+    ];
+    eprintln!("running imdel_lvt__inv_1 at {slew} ns and {load} pF and two separate decks in ngspice");
+    let measured = measure(&project, &pool, "lvt edge", &[(&cell, corner, "lvt_edge".into(), vec![point])]).unwrap()[0][0];
+    let results: Vec<spice::Measurements> = pool.run("lvt edge", &jobs).into_iter().map(|run| run.unwrap()).collect();
+    let separate = results[0].get("hand_delay").unwrap() * 1e9;
+    let swapped = results[1].get("hand_delay").unwrap() * 1e9;
+    eprintln!(
+        "cell_fall: product {:.3} ps, separate deck {:.3} ps, with the high-threshold models {:.3} ps",
+        measured.cell_fall * 1e3,
+        separate * 1e3,
+        swapped * 1e3
+    );
+    assert!((measured.cell_fall - separate).abs() <= TOLERANCE_NS, "{} against {separate}", measured.cell_fall);
+    assert!((swapped - separate).abs() > 3.0 * TOLERANCE_NS, "swapped models give {swapped} against {separate}");
+    let _ = std::fs::remove_dir_all(folder);
+}
 
 /// Oxide thickness of the first model bin after a device's subcircuit.
 fn toxe(models: &str, device: &str) -> f64 {

@@ -2,7 +2,7 @@
 
 use characterise::deck::Point;
 use characterise::run::{measure, Project};
-use characterise::waveform::{DriverShapes, EdgeShapes, Shape, SHARES};
+use characterise::waveform::{DriverShapes, EdgeShapes, Shape, SupplyShapes, SHARES};
 use spice::{Job, Models, Pool, PoolConfig};
 use std::path::{Path, PathBuf};
 
@@ -136,7 +136,7 @@ fn nor2_a_rises_sooner_after_an_edge() {
     // hand deck drives straight ramps, so the product does here as well
     let mut project = Project::load(&root().join("imdel.toml")).unwrap();
     let ramp = Shape::new(SHARES.iter().map(|share| (share - 0.2) / 0.6).collect()).unwrap();
-    project.shapes = Some(DriverShapes::Every(EdgeShapes { rise: ramp.clone(), fall: ramp }));
+    project.shapes = Some(DriverShapes { high: SupplyShapes::Every(EdgeShapes { rise: ramp.clone(), fall: ramp }), low: None });
     let config = PoolConfig { workers: 2, runs: folder.join("product_runs"), cache: folder.join("product_cache"), ngspice: "ngspice".into() };
     let pool = Pool::new(config, project.models.clone()).unwrap();
     let cell = project.cell("sky130_fd_sc_hd__nor2_1").unwrap();

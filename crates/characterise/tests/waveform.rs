@@ -1,6 +1,7 @@
 // Driver-waveform decks
 
 use characterise::run::Project;
+use characterise::flavour::Flavour;
 use characterise::waveform::{decks, OutputEdge};
 use std::path::Path;
 
@@ -9,7 +10,7 @@ fn decks_carry_loads_in_farads_and_a_pre_driver_of_the_drive() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
     let project = Project::load(&root.join("imdel.toml")).unwrap();
     let settings = &project.config.waveform;
-    let decks = decks(&project, settings).unwrap();
+    let decks = decks(&project, settings, Flavour::High).unwrap();
     let per_supply = project.config.cells.high.len() * settings.receivers.len();
     assert_eq!(decks.len(), settings.supplies.len() * per_supply);
 
@@ -33,4 +34,21 @@ fn decks_carry_loads_in_farads_and_a_pre_driver_of_the_drive() {
     assert!(text.contains("meas tran v_e1_s00 when v(y)=1.710000 fall=1"));
     assert!(text.contains("meas tran v_e1_s18 when v(y)=0.090000 fall=1"));
     assert_eq!(deck.job.expect.len(), 19 * deck.edges.len());
+}
+
+#[test]
+fn low_flavour_decks_use_low_drivers_pre_drivers_and_receivers() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let project = Project::load(&root.join("imdel.toml")).unwrap();
+    let settings = &project.config.waveform;
+    let decks = decks(&project, settings, Flavour::Low).unwrap();
+    assert_eq!(decks.len(), settings.supplies.len() * project.config.cells.low.len() * settings.receivers.len());
+    let deck = decks
+        .iter()
+        .find(|deck| deck.cell == "imdel_lvt__nand2_8" && deck.receiver == "imdel_lvt__nor2_1")
+        .expect("a low nand2_8 deck with a low nor2_1 receiver");
+    let text = &deck.job.deck;
+    assert!(text.contains("xpre in vgnd vgnd vpwr vpwr a imdel_lvt__inv_8"), "the pre-driver is of the low flavour");
+    assert!(text.contains("xrcv y vgnd vgnd vgnd vpwr vpwr z imdel_lvt__nor2_1"));
+    assert!(text.contains(".subckt imdel_lvt__nand2_8 ") && !text.contains("sky130_fd_sc_hd__"), "no high-flavour cell in a low deck");
 }
