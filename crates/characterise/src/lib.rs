@@ -3,6 +3,7 @@
 pub mod config;
 pub mod deck;
 pub mod flavour;
+pub mod flavour_check;
 pub mod grid;
 pub mod kit;
 pub mod library;

@@ -1,0 +1,5 @@
+* imdel_lvt__inv_1 derived from sky130_fd_sc_hd__inv_1
+.subckt imdel_lvt__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8_lvt w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_lvt w=1e+06u l=350000u
+.ends
