@@ -7,7 +7,7 @@ PYTHON := $(CURDIR)/build/venv/bin/python
 KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 JOBS := $(shell nproc)
 
-.PHONY: all build libraries waveform grid step-rule cost paths test fresh-library peer-check clean
+.PHONY: all build libraries waveform grid step-rule cost paths test fresh-library peer-check flavour-check clean
 
 all: libraries
 
@@ -49,6 +49,10 @@ fresh-library:
 	rm -rf build/cache build/lib build/netlists
 	$(IMDEL) characterise
 
+# low-flavour devices and speed-up in build/lib; writes reports/flavours.md
+flavour-check: build
+	$(IMDEL) flavours
+
 # every table of every shipped hd Liberty file, read by liberty-parser and by imdel
 peer-check:
 	$(PYTHON) python/peer_check.py --imdel $(IMDEL) --work build/peer --jobs $(JOBS) $(sort $(wildcard $(KIT_LIBERTY)/*.lib))
@@ -58,6 +62,7 @@ test: build
 	cargo test --release --locked
 	$(PYTHON) -m unittest -v python/test_peer_check.py
 	$(MAKE) --no-print-directory -j 2 fresh-library peer-check
+	$(MAKE) --no-print-directory flavour-check
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run signoff/imdel.toml

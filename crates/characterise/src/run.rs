@@ -25,6 +25,12 @@ pub struct Project {
     pub shapes: Option<DriverShapes>,
 }
 
+/// The project's root: the folder of its set-up file.
+pub fn root(config_path: &Path) -> PathBuf {
+    let root = config_path.parent().map(Path::to_path_buf).unwrap_or_default();
+    if root.as_os_str().is_empty() { PathBuf::from(".") } else { root }
+}
+
 /// One cell ready for decks.
 pub struct Cell {
     pub flavour: Flavour,
@@ -36,8 +42,7 @@ pub struct Cell {
 
 impl Project {
     pub fn load(config_path: &Path) -> Result<Project> {
-        let root = config_path.parent().map(Path::to_path_buf).unwrap_or_default();
-        let root = if root.as_os_str().is_empty() { PathBuf::from(".") } else { root };
+        let root = root(config_path);
         let config = Config::load(config_path)?;
         let kit_liberty = expand(&config.kit.liberty)?;
         eprintln!("reading {}", kit_liberty.display());

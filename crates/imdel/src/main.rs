@@ -64,6 +64,14 @@ enum Command {
         #[arg(long, default_value = "reports/paths_no_noise.md")]
         report: PathBuf,
     },
+    /// Check the low flavour's devices and that it is faster where drive decides
+    Flavours {
+        /// Library to compare the flavours in (default: build/lib/imdel_CORNER.lib of the first corner)
+        #[arg(long)]
+        lib: Option<PathBuf>,
+        #[arg(long, default_value = "reports/flavours.md")]
+        report: PathBuf,
+    },
     /// Measure the CPU cost of one table point, one deck at a time
     Cost {
         #[arg(long, num_args = 1.., required = true)]
@@ -179,6 +187,7 @@ fn run_project(cli: Cli) -> Result<()> {
             let pool = project.pool(cli.jobs)?;
             study(&project, &pool, &cells, &report)
         }
+        Command::Flavours { lib, report } => flavours(&cli.config, lib, &report),
         Command::Cost { cells } => {
             let project = Project::load(&cli.config)?;
             cost(&project, &cells)
@@ -266,6 +275,51 @@ fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, b
         Some(_) => Ok(()),
         None => Err("no path was timed by the library, so nothing was compared".into()),
     }
+}
+
+fn flavours(config_path: &Path, lib: Option<PathBuf>, report: &Path) -> Result<()> {
+    use characterise::config::Config;
+    use characterise::flavour_check::{self, SPEED_UP_LIMIT_PCT};
+    let root = characterise::run::root(config_path);
+    let config = Config::load(config_path)?;
+
+    // find the library and the netlists
+    let lib = match lib {
+        Some(file) => file,
+        None => {
+            let corner = config.corners.first().ok_or("no corner")?;
+            let file = root.join(&config.paths.libraries).join(format!("{}.lib", library::library_name(corner)));
+            file.strip_prefix(".").map(Path::to_path_buf).unwrap_or(file)
+        }
+    };
+    let netlists = root.join(&config.paths.netlists);
+    let netlists = netlists.strip_prefix(".").map(Path::to_path_buf).unwrap_or(netlists);
+    let cells = config.cells.names()?;
+    eprintln!("checking {} netlists in {} and the flavours in {}", cells.len(), netlists.display(), lib.display());
+
+    let check = flavour_check::check(&lib, &netlists, &cells, &config.cells.low);
+    let report = root.join(report);
+    if let Some(folder) = report.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(&report, flavour_check::report(&check, &commit()))?;
+    eprintln!("wrote {}", report.display());
+
+    // fail after the report is written
+    if !check.passed() {
+        return Err(format!("flavour check failed {} times:\n  {}", check.failures.len(), check.failures.join("\n  ")).into());
+    }
+    if let Some((comparison, point)) = flavour_check::worst(&check.comparisons) {
+        eprintln!(
+            "{} arcs and edges compared, smallest speed-up {:.2} % ({} {} {}), at least {SPEED_UP_LIMIT_PCT} % needed",
+            check.comparisons.len(),
+            point.speed_up().unwrap_or(f64::NAN) * 100.0,
+            comparison.low_cell,
+            comparison.pin,
+            comparison.table
+        );
+    }
+    Ok(())
 }
 
 fn pick_corners(project: &Project, names: &[String]) -> Result<Vec<Corner>> {
