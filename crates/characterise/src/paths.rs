@@ -2,7 +2,8 @@
 
 use crate::config::{Corner, PathStudy};
 use crate::deck::{InputEdge, TableKind};
-use crate::kit::{self, KitCell, KitLibrary, Thresholds};
+use crate::flavour::{self, Flavour};
+use crate::kit::{KitCell, KitLibrary, Subcircuit, Thresholds};
 use crate::logic::{sensitise, Expr, Sense};
 use crate::run::Project;
 use crate::{Error, Result};
@@ -21,6 +22,10 @@ pub const STAGE_BOUND_PS: f64 = 2.0;
 /// The largest change of a stage delay allowed between the study's step and
 /// half of it, in ps.
 pub const STEP_CHANGE_PS: f64 = 0.05;
+
+/// Added load of an x1 stage, in fF, from which its rising output into an
+/// x8 stage belongs to the kickback class.
+pub const KICKBACK_LOAD_FF: f64 = 20.0;
 
 /// A cell that paths may use: its pins and, for each input, the side
 /// levels under which that input controls the output.
@@ -67,12 +72,30 @@ pub struct Stage {
 }
 
 impl Stage {
-    pub fn short_name(&self) -> &str {
-        self.cell.trim_start_matches("sky130_fd_sc_hd__")
+    pub fn short_name(&self) -> String {
+        short_name(&self.cell)
+    }
+
+    pub fn flavour(&self) -> Flavour {
+        Flavour::of(&self.cell)
+    }
+
+    pub fn is_x1(&self) -> bool {
+        self.cell.ends_with("_1")
     }
 
     pub fn is_x8(&self) -> bool {
         self.cell.ends_with("_8")
+    }
+}
+
+/// A cell's name in reports: the kit's suffix, marked `lvt:` for the low
+/// flavour (`lvt:inv_8`).
+pub fn short_name(cell: &str) -> String {
+    let suffix = flavour::suffix(cell).unwrap_or(cell);
+    match Flavour::of(cell) {
+        Flavour::High => suffix.to_string(),
+        Flavour::Low => format!("lvt:{suffix}"),
     }
 }
 
@@ -89,13 +112,21 @@ fn other(edge: InputEdge) -> InputEdge {
     }
 }
 
-/// Draw the study's paths. Every cell inverts, so the edges alternate from
-/// a rising first input.
-pub fn draw(cells: &[PathCell], settings: &PathStudy) -> Result<Vec<DrawnPath>> {
+/// Draw the study's paths from the high-flavour cells. Every cell inverts,
+/// so the edges alternate from a rising first input.
+///
+/// Kind, drive, pin and load come from the seed's first ChaCha stream, as
+/// they did before the low flavour existed, so that a seed keeps those
+/// paths. The flavour takes one draw a stage from a second stream of the
+/// same seed, and only when `low` (the kit cells that have a low flavour)
+/// is not empty. A low draw on a cell without a low flavour stays high.
+pub fn draw(cells: &[PathCell], low: &[String], settings: &PathStudy) -> Result<Vec<DrawnPath>> {
     if cells.is_empty() {
         return Err(Error::Input("no cells to draw paths from".into()));
     }
     let mut random = ChaCha8Rng::seed_from_u64(settings.seed);
+    let mut flavours = ChaCha8Rng::seed_from_u64(settings.seed);
+    flavours.set_stream(1);
     let mut paths = Vec::with_capacity(settings.paths);
     for number in 1..=settings.paths {
         let mut stages = Vec::with_capacity(settings.stages);
@@ -104,8 +135,10 @@ pub fn draw(cells: &[PathCell], settings: &PathStudy) -> Result<Vec<DrawnPath>> 
             let cell = &cells[random.gen_range(0..cells.len())];
             let pin = &cell.inputs[random.gen_range(0..cell.inputs.len())];
             let load = random.gen_range(settings.load_min_ff..=settings.load_max_ff) * 1e-3;
+            let is_low = !low.is_empty() && flavours.gen_bool(0.5);
+            let name = if is_low && low.contains(&cell.name) { flavour::low_name(&cell.name)? } else { cell.name.clone() };
             stages.push(Stage {
-                cell: cell.name.clone(),
+                cell: name,
                 pin: pin.clone(),
                 output: cell.output.clone(),
                 ties: cell.sides[pin].clone(),
@@ -117,6 +150,31 @@ pub fn draw(cells: &[PathCell], settings: &PathStudy) -> Result<Vec<DrawnPath>> 
         paths.push(DrawnPath { number, stages });
     }
     Ok(paths)
+}
+
+/// A stage of the kickback class: an x8 stage whose input rises from an x1
+/// stage with an added load of at least `KICKBACK_LOAD_FF`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Kickback {
+    pub path: usize,
+    /// the x8 stage, counted from 1; its driver is the stage before
+    pub stage: usize,
+    pub driver: Stage,
+    pub receiver: Stage,
+}
+
+/// The kickback-class stages of a draw, in path and stage order.
+pub fn kickback_stages(paths: &[DrawnPath]) -> Vec<Kickback> {
+    let mut found = Vec::new();
+    for path in paths {
+        for (index, pair) in path.stages.windows(2).enumerate() {
+            let (driver, receiver) = (&pair[0], &pair[1]);
+            if receiver.is_x8() && receiver.input == InputEdge::Rise && driver.is_x1() && driver.load >= KICKBACK_LOAD_FF * 1e-3 {
+                found.push(Kickback { path: path.number, stage: index + 2, driver: driver.clone(), receiver: receiver.clone() });
+            }
+        }
+    }
+    found
 }
 
 /// A library to time paths with: its header, thresholds and cells.
@@ -384,12 +442,25 @@ pub fn stimulus(library: &PathLibrary, path: &DrawnPath, slew: f64) -> Result<St
     Stimulus::new(&name, &table, &library.thresholds, first.input, slew).map_err(|error| Error::Input(format!("{}: {error}", library.where_())))
 }
 
+/// The subcircuit of every cell the paths use, from the project, so that
+/// derived low-flavour cells serve beside the kit's.
+pub fn path_subcircuits(project: &Project, paths: &[DrawnPath]) -> Result<BTreeMap<String, Subcircuit>> {
+    let mut subcircuits = BTreeMap::new();
+    for stage in paths.iter().flat_map(|path| &path.stages) {
+        if !subcircuits.contains_key(&stage.cell) {
+            subcircuits.insert(stage.cell.clone(), project.cell(&stage.cell)?.subcircuit);
+        }
+    }
+    Ok(subcircuits)
+}
+
 /// What a path deck is written from.
 pub struct PathDeck<'a> {
     pub template: &'a Template,
     pub project: &'a Project,
     pub corner: &'a Corner,
     pub thresholds: &'a Thresholds,
+    pub subcircuits: &'a BTreeMap<String, Subcircuit>,
 }
 
 impl PathDeck<'_> {
@@ -411,7 +482,10 @@ impl PathDeck<'_> {
         let mut expect = Vec::new();
         for (index, stage) in path.stages.iter().enumerate() {
             let number = index + 1;
-            let subcircuit = kit::subcircuit(&self.project.spice, &stage.cell)?;
+            let subcircuit = self
+                .subcircuits
+                .get(&stage.cell)
+                .ok_or_else(|| Error::Input(format!("path {} stage {number}: no subcircuit for {}", path.number, stage.cell)))?;
             subckts.entry(&stage.cell).or_insert_with(|| subcircuit.text.trim_end().to_string());
 
             // map ports in the subcircuit's order
@@ -430,7 +504,7 @@ impl PathDeck<'_> {
                 };
                 nodes.push(node);
             }
-            stages.push(format!("x{number} {} {}\nc{number} n{number} vgnd {:.6}f", nodes.join(" "), stage.cell, stage.load * 1e3));
+            stages.push(format!("x{number} {} {}\nc{number} n{number} vgnd {:.6}f", nodes.join(" "), subcircuit.name, stage.load * 1e3));
 
             // measure crossings at the library's thresholds
             let output = other(stage.input);
@@ -559,6 +633,7 @@ pub fn run_study(project: &Project, pool: &Pool, libraries: &[PathLibrary], path
     let max_step = settings.max_step_ps * 1e-3;
     let lead = project.config.step.lead_ps * 1e-3;
     let template = PathDeck::load_template(project)?;
+    let subcircuits = path_subcircuits(project, paths)?;
 
     // time with each library and write decks
     let mut runs = Vec::new();
@@ -567,7 +642,7 @@ pub fn run_study(project: &Project, pool: &Pool, libraries: &[PathLibrary], path
     let mut half = None;
     for (which, library) in libraries.iter().enumerate() {
         let corner = library.corner(&project.config.corners)?;
-        let deck = PathDeck { template: &template, project, corner, thresholds: &library.thresholds };
+        let deck = PathDeck { template: &template, project, corner, thresholds: &library.thresholds, subcircuits: &subcircuits };
         eprintln!("timing {} paths with {} at {}", paths.len(), library.file.display(), corner.name);
         let mut results = Vec::new();
         for (index, path) in paths.iter().enumerate() {
@@ -655,8 +730,8 @@ impl StageError {
         is_out(self.library, self.ngspice)
     }
 
-    pub fn short_cell(&self) -> &str {
-        self.cell.trim_start_matches("sky130_fd_sc_hd__")
+    pub fn short_cell(&self) -> String {
+        short_name(&self.cell)
     }
 }
 
@@ -783,15 +858,17 @@ pub struct GroupFigures {
     pub out: usize,
 }
 
-/// Figures by cell and output edge, in cell order.
+/// Figures by cell and output edge. Each flavour of a cell is a group of
+/// its own, the high one first, in the order of the kit's suffixes.
 pub fn by_cell_and_edge(rows: &[StageError]) -> Vec<GroupFigures> {
-    let mut groups: BTreeMap<(String, InputEdge), Vec<StageError>> = BTreeMap::new();
+    let mut groups: BTreeMap<(String, Flavour, String, InputEdge), Vec<StageError>> = BTreeMap::new();
     for row in rows {
-        groups.entry((row.cell.clone(), row.output_edge)).or_default().push(row.clone());
+        let suffix = flavour::suffix(&row.cell).unwrap_or(&row.cell).to_string();
+        groups.entry((suffix, Flavour::of(&row.cell), row.cell.clone(), row.output_edge)).or_default().push(row.clone());
     }
     groups
         .into_iter()
-        .map(|((cell, output_edge), members)| GroupFigures {
+        .map(|((_, _, cell, output_edge), members)| GroupFigures {
             cell,
             output_edge,
             count: members.len(),
@@ -809,6 +886,8 @@ pub struct ReportRun<'a> {
     pub commit: &'a str,
     pub ngspice: &'a str,
     pub settings: &'a PathStudy,
+    /// kit cells with a low flavour, as passed to `draw`
+    pub low: &'a [String],
 }
 
 fn signed(value: f64, digits: usize) -> String {
@@ -816,7 +895,7 @@ fn signed(value: f64, digits: usize) -> String {
 }
 
 fn cells_of(path: &DrawnPath) -> String {
-    path.stages.iter().map(|stage| format!("{}.{}", stage.short_name(), stage.pin)).collect::<Vec<_>>().join(" ")
+    path.stages.iter().map(stage_cell).collect::<Vec<_>>().join(" ")
 }
 
 fn waveforms(run: &LibraryRun) -> String {
@@ -841,7 +920,7 @@ fn group_table(text: &mut String, groups: &[GroupFigures]) {
     for group in groups {
         text.push_str(&format!(
             "| {} | {} | {} | {} | {} | {} | {} |\n",
-            group.cell.trim_start_matches("sky130_fd_sc_hd__"),
+            short_name(&group.cell),
             group.output_edge.word(),
             group.count,
             signed(group.mean_pct, 2),
@@ -850,6 +929,55 @@ fn group_table(text: &mut String, groups: &[GroupFigures]) {
             group.out
         ));
     }
+}
+
+fn stage_cell(stage: &Stage) -> String {
+    format!("{}.{}", stage.short_name(), stage.pin)
+}
+
+fn kickback_table(text: &mut String, main: &LibraryRun, baseline: Option<&LibraryRun>, paths: &[DrawnPath]) {
+    text.push_str("## Kickback class\n\n");
+    text.push_str(&format!(
+        "An x8 stage is of the kickback class when its input rises from an x1 stage with an added load of {KICKBACK_LOAD_FF} fF or more. \
+         The x8 stage pulls its slow input back through its gate-drain capacitance, so that input stalls below 50 % while the output falls. \
+         The driver's load below is its own added load, without the x8 pin.\n\n"
+    ));
+    let members = kickback_stages(paths);
+    if members.is_empty() {
+        text.push_str("The draw holds no stage of this class.\n\n");
+        return;
+    }
+    let errors = main.stage_errors(paths);
+    let baseline_errors = baseline.map(|run| run.stage_errors(paths));
+    let find = |rows: &[StageError], member: &Kickback| rows.iter().find(|row| row.path == member.path && row.stage == member.stage).cloned();
+    text.push_str("| path | stage | driver | cell | driver load (fF) | error (ps) | error (%) | out |");
+    if baseline_errors.is_some() {
+        text.push_str(" baseline error (ps) |\n|---|---|---|---|---|---|---|---|---|\n");
+    } else {
+        text.push_str("\n|---|---|---|---|---|---|---|---|\n");
+    }
+    for member in &members {
+        let figures = match find(&errors, member) {
+            Some(row) => format!("{} | {} | {}", signed(row.error_ps(), 2), signed(row.error_pct(), 2), if row.out() { "yes" } else { "no" }),
+            None => "miss | miss | miss".to_string(),
+        };
+        text.push_str(&format!(
+            "| {} | {} | {} | {} | {:.2} | {figures} |",
+            member.path,
+            member.stage,
+            stage_cell(&member.driver),
+            stage_cell(&member.receiver),
+            member.driver.load * 1e3
+        ));
+        match &baseline_errors {
+            Some(rows) => match find(rows, member) {
+                Some(row) => text.push_str(&format!(" {} |\n", signed(row.error_ps(), 2))),
+                None => text.push_str(" miss |\n"),
+            },
+            None => text.push('\n'),
+        }
+    }
+    text.push('\n');
 }
 
 fn summary_rows(summary: &Summary) -> Vec<(String, String)> {
@@ -894,11 +1022,23 @@ pub fn report(run_info: &ReportRun, study: &Study, paths: &[DrawnPath]) -> Strin
     let mut text = format!("Generated by `{}` at commit {}.\n\n", run_info.command, run_info.commit);
     text.push_str("# No-noise paths\n\n");
     text.push_str(&format!(
-        "Each path is a chain of {} inverting stages drawn at random from the cells of imdel.toml. \
+        "Each path is a chain of {} inverting stages drawn at random from the cells of `[cells] high` in imdel.toml. \
          A stage takes one input pin of its cell, with the other input tied to VPWR for a NAND2 and to VGND for a NOR2, and drives the next stage's pin and a load drawn uniformly from {} to {} fF. \
          The first input rises, driven by the library's driver waveform for that pin at a {} ps slew, so the edges alternate along the path.\n\n",
         settings.stages, settings.load_min_ff, settings.load_max_ff, settings.first_slew_ps
     ));
+    if run_info.low.is_empty() {
+        text.push_str("Every stage is of the high flavour, because `[cells] low` is empty.\n\n");
+    } else {
+        text.push_str(&format!(
+            "The kind, drive, pin and load of every stage come from the seed's ChaCha8 stream in the same order as before the low flavour existed, \
+             so seed 1 keeps the kinds, drives, pins and loads of the six-cell study. \
+             The flavour of each stage is drawn from a second stream of the same seed (stream 1), one draw a stage. \
+             A stage is low with probability one half if its cell is one of the {} cells of `[cells] low`, and it then uses the cell's `{}` name, written with `lvt:` below.\n\n",
+            run_info.low.len(),
+            flavour::LOW_PREFIX
+        ));
+    }
     text.push_str(&format!(
         "The library times a path from its tables by bilinear interpolation, without extrapolation. \
          A stage's load is its own plus the next stage's rise or fall pin capacitance, and its input slew is the transition of the stage before. \
@@ -911,11 +1051,20 @@ pub fn report(run_info: &ReportRun, study: &Study, paths: &[DrawnPath]) -> Strin
     // describe the run
     text.push_str("## Run\n\n| item | value |\n|---|---|\n");
     text.push_str(&format!("| library | `{}` |\n", main.file.display()));
-    if let Some(baseline) = baseline {
-        text.push_str(&format!("| baseline | `{}` |\n", baseline.file.display()));
+    match baseline {
+        Some(baseline) => text.push_str(&format!("| baseline | `{}` |\n", baseline.file.display())),
+        None => text.push_str("| baseline | none given |\n"),
     }
     text.push_str(&format!("| corner | {} ({} V, {} C) |\n", main.corner.name, main.corner.vdd, main.corner.temp));
     text.push_str(&format!("| seed | {} |\n| paths | {} |\n| stages a path | {} |\n", settings.seed, settings.paths, settings.stages));
+    let flavours = if run_info.low.is_empty() {
+        "high only".to_string()
+    } else {
+        let low = paths.iter().flat_map(|path| &path.stages).filter(|stage| stage.flavour() == Flavour::Low).count();
+        let stages: usize = paths.iter().map(|path| path.stages.len()).sum();
+        format!("high and low, {low} of {stages} stages low")
+    };
+    text.push_str(&format!("| flavours | {flavours} |\n"));
     text.push_str(&format!("| loads | {} to {} fF |\n| first slew | {} ps |\n", settings.load_min_ff, settings.load_max_ff, settings.first_slew_ps));
     text.push_str(&format!("| first-stage waveform | {} |\n", waveforms(main)));
     if let Some(baseline) = baseline {
@@ -967,6 +1116,7 @@ pub fn report(run_info: &ReportRun, study: &Study, paths: &[DrawnPath]) -> Strin
         group_table(&mut text, &by_cell_and_edge(&x8));
     }
     text.push('\n');
+    kickback_table(&mut text, main, baseline, paths);
 
     // list the misses
     let mut misses: Vec<(String, usize, String)> = main.misses().into_iter().map(|(path, reason)| ("library".to_string(), path, reason)).collect();
@@ -1024,6 +1174,27 @@ mod tests {
         PathCell::new("sky130_fd_sc_hd__nor2_1", &pins(&["A", "B"]), "Y", "(!A&!B)").unwrap()
     }
 
+    /// The six cells in the order of `[cells] high`.
+    fn six_cells() -> Vec<PathCell> {
+        let cell = |suffix: &str, inputs: &[&str], function: &str| PathCell::new(&format!("sky130_fd_sc_hd__{suffix}"), &pins(inputs), "Y", function).unwrap();
+        vec![
+            cell("inv_1", &["A"], "(!A)"),
+            cell("inv_8", &["A"], "(!A)"),
+            cell("nand2_1", &["A", "B"], "(!A) | (!B)"),
+            cell("nand2_8", &["A", "B"], "(!A) | (!B)"),
+            cell("nor2_1", &["A", "B"], "(!A&!B)"),
+            cell("nor2_8", &["A", "B"], "(!A&!B)"),
+        ]
+    }
+
+    fn names(cells: &[PathCell]) -> Vec<String> {
+        cells.iter().map(|cell| cell.name.clone()).collect()
+    }
+
+    fn flavours_of(paths: &[DrawnPath]) -> Vec<Flavour> {
+        paths.iter().flat_map(|path| &path.stages).map(Stage::flavour).collect()
+    }
+
     fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/paths").join(name)
     }
@@ -1057,10 +1228,10 @@ mod tests {
     #[test]
     fn a_seed_draws_the_same_paths_twice() {
         let cells = [inv_1(), nand2_1(), nor2_1()];
-        let first = draw(&cells, &settings(7)).unwrap();
-        let second = draw(&cells, &settings(7)).unwrap();
+        let first = draw(&cells, &[], &settings(7)).unwrap();
+        let second = draw(&cells, &[], &settings(7)).unwrap();
         assert_eq!(first, second);
-        assert_ne!(first, draw(&cells, &settings(8)).unwrap());
+        assert_ne!(first, draw(&cells, &[], &settings(8)).unwrap());
         assert_eq!(first.len(), 20);
         for path in &first {
             assert_eq!(path.stages.len(), 10);
@@ -1082,15 +1253,187 @@ mod tests {
     }
 
     #[test]
+    fn seed_1_keeps_its_paths_with_flavours() {
+        let cells = six_cells();
+        let plain = draw(&cells, &[], &settings(1)).unwrap();
+        let flavoured = draw(&cells, &names(&cells), &settings(1)).unwrap();
+        assert!(flavours_of(&plain).iter().all(|flavour| *flavour == Flavour::High));
+
+        // the six-cell paths of reports/paths_no_noise.md at 1a75d46
+        let cells_of_path = |path: &DrawnPath| path.stages.iter().map(stage_cell).collect::<Vec<_>>().join(" ");
+        assert_eq!(cells_of_path(&plain[0]), "nand2_1.A inv_8.A nor2_8.B nand2_8.A nand2_1.A nand2_1.A inv_8.A inv_1.A nor2_1.B nor2_8.A");
+        assert_eq!(cells_of_path(&plain[4]), "nand2_8.A nor2_1.A inv_8.A inv_1.A nand2_8.B nor2_1.A inv_8.A nor2_1.A inv_1.A inv_1.A");
+
+        // equal apart from the flavour of the cell names
+        eprintln!("comparing {} paths of seed 1 with and without flavours", plain.len());
+        assert_eq!(plain.len(), flavoured.len());
+        for (high, both) in plain.iter().zip(&flavoured) {
+            assert_eq!(high.number, both.number);
+            assert_eq!(high.stages.len(), both.stages.len());
+            for (before, after) in high.stages.iter().zip(&both.stages) {
+                assert_eq!(Stage { cell: before.cell.clone(), ..after.clone() }, *before, "path {}", high.number);
+                match after.flavour() {
+                    Flavour::High => assert_eq!(after.cell, before.cell),
+                    Flavour::Low => assert_eq!(after.cell, flavour::low_name(&before.cell).unwrap()),
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn flavours_follow_the_seed() {
+        let cells = six_cells();
+        let low = names(&cells);
+        let first = flavours_of(&draw(&cells, &low, &settings(1)).unwrap());
+        let again = flavours_of(&draw(&cells, &low, &settings(1)).unwrap());
+        let second = flavours_of(&draw(&cells, &low, &settings(2)).unwrap());
+        assert_eq!(first, again);
+        assert_ne!(first, second);
+
+        // both flavours over 20 paths, about half each
+        let count = first.iter().filter(|flavour| **flavour == Flavour::Low).count();
+        eprintln!("seed 1: {count} of {} stages low", first.len());
+        assert!((60..=140).contains(&count), "{count} low stages of {}", first.len());
+    }
+
+    #[test]
+    fn a_low_stage_takes_the_low_name() {
+        let cells = six_cells();
+        let paths = draw(&cells, &names(&cells), &settings(1)).unwrap();
+        let stages: Vec<&Stage> = paths.iter().flat_map(|path| &path.stages).collect();
+        let low = stages.iter().find(|stage| stage.flavour() == Flavour::Low).expect("a low stage");
+        assert!(low.cell.starts_with("imdel_lvt__"), "{}", low.cell);
+        assert!(cells.iter().any(|cell| flavour::low_name(&cell.name).unwrap() == low.cell));
+
+        // only the listed cells take a low flavour
+        let only = vec!["sky130_fd_sc_hd__inv_1".to_string()];
+        let paths = draw(&cells, &only, &settings(1)).unwrap();
+        let low: Vec<&Stage> = paths.iter().flat_map(|path| &path.stages).filter(|stage| stage.flavour() == Flavour::Low).collect();
+        assert!(!low.is_empty());
+        assert!(low.iter().all(|stage| stage.cell == "imdel_lvt__inv_1"));
+    }
+
+    #[test]
+    fn short_names_carry_the_flavour() {
+        let mut stage = inverter_path(&[4.0]).stages.remove(0);
+        assert_eq!(stage.short_name(), "inv_1");
+        assert!(stage.is_x1() && !stage.is_x8());
+        stage.cell = "imdel_lvt__inv_8".into();
+        assert_eq!(stage.short_name(), "lvt:inv_8");
+        assert!(stage.is_x8() && !stage.is_x1());
+        assert_eq!(stage_cell(&stage), "lvt:inv_8.A");
+        assert_eq!(short_name("sky130_fd_sc_hd__nor2_1"), "nor2_1");
+    }
+
+    fn named_stage(cell: &str, load_ff: f64, input: InputEdge) -> Stage {
+        Stage { cell: cell.into(), pin: "A".into(), output: "Y".into(), ties: BTreeMap::new(), load: load_ff * 1e-3, input }
+    }
+
+    #[test]
+    fn the_kickback_class_is_an_x8_behind_a_loaded_x1_rise() {
+        let path = |number: usize, stages: Vec<Stage>| DrawnPath { number, stages };
+        let paths = vec![
+            // in: nor2_1 at 25 fF rising into inv_8, and lvt cells at exactly 20 fF
+            path(1, vec![named_stage("sky130_fd_sc_hd__nor2_1", 25.0, InputEdge::Fall), named_stage("sky130_fd_sc_hd__inv_8", 3.0, InputEdge::Rise)]),
+            path(2, vec![named_stage("imdel_lvt__inv_1", 20.0, InputEdge::Fall), named_stage("imdel_lvt__nand2_8", 3.0, InputEdge::Rise)]),
+            // out: a light driver, a falling input, an x8 driver
+            path(3, vec![named_stage("sky130_fd_sc_hd__nor2_1", 19.9, InputEdge::Fall), named_stage("sky130_fd_sc_hd__inv_8", 3.0, InputEdge::Rise)]),
+            path(4, vec![named_stage("sky130_fd_sc_hd__nor2_1", 25.0, InputEdge::Rise), named_stage("sky130_fd_sc_hd__inv_8", 3.0, InputEdge::Fall)]),
+            path(5, vec![named_stage("sky130_fd_sc_hd__nor2_8", 25.0, InputEdge::Fall), named_stage("sky130_fd_sc_hd__inv_8", 3.0, InputEdge::Rise)]),
+        ];
+        let found = kickback_stages(&paths);
+        let places: Vec<(usize, usize)> = found.iter().map(|member| (member.path, member.stage)).collect();
+        assert_eq!(places, [(1, 2), (2, 2)]);
+        assert_eq!(found[1].receiver.short_name(), "lvt:nand2_8");
+
+        // seed 1 has the same class with and without flavours; the worst
+        // stage of the six-cell study, path 5 stage 3, is outside it because
+        // its nor2_1 driver carries 18.36 fF
+        let cells = six_cells();
+        let plain = kickback_stages(&draw(&cells, &[], &settings(1)).unwrap());
+        let flavoured = kickback_stages(&draw(&cells, &names(&cells), &settings(1)).unwrap());
+        let places = |members: &[Kickback]| members.iter().map(|member| (member.path, member.stage)).collect::<Vec<_>>();
+        eprintln!("seed 1: kickback stages at {:?}", places(&flavoured));
+        assert_eq!(places(&plain), [(11, 5), (13, 5), (17, 3), (19, 5), (20, 3)]);
+        assert_eq!(places(&plain), places(&flavoured));
+    }
+
+    #[test]
+    fn stage_figures_split_by_flavour() {
+        let row = |cell: &str, library: f64| StageError { path: 1, stage: 1, cell: cell.into(), output_edge: InputEdge::Fall, library, ngspice: 0.1 };
+        let rows = vec![
+            row("imdel_lvt__inv_1", 0.101),
+            row("sky130_fd_sc_hd__inv_1", 0.102),
+            row("imdel_lvt__inv_1", 0.103),
+            row("sky130_fd_sc_hd__nand2_1", 0.100),
+        ];
+        let groups = by_cell_and_edge(&rows);
+        let cells: Vec<(String, usize)> = groups.iter().map(|group| (short_name(&group.cell), group.count)).collect();
+        assert_eq!(cells, [("inv_1".to_string(), 1), ("lvt:inv_1".to_string(), 2), ("nand2_1".to_string(), 1)]);
+        assert!((groups[1].mean_pct - 2.0).abs() < 1e-9);
+    }
+
+    /// A run whose every path times 10 ps a stage in the library and
+    /// 10.5 ps in ngspice.
+    fn made_up_run(file: &str, paths: &[DrawnPath]) -> LibraryRun {
+        let stimulus = Stimulus { waveform: "imdel_rise".into(), row_slew: 0.1, input: InputEdge::Rise, points: vec![(0.0, 0.0), (0.1, 1.0)] };
+        let results = paths
+            .iter()
+            .map(|path| {
+                let count = path.stages.len();
+                let stages = vec![StageTiming { slew: 0.1, load: 0.01, delay: 0.010, transition: 0.05 }; count];
+                let inputs: Vec<f64> = (0..count).map(|index| index as f64 * 0.0105).collect();
+                let outputs = inputs.iter().map(|input| input + 0.0105).collect();
+                PathResult { number: path.number, library: Ok((stimulus.clone(), PathTiming { stages })), ngspice: Some(Ok(Reference { inputs, outputs })) }
+            })
+            .collect();
+        LibraryRun { file: file.into(), corner: Corner { name: "tt_025C_1v80".into(), vdd: 1.8, temp: 25.0 }, results }
+    }
+
+    #[test]
+    fn the_report_lists_flavours_and_the_kickback_class() {
+        let cells = six_cells();
+        let low = names(&cells);
+        let paths = draw(&cells, &low, &settings(1)).unwrap();
+        let study = Study { runs: vec![made_up_run("lib/imdel_tt_025C_1v80.lib", &paths)], step: None };
+        let info = ReportRun { command: "imdel paths --no-noise", commit: "0000000", ngspice: "ngspice-45", settings: &settings(1), low: &low };
+        let text = report(&info, &study, &paths);
+        eprintln!("report of {} lines", text.lines().count());
+
+        // the sections, in order
+        let headings: Vec<&str> = text.lines().filter(|line| line.starts_with('#')).collect();
+        assert_eq!(headings, ["# No-noise paths", "## Run", "## Summary", "## Paths", "## Stages by cell and output edge", "## x8 stages", "## Kickback class", "## Misses", "## Time step"]);
+
+        // how flavours are drawn, and no baseline
+        assert!(text.contains("second stream of the same seed") && text.contains("seed 1 keeps the kinds, drives, pins and loads"));
+        assert!(text.contains("| baseline | none given |"));
+        assert!(text.contains("| flavours | high and low, "));
+        assert!(text.contains("lvt:"));
+
+        // path 11 stage 5 is listed with its driver's load and error
+        let row = text.lines().find(|line| line.starts_with("| 11 | 5 | ")).expect("the kickback row of path 11 stage 5");
+        assert!(row.ends_with("| nand2_1.B | inv_8.A | 24.27 | -0.50 | -4.76 | no |"), "{row}");
+
+        // a draw of the high flavour alone says so, and a draw without the class says that
+        let plain = draw(&[inv_1()], &[], &settings(1)).unwrap();
+        let study = Study { runs: vec![made_up_run("lib/imdel_tt_025C_1v80.lib", &plain)], step: None };
+        let info = ReportRun { low: &[], ..info };
+        let text = report(&info, &study, &plain);
+        assert!(text.contains("because `[cells] low` is empty") && text.contains("| flavours | high only |"));
+        assert!(text.contains("The draw holds no stage of this class."));
+        assert!(!text.contains("lvt:"));
+    }
+
+    #[test]
     fn a_cell_outside_the_library_fails_its_path_by_name() {
         let library = PathLibrary::load(&case("shaped.lib")).unwrap();
-        let paths = draw(&[inv_1(), nand2_1()], &settings(3)).unwrap();
+        let paths = draw(&[inv_1(), nand2_1()], &[], &settings(3)).unwrap();
         let with_nand = paths.iter().find(|path| path.stages.iter().any(|stage| stage.cell.contains("nand2_1"))).expect("a nand2_1 stage");
         let error = time_path(&library, with_nand, 0.1).unwrap_err().to_string();
         assert!(error.contains("sky130_fd_sc_hd__nand2_1") && error.contains(&format!("path {}", with_nand.number)), "{error}");
 
         // a path of inverters alone still times
-        let inverters = draw(&[inv_1()], &settings(3)).unwrap();
+        let inverters = draw(&[inv_1()], &[], &settings(3)).unwrap();
         assert!(time_path(&library, &inverters[0], 0.1).is_ok());
     }
 

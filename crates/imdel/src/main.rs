@@ -219,12 +219,22 @@ fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, b
         .iter()
         .map(|name| PathCell::from_kit(&characterise::kit::KitCell::read(project.kit.cell(name)?)?))
         .collect::<std::result::Result<_, _>>()?;
-    let drawn = paths::draw(&cells, settings)?;
-    eprintln!("drew {} paths of {} stages from seed {} over {} cells", drawn.len(), settings.stages, settings.seed, cells.len());
+    let low = &project.config.cells.low;
+    let drawn = paths::draw(&cells, low, settings)?;
+    let low_stages = drawn.iter().flat_map(|path| &path.stages).filter(|stage| stage.flavour() == characterise::flavour::Flavour::Low).count();
+    eprintln!(
+        "drew {} paths of {} stages from seed {} over {} cells, {} of them with a low flavour ({low_stages} low stages)",
+        drawn.len(),
+        settings.stages,
+        settings.seed,
+        cells.len(),
+        low.len()
+    );
+    eprintln!("{} stages of the kickback class", paths::kickback_stages(&drawn).len());
 
     let study = paths::run_study(project, pool, &libraries, &drawn)?;
     let command = std::iter::once("imdel".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
-    let info = paths::ReportRun { command: &command, commit: &commit(), ngspice: pool.version(), settings };
+    let info = paths::ReportRun { command: &command, commit: &commit(), ngspice: pool.version(), settings, low };
     let text = paths::report(&info, &study, &drawn);
     let report = project.path(report);
     if let Some(folder) = report.parent().filter(|folder| !folder.as_os_str().is_empty()) {
