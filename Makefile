@@ -23,12 +23,10 @@ libraries: build
 		cp build/lib/imdel_$$corner.pins.md reports/pins_$$corner.md; \
 	done
 
-# time random paths from lib/ and in ngspice, beside the last ramp library (commit 649d215)
-RAMP_LIBRARY := build/ramp/imdel_tt_025C_1v80.lib
+# time random paths of both flavours from lib/ and in ngspice; no baseline,
+# because the last ramp library (commit 649d215) holds the six high cells only
 paths: build
-	mkdir -p build/ramp
-	git show 649d215:lib/imdel_tt_025C_1v80.lib > $(RAMP_LIBRARY)
-	$(IMDEL) paths --no-noise --lib lib/imdel_tt_025C_1v80.lib --baseline $(RAMP_LIBRARY)
+	$(IMDEL) paths --no-noise --lib lib/imdel_tt_025C_1v80.lib
 
 # measure real gate edges; writes grids/driver.toml and reports/waveform.*
 waveform: build

@@ -197,15 +197,19 @@ The paths are drawn from the ``[paths_study]`` table of ``imdel.toml``:
      - 0.5
      - largest time step of the ngspice transients
 
-Each stage takes a cell of ``[cells]`` and one of its input pins at random. The other input of a NAND2 is tied to VPWR and that of a NOR2 to VGND, so that the chosen pin controls the output. Every cell inverts, so the edges alternate from a rising first input.
+Each stage takes a cell of ``[cells] high`` and one of its input pins at random. The other input of a NAND2 is tied to VPWR and that of a NOR2 to VGND, so that the chosen pin controls the output. Every cell inverts, so the edges alternate from a rising first input.
+
+The flavour of each stage is drawn from a second ChaCha8 stream of the same seed (stream 1), one draw a stage, while the kind, drive, pin and load come from the seed's first stream exactly as before the low flavour existed. Seed 1 therefore keeps the kinds, drives, pins and loads of the six-cell study below, and only the flavours are new. A stage is low with probability one half if its cell is listed under ``[cells] low``, and it then uses the derived cell (``imdel_lvt__inv_8``), which the report writes as ``lvt:inv_8``. With ``[cells] low`` empty no flavour is drawn and every stage is high.
 
 The library times a stage at its input slew and at its own load plus the next stage's ``rise_capacitance`` or ``fall_capacitance``, whichever edge that pin sees. The last stage has its own load only. The delay comes from ``cell_rise`` or ``cell_fall``, and the output transition from ``rise_transition`` or ``fall_transition`` becomes the next stage's input slew. Lookups are bilinear and never extrapolate. A cell that the library lacks, or a point outside a table, fails that path with the cell and value named, and the report lists the path under its misses while the other paths go on.
 
 The first input follows the library's own driver waveform. The pin's ``driver_waveform_rise`` names a ``normalized_driver_waveform`` group of the header by its ``driver_waveform_name``. A pin without one takes the group named by the library's ``driver_model``, and a library with neither fails. The row whose slew lies nearest the first slew is scaled in time so that the slew thresholds' shares of the swing lie the first slew times ``slew_derate_from_library`` apart, and it becomes a PWL source. A library with the kit's straight ``ramp`` therefore drives a ramp, and a library with shaped groups such as ``imdel_rise`` drives that shape.
 
-ngspice runs each path in one deck (``decks/path.sp``): the kit's subcircuits, the wells tied to their rails, every stage output driving the next stage's pin and its own load capacitor, and one transient from DC with the fixed largest step. The stop time leaves room for a path half again as slow as the library says. Each stage's input and output crossings are measured at the library's thresholds, and the stage delay is their difference. One path of the run is simulated again at half the step, and the command fails if a stage delay moves by 0.05 ps or more. A deck that fails in ngspice is listed under the misses, and the command fails once the report is written.
+ngspice runs each path in one deck (``decks/path.sp``): the subcircuit of each stage's cell (the kit's for the high flavour, the derived one for the low flavour), the wells tied to their rails, every stage output driving the next stage's pin and its own load capacitor, and one transient from DC with the fixed largest step. The stop time leaves room for a path half again as slow as the library says. Each stage's input and output crossings are measured at the library's thresholds, and the stage delay is their difference. One path of the run is simulated again at half the step, and the command fails if a stage delay moves by 0.05 ps or more. A deck that fails in ngspice is listed under the misses, and the command fails once the report is written.
 
-A stage error is the library delay less the ngspice delay, in ps and in percent of the ngspice delay. A stage is out when the error exceeds 5 % of the ngspice delay or 2 ps, whichever is larger. A path error is in percent of the ngspice path delay. The report gives the paths with their cells, a summary (worst and mean path error, stages out, worst stage), and the stage figures by cell and output edge, with the x8 cells in a table of their own.
+A stage error is the library delay less the ngspice delay, in ps and in percent of the ngspice delay. A stage is out when the error exceeds 5 % of the ngspice delay or 2 ps, whichever is larger. A path error is in percent of the ngspice path delay. The report gives the paths with their cells, a summary (worst and mean path error, stages out, worst stage), and the stage figures by cell and output edge, with the x8 cells in a table of their own and each flavour of a cell in rows of its own.
+
+The report also lists the stages of its draw that belong to the kickback class: an x8 stage whose input rises from the x1 stage before it, when that x1 stage carries an added load of 20 fF or more. Each row gives the two cells with their flavours, the driver's added load and the stage error. Seed 1 has five such stages, the same with and without flavours: stage 5 of paths 11, 13 and 19, and stage 3 of paths 17 and 20.
 
 ``--baseline FILE`` times the same paths with a second library, drives its decks with that library's own waveform, and puts its summary beside the first one's. For example, you compare a library with a shaped waveform against the ramp library with:
 
@@ -213,7 +217,7 @@ A stage error is the library delay less the ngspice delay, in ps and in percent 
 
    imdel paths --no-noise --lib build/lib/imdel_tt_025C_1v80.lib --baseline lib/imdel_tt_025C_1v80.lib --jobs 2
 
-``make paths`` runs the study on ``lib/`` with the last ramp library (commit 649d215, straight ramp and settled pin charge) as the baseline. In the run at commit 1a75d46 the shaped library's worst path error is -2.31 % and its mean absolute path error 0.97 %, against -1.95 % and 1.05 % for the ramp library. 25 of 200 stages are beyond 5 % or 2 ps, against 42 with the ramp: 6 of the 88 x1 stages and 19 of the 112 x8 stages. The worst stage is an inv_8 falling output behind a rising nor2_1 edge, 10.9 ps (79 %) long on a 13.7 ps delay, and the rising outputs of inv_8 and nand2_8 are the stage kinds most often out (7 of 17 and 7 of 21). These stage figures are the measured floor from which the droop step sets the stage class's bound.
+``make paths`` runs the study on ``lib/`` without a baseline, because the last ramp library (commit 649d215, straight ramp and settled pin charge) holds the six high cells only and cannot time a low stage. The run at commit 1a75d46 drew the six high cells alone and had that ramp library as its baseline. In it the shaped library's worst path error is -2.31 % and its mean absolute path error 0.97 %, against -1.95 % and 1.05 % for the ramp library. 25 of 200 stages are beyond 5 % or 2 ps, against 42 with the ramp: 6 of the 88 x1 stages and 19 of the 112 x8 stages. The worst stage is an inv_8 falling output behind a rising nor2_1 edge (path 5 stage 3), 10.9 ps (79 %) long on a 13.7 ps delay, and the rising outputs of inv_8 and nand2_8 are the stage kinds most often out (7 of 17 and 7 of 21). These stage figures are the measured floor from which the droop step sets the stage class's bound. Note that the nor2_1 driver of that worst stage carries 18.4 fF, so the stage lies just outside the kickback class as the report lists it, and that the draw with both flavours makes its inv_8 a low one.
 
 The tests check the product's deck on one inv_1 stage against ``tests/cases/paths/inv_1_shaped.sp``, a deck written apart from it that drives the same waveform, and require the delays to agree within 0.05 ps. ``tests/cases/paths/shaped.lib`` is the test library, with a made-up shaped waveform.
 

@@ -31,7 +31,7 @@ make test
 | `imdel grid` | refines each cell's index grid and writes `grids/hd.toml` |
 | `imdel step-rule` | compares the time-step rule with a 0.05 ps step on every cell and writes `reports/step_rule.md` |
 | `imdel cost --cells ...` | measures the model load and the CPU seconds of one table point, one deck at a time |
-| `imdel paths --no-noise [--lib FILE] [--baseline FILE]` | times 20 random paths from a library and in ngspice and writes `reports/paths_no_noise.md` |
+| `imdel paths --no-noise [--lib FILE] [--baseline FILE]` | times 20 random paths of both flavours from a library and in ngspice and writes `reports/paths_no_noise.md` |
 | `imdel lib show FILE` | parses a Liberty file and lists its cells |
 | `imdel lib write IN -o OUT` | parses a Liberty file and writes it back |
 | `imdel lib subset IN --cells NAME... -o OUT` | keeps the header and the cells that match the names or shell-style patterns |
