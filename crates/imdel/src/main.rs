@@ -314,7 +314,10 @@ fn flavours(config_path: &Path, lib: Option<PathBuf>, report: &Path) -> Result<(
 
     // fail after the report is written
     if !check.passed() {
-        return Err(format!("flavour check failed {} times:\n  {}", check.failures.len(), check.failures.join("\n  ")).into());
+        for failure in &check.failures {
+            println!("{failure}");
+        }
+        return Err(format!("flavour check failed {} times; see the lines above and {}", check.failures.len(), report.display()).into());
     }
     if let Some((comparison, point)) = flavour_check::worst(&check.comparisons) {
         eprintln!(
