@@ -123,6 +123,61 @@ A second reading of the revised plan found R10 to R14, and a reading of the chan
      - Name the shaped model in ``driver_model``, drop the kit's ramp group, and commit the 19-number shapes in ``grids/driver.toml`` as a model input.
      - Built. The header carries ``imdel_rise`` and ``imdel_fall`` and ``driver_model : "imdel"``, the kit's ``ramp`` group is dropped, and ``grids/driver.toml`` names its generator in its first line. ``driver_waveforms_replace_the_kit_ramp`` in ``crates/characterise/tests/library.rs`` checks the header.
 
+Reviews of the edge tables and the stage model
+----------------------------------------------
+
+A reading of the plan's edge tables, budgets and stage model found R20 to R24, and a reading of the current-source stage model found R25 to R27. The plan carries every fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - With the droop reference costed, CI came to about 7,700 CPU seconds, over 60 minutes on two cores, and its fallback saved nothing.
+     - high
+     - A 2 ps path step from a study, 8 peak times in CI, measured costs, and the fixed CI sample with the edge data carried in the committed libraries as the fallback.
+     - Not built. The point cost and the budget table come with the cost step, and the path step with the droop reference, under ``plan:supplies/*`` and ``plan:droop/*``.
+   * - R21
+     - Measuring the settled input charge in the fine pass holds every fine window open until the input ends (33,700 steps instead of 13,200 on nor2_8 at 1.5 ns and 0.5 fF).
+     - high
+     - Take the input charges from the coarse pass and check them against a fine pass within 0.25 fF.
+     - Not built. It comes with the edge tables, under ``plan:supplies/*``.
+   * - R22
+     - Gate-voltage delays interpolated on a four-by-four grid miss the playback bound at about two thirds of the other points.
+     - high
+     - Store the gate-voltage data as a change against the 1.80 V table (see R25).
+     - Not built. It comes with methods (c) and (d), under ``plan:droop/*``.
+   * - R23
+     - Seed 1, path 5, stage 3 (a nor2_1 rising into an inv_8) misses by +10.88 ps without noise, and no planned model brought its class in.
+     - high
+     - Record the input charge at 19 shares, build the current-source stage model, and keep the class as a committed case under a ``case:`` row.
+     - Not built. The stage model and ``tests/cases/droop/kickback`` come with the droop step, under ``plan:droop/*``. The no-noise report lists the stages of its draw in the class (an x8 stage whose input rises from an x1 stage with 20 fF or more of added load); R23's own stage carries 18.4 fF and lies just outside that list.
+   * - R24
+     - Drawing each stage's cell from one stream over twelve cells changes every path of seed 1.
+     - medium
+     - Draw the flavour from a second stream of the same seed, so that seed 1 keeps its kinds, drives, pins and loads.
+     - Built. ``seed_1_keeps_its_paths_with_flavours`` in ``crates/characterise/src/paths.rs`` compares the flavoured draw with the six-cell draw and with paths 1 and 5 of the committed six-cell report. PATHS_FIGURES
+   * - R25
+     - Gate-voltage data stored as a ratio blow up where a falling delay nears zero or changes sign (inv_8 A at 1.5 ns and 14.56 fF: 0.86 ps at 1.80 V, -15.35 ps at a 1.60 V input level).
+     - high
+     - Store the difference between the lowered-level and the 1.80 V delay and add it to the full table.
+     - Not built. It comes with methods (c) and (d), under ``plan:droop/*``.
+   * - R26
+     - The charge-change check compared the increase term with a run that also slows the input edge (14.6 ps in ngspice, of which 8.9 ps is the term).
+     - high
+     - Compare method (d)'s whole change of the stage under the same driver-only droop with ngspice's.
+     - Not built. It comes with the droop step and the dropped-term fault, under ``plan:droop/*``.
+   * - R27
+     - A path stage can drive its receiver faster than the 10 ps start of the slew index (9.2 ps for inv_8 into an inv_1 pin and 1 fF), so the next lookup falls outside its table.
+     - medium
+     - Extend every slew index down to the fastest transition that any table holds.
+     - Not built. It comes with the supply grid's refinement, under ``plan:supplies/*``.
+
 Later cases
 -----------
 

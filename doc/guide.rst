@@ -143,6 +143,60 @@ The other input is held at 0 V, and 0.5 fF is also the first load of nor2_8's in
 
 The test fails unless the A arc of nor2_1 at 10 ps rises at least 1 ps sooner after an edge than from DC.
 
+Threshold flavours
+------------------
+
+Every cell comes in two threshold flavours. The high flavour is the kit's cell and netlist, unchanged, with ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` devices. The low flavour is derived from the same subcircuit: ``sky130_fd_pr__nfet_01v8`` becomes ``sky130_fd_pr__nfet_01v8_lvt``, ``sky130_fd_pr__pfet_01v8_hvt`` becomes ``sky130_fd_pr__pfet_01v8_lvt``, and the subcircuit is renamed ``imdel_lvt__`` plus the kit's suffix (``imdel_lvt__nand2_8``). The pins and their order stay the kit's. ``[cells] low`` in ``imdel.toml`` lists the kit cells whose low flavour is made, and ``imdel characterise`` (or ``imdel netlists``) writes each derived subcircuit to ``build/netlists/imdel_lvt__CELL.sp``, the very text that the decks carry.
+
+A device is resized only where no bin of its new model covers its width and length. The bins are the ``lmin``, ``lmax``, ``wmin`` and ``wmax`` of each ``.model`` behind the device's subcircuit in the model files that the decks load, and the netlist scale is their ``.option scale``. A bin covers a size from its minimum up to, but not including, its maximum. A device that no bin covers is moved to the nearest size that a bin covers, nearness being the summed log ratio of the two sides. If that needs either side changed by more than ``[cells] resize_limit`` (3), the derivation fails and names the cell and instance. A device line with a model other than the two of the high flavour fails the same way.
+
+In sky130A every bin of ``pfet_01v8_lvt`` starts at a length of 0.35 um, so every p-device of the low flavour goes from 0.15 to 0.35 um at its width of 1 um, in the bin ``plowvt_model.28`` (L 0.35 to 0.5 um, W 1 to 3 um). The n-devices keep 0.65 by 0.15 um, which ``nlowvt_model.40`` covers. The record is ``reports/resize.csv``, one row a device, written beside the netlists and copied by ``make``:
+
+.. list-table:: Resized devices (``reports/resize.csv``)
+   :header-rows: 1
+
+   * - Cell
+     - Devices resized
+     - Model
+     - Old W by L (um)
+     - New W by L (um)
+   * - imdel_lvt__inv_1
+     - 1 (X1)
+     - ``pfet_01v8_lvt``
+     - 1 by 0.15
+     - 1 by 0.35
+   * - imdel_lvt__inv_8
+     - 8
+     - ``pfet_01v8_lvt``
+     - 1 by 0.15
+     - 1 by 0.35
+   * - imdel_lvt__nand2_1
+     - 2
+     - ``pfet_01v8_lvt``
+     - 1 by 0.15
+     - 1 by 0.35
+   * - imdel_lvt__nand2_8
+     - 16
+     - ``pfet_01v8_lvt``
+     - 1 by 0.15
+     - 1 by 0.35
+   * - imdel_lvt__nor2_1
+     - 2
+     - ``pfet_01v8_lvt``
+     - 1 by 0.15
+     - 1 by 0.35
+   * - imdel_lvt__nor2_8
+     - 16
+     - ``pfet_01v8_lvt``
+     - 1 by 0.15
+     - 1 by 0.35
+
+No layout of the low flavour exists. Its ``area`` is the kit's LEF macro size of the cell it comes from, and its timing has no wiring or junction parasitics, as the high flavour's has none from the kit's plain netlist either. Note that the longer p-device also carries more gate charge, which the low flavour's pin capacitances show.
+
+The low flavour is driven by its own measured edges. ``imdel waveform`` runs the study of the next section on each flavour, with drivers, pre-drivers and receivers all of that flavour, and writes ``reports/waveform.md`` and ``reports/waveform_lvt.md``. Where the low flavour's median tail (80 to 95 %) at any supply differs from the high flavour's shape by more than 0.05 of the slew, the low flavour keeps its own shapes, written under ``[lvt.every]`` (or ``[lvt.supply."V"]``) of ``grids/driver.toml``. In the run at commit c83186c the low rising tail was 0.711 of the slew at 1.80 V and 0.714 at 1.60 V, against 0.663 for the high shape, 0.049 and 0.051 apart, and the falling tails lay 0.018 and 0.011 apart. The 1.60 V rise is past the limit, so the library carries ``imdel_lvt_rise`` and ``imdel_lvt_fall`` beside ``imdel_rise`` and ``imdel_fall``, and every pin of a low cell names them.
+
+FLAVOUR_CHECK_TEXT
+
 Driver waveform
 ---------------
 

@@ -248,6 +248,26 @@ fn assemble(cell: &Cell, points: &[Point], measured: &[Measured]) -> Result<Cell
 /// that a shorter step moves no figure by more than the study's bound.
 const RETRY_STEPS: [f64; 2] = [0.99, 0.97];
 
+/// A coarse edge that lost values is also given a longer settling window on
+/// each retry, this many times the last, with its step in proportion. The
+/// low flavour's rising tail can outlast the 250 ps floor of the window
+/// (imdel_lvt__nor2_1 A at 10 ps and 2 fF reaches 99 % at 296 ps, 4 ps
+/// after its window).
+const RETRY_SETTLE_GROWTH: f64 = 2.0;
+
+/// The timing of an edge's retry: the step shortened by `factor`, and for a
+/// coarse edge the settling part of the window grown `attempt` times.
+pub fn retry_timing(timing: &Timing, pass: Pass, attempt: i32, factor: f64) -> Timing {
+    let mut retry = *timing;
+    if pass == Pass::Coarse {
+        let start = timing.first_edge + timing.input_edge;
+        retry.stop = start + (timing.stop - start) * RETRY_SETTLE_GROWTH.powi(attempt);
+        retry.step = timing.step * retry.stop / timing.stop;
+    }
+    retry.step *= factor;
+    retry
+}
+
 /// Decks a worker in each pass. Taken largest first, they leave no worker
 /// idle for long at the end of a pass.
 const DECKS_A_WORKER: f64 = 4.0;
@@ -375,7 +395,7 @@ fn run_pass<T>(
     let mut attempts: Vec<Option<f64>> = vec![None];
     attempts.extend(RETRY_STEPS.iter().map(|factor| Some(*factor)));
 
-    for factor in attempts {
+    for (attempt, factor) in attempts.into_iter().enumerate() {
         if todo.is_empty() {
             break;
         }
@@ -409,10 +429,10 @@ fn run_pass<T>(
             let edges: Vec<(Edge, Timing)> = deck
                 .iter()
                 .map(|task| {
-                    let mut timing = timings[*task];
-                    if let Some(factor) = factor {
-                        timing.step *= factor;
-                    }
+                    let timing = match factor {
+                        Some(factor) => retry_timing(&timings[*task], pass, attempt as i32, factor),
+                        None => timings[*task],
+                    };
                     (tasks[*task].edge.clone(), timing)
                 })
                 .collect();
@@ -454,4 +474,27 @@ fn run_pass<T>(
         todo = lost;
     }
     Ok(results)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_coarse_retry_grows_the_settling_window_and_a_fine_one_keeps_it() {
+        let timing = Timing { input_edge: 0.0225, first_edge: 0.02, stop: 0.2925, step: 0.00585 };
+
+        // coarse: settling part 0.25 ns doubled, then quadrupled, step in proportion
+        let first = retry_timing(&timing, Pass::Coarse, 1, 0.99);
+        assert!((first.stop - (0.0425 + 0.5)).abs() < 1e-12, "{first:?}");
+        assert!((first.step - 0.00585 * 0.5425 / 0.2925 * 0.99).abs() < 1e-12);
+        let second = retry_timing(&timing, Pass::Coarse, 2, 0.97);
+        assert!((second.stop - (0.0425 + 1.0)).abs() < 1e-12, "{second:?}");
+        assert_eq!((second.first_edge, second.input_edge), (timing.first_edge, timing.input_edge));
+
+        // fine: only the step shortens
+        let fine = retry_timing(&timing, Pass::Fine, 2, 0.97);
+        assert_eq!(fine.stop, timing.stop);
+        assert!((fine.step - 0.00585 * 0.97).abs() < 1e-15);
+    }
 }

@@ -1,13 +1,13 @@
 # IMDEL
 
-IMDEL characterises sky130 hd standard cells in ngspice and writes NLDM Liberty libraries that OpenSTA and Yosys read. Every table in a written library comes from the project's own ngspice runs on the kit's netlists and device models. The kit's shipped Liberty is read only for its header conventions and index grids.
+IMDEL characterises sky130 hd standard cells in ngspice and writes NLDM Liberty libraries that OpenSTA and Yosys read. Every table in a written library comes from the project's own ngspice runs on the kit's netlists and device models. The kit's shipped Liberty is read only for its header conventions and index grids. Each cell comes in the kit's own flavour and in a low-threshold flavour (`imdel_lvt__inv_1` and so on) derived from the kit's subcircuit with the `_lvt` device models. No layout of the low flavour exists, so its area is the kit's LEF size, and the user guide lists the devices that the derivation resized.
 
 ```sh
 make
 make test
 ```
 
-`make` builds the `imdel` program, characterises every cell of `imdel.toml` at every corner, and copies the libraries into `lib/` and their pin-charge figures into `reports/`. Every deck drives its input with the measured gate edge of `grids/driver.toml`, which `make waveform` makes again. `make test` builds, runs `cargo test` (with the Liberty round trip over every shipped hd file) and the peer check's own tests, runs the peer check beside a rebuild of the library from an empty cache, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails. It needs `build/venv`, which `.ci/run` makes before it calls `make test`.
+`make` builds the `imdel` program, derives the low-threshold flavour of the cells, characterises every cell of both flavours at every corner, and copies the libraries into `lib/`, their pin-charge figures into `reports/` and the low flavour's resize record into `reports/resize.csv`. Every deck drives its input with the measured gate edge of `grids/driver.toml`, which `make waveform` makes again. `make test` builds, runs `cargo test` (with the Liberty round trip over every shipped hd file) and the peer check's own tests, runs the peer check beside a rebuild of the library from an empty cache, runs the flavour check on that library, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails. It needs `build/venv`, which `.ci/run` makes before it calls `make test`.
 
 ## What you need
 
@@ -26,10 +26,12 @@ make test
 
 | Command | What it does |
 |---|---|
-| `imdel waveform` | measures the output edges of real gates and writes the input shapes to `grids/driver.toml`, with `reports/waveform.md` |
-| `imdel characterise [--corner NAME]` | writes `build/netlists/CELL.sp`, `build/lib/imdel_CORNER.lib` and its pin-charge figures `build/lib/imdel_CORNER.pins.md` |
+| `imdel waveform` | measures the output edges of real gates of each flavour and writes the input shapes to `grids/driver.toml`, with `reports/waveform.md` and `reports/waveform_lvt.md` |
+| `imdel netlists` | writes `build/netlists/CELL.sp` for every cell, the derived low flavour included, and the resize record `build/netlists/resize.csv` |
+| `imdel characterise [--corner NAME]` | writes the netlists as `imdel netlists` does, `build/lib/imdel_CORNER.lib` and its pin-charge figures `build/lib/imdel_CORNER.pins.md` |
 | `imdel grid` | refines each cell's index grid and writes `grids/hd.toml` |
 | `imdel step-rule` | compares the time-step rule with a 0.05 ps step on every cell and writes `reports/step_rule.md` |
+| `imdel flavours [--lib FILE]` | checks that each flavour's netlists use only its two device models and that the low flavour is at least 5 % faster where drive decides, and writes `reports/flavours.md` |
 | `imdel cost --cells ...` | measures the model load and the CPU seconds of one table point, one deck at a time |
 | `imdel paths --no-noise [--lib FILE] [--baseline FILE]` | times 20 random paths of both flavours from a library and in ngspice and writes `reports/paths_no_noise.md` |
 | `imdel lib show FILE` | parses a Liberty file and lists its cells |
