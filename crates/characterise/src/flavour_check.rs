@@ -9,6 +9,9 @@ use std::path::{Path, PathBuf};
 /// kit cell where drive decides the delay.
 pub const SPEED_UP_LIMIT_PCT: f64 = 5.0;
 
+/// Words of every speed-up failure.
+pub const SHORT_WORDS: &str = "less than 5 % faster than the high flavour";
+
 /// The delay tables compared, one an output edge.
 pub const EDGES: [&str; 2] = ["cell_rise", "cell_fall"];
 
@@ -52,6 +55,11 @@ pub struct Comparison {
 impl Comparison {
     fn label(&self) -> String {
         format!("{} {} {}", self.low_cell, self.pin, self.table)
+    }
+
+    /// The pending-list key that would list this arc's speed-up miss.
+    pub fn key(&self) -> String {
+        format!("{LISTED_PREFIX}{}/{}/{}", self.low_cell, self.pin, self.table)
     }
 
     /// The gated point with the smallest speed-up.
@@ -102,6 +110,8 @@ pub struct Check {
     pub netlists: Vec<Netlist>,
     pub comparisons: Vec<Comparison>,
     pub failures: Vec<String>,
+    /// speed-up misses that `signoff/pending` lists, with their figures
+    pub listed: Vec<String>,
 }
 
 impl Check {
@@ -149,7 +159,46 @@ pub fn check(library: &Path, netlists: &Path, cells: &[String], kit_cells: &[Str
         Err(message) => failures.push(message),
     }
 
-    Check { library: library.to_path_buf(), netlist_folder: netlists.to_path_buf(), netlists: read, comparisons, failures }
+    Check { library: library.to_path_buf(), netlist_folder: netlists.to_path_buf(), netlists: read, comparisons, failures, listed: Vec::new() }
+}
+
+/// Prefix of the pending-list keys that name a speed-up miss of one arc
+/// and edge: `case:flavours/CELL/PIN/TABLE`.
+pub const LISTED_PREFIX: &str = "case:flavours/";
+
+/// The keys of `signoff/pending` rows that name speed-up misses.
+pub fn listed_keys(pending: &str) -> Vec<String> {
+    pending
+        .lines()
+        .filter_map(|line| line.split_whitespace().next())
+        .filter(|key| key.starts_with(LISTED_PREFIX))
+        .map(str::to_string)
+        .collect()
+}
+
+/// Move the speed-up misses that the pending list names from the failures
+/// to the listed misses. A listed arc that is no longer short, or that was
+/// not compared, fails, so that no row outlives its miss. Device failures
+/// are never listed.
+pub fn apply_listed(check: &mut Check, keys: &[String]) {
+    let limit = SPEED_UP_LIMIT_PCT / 100.0;
+    for key in keys {
+        let found = check.comparisons.iter().find(|comparison| comparison.key() == *key);
+        let short = found.filter(|comparison| comparison.gated.iter().any(|point| point.speed_up().is_some_and(|speed_up| speed_up < limit)));
+        match short {
+            Some(comparison) => {
+                let prefix = format!("{}: ", comparison.label());
+                let (moved, kept): (Vec<String>, Vec<String>) =
+                    check.failures.drain(..).partition(|failure| failure.starts_with(&prefix) && failure.contains(SHORT_WORDS));
+                check.failures = kept;
+                check.listed.extend(moved);
+            }
+            None if found.is_some() => {
+                check.failures.push(format!("signoff/pending lists {key}, but that arc is at least {SPEED_UP_LIMIT_PCT} % faster at every gated point; remove the row"))
+            }
+            None => check.failures.push(format!("signoff/pending lists {key}, which names no compared arc")),
+        }
+    }
 }
 
 fn read_library(library: &Path) -> std::result::Result<Group, String> {
@@ -377,7 +426,7 @@ pub fn compare_tables(comparison: &mut Comparison, low: &Table, high: &Table) ->
     let short: Vec<&Point> = comparison.gated.iter().filter(|point| point.speed_up().is_some_and(|speed_up| speed_up < limit)).collect();
     if let (false, Some(worst)) = (short.is_empty(), comparison.worst()) {
         failures.push(format!(
-            "{label}: {} of {} points at the fastest slew {} less than {SPEED_UP_LIMIT_PCT} % faster than the high flavour, worst {:.2} % at {} (low {:.2} ps, high {:.2} ps)",
+            "{label}: {} of {} points at the fastest slew {} {SHORT_WORDS}, worst {:.2} % at {} (low {:.2} ps, high {:.2} ps)",
             short.len(),
             comparison.gated.len(),
             if short.len() == 1 { "is" } else { "are" },
@@ -505,6 +554,16 @@ pub fn report(check: &Check, commit: &str) -> String {
             figures.slower,
             figures.undefined
         ));
+    }
+
+    // listed misses
+    if !check.listed.is_empty() {
+        text.push_str(&format!(
+            "\n## Listed misses\n\n`signoff/pending` lists these arcs under `{LISTED_PREFIX}` rows, so they are reported and do not fail the check. A listed arc that reaches {SPEED_UP_LIMIT_PCT} % fails until its row is removed.\n\n"
+        ));
+        for listed in &check.listed {
+            text.push_str(&format!("- {listed}\n"));
+        }
     }
 
     // result
@@ -737,5 +796,35 @@ mod tests {
         assert!(text.contains("The smallest speed-up is 4.99 % on imdel_lvt__inv_1, arc A, `cell_rise`"), "{text}");
         assert!(text.contains("| inv_1 | A | cell_rise | 6 | -5.00 | 12.12 | 1 | 0 |"), "{text}");
         assert!(text.contains("The check failed 2 times"));
+    }
+
+    #[test]
+    fn a_listed_speed_up_miss_is_reported_and_does_not_fail() {
+        let (kit, cells) = names(&["inv_1", "inv_8"]);
+        let mut result = check(&case("limit.lib"), &case("netlists"), &cells, &kit);
+        let pending = "# open items\ncase:flavours/imdel_lvt__inv_1/A/cell_rise   4.99 %, under 5 %\nplan:other/*   not built\n";
+        let keys = listed_keys(pending);
+        assert_eq!(keys, ["case:flavours/imdel_lvt__inv_1/A/cell_rise"]);
+        apply_listed(&mut result, &keys);
+        assert_eq!(result.listed.len(), 1, "{:?}", result.listed);
+        assert!(result.listed[0].contains(SHORT_WORDS));
+        // the device failure is never listed
+        assert_eq!(result.failures.len(), 1, "{:?}", result.failures);
+        assert!(result.failures[0].contains("not a model of its flavour"));
+        assert!(report(&result, "0000000").contains("## Listed misses"));
+    }
+
+    #[test]
+    fn a_row_for_an_arc_that_is_fast_enough_or_absent_fails() {
+        let (kit, cells) = names(&["inv_1", "inv_8"]);
+        let mut result = check(&case("limit.lib"), &case("netlists"), &cells, &kit);
+        let before = result.failures.len();
+        // inv_8 passes at 5.01 %, and inv_1 has no arc B
+        let keys = vec!["case:flavours/imdel_lvt__inv_8/A/cell_rise".to_string(), "case:flavours/imdel_lvt__inv_1/B/cell_fall".to_string()];
+        apply_listed(&mut result, &keys);
+        assert_eq!(result.failures.len(), before + 2, "{:?}", result.failures);
+        assert!(result.failures.iter().any(|failure| failure.contains("imdel_lvt__inv_8/A/cell_rise") && failure.contains("remove the row")));
+        assert!(result.failures.iter().any(|failure| failure.contains("imdel_lvt__inv_1/B/cell_fall") && failure.contains("names no compared arc")));
+        assert!(result.listed.is_empty());
     }
 }

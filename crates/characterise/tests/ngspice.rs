@@ -188,20 +188,23 @@ fn pin_capacitance_matches_the_gate_oxide() {
     let _ = std::fs::remove_dir_all(folder);
 }
 
-#[test]
-fn pin_charge_agrees_with_a_real_driver() {
+/// Drive a cell's pin A from a real inverter, written apart in `deck_file`,
+/// whose added loads (`rise_extra`, `fall_extra`) bring its edges near the
+/// middle slew, and compare the charge to the pin's 50 % crossing with the
+/// product's shaped edge at the slew the real driver gave.
+fn pin_charge_against_a_real_driver(name: &str, deck_file: &str, rise_extra: &str, fall_extra: &str) {
     let project = Project::load(&root().join("imdel.toml")).unwrap();
-    let (pool, folder) = fresh_pool(&project, "pindriver");
-    let cell = project.cell("sky130_fd_sc_hd__inv_1").unwrap();
+    let (pool, folder) = fresh_pool(&project, &format!("pindriver-{name}"));
+    let cell = project.cell(name).unwrap();
     let corner = project.config.corner("tt_025C_1v80").unwrap();
     let middle_slew = characterise::grid::middle(&cell.index.slews);
     let middle_load = characterise::grid::middle(&cell.index.loads);
 
-    // an inv_1 whose added load brings its output edge near the middle slew
-    let text = std::fs::read_to_string(root().join("tests/cases/characterise/inv_1_pin_driver.sp")).unwrap().replace("PDK_ROOT", &pdk_root());
+    // the real driver's two edges
+    let text = std::fs::read_to_string(root().join(deck_file)).unwrap().replace("PDK_ROOT", &pdk_root());
     let deck = |name: &str, rising: bool| {
         let (input, extra, direction, from, to) =
-            if rising { ("0 1.8 0.5n 1.8 0.7n 0", "16.5f", "rise", "0.36", "1.44") } else { ("0 0 0.5n 0 0.7n 1.8", "45f", "fall", "1.44", "0.36") };
+            if rising { ("0 1.8 0.5n 1.8 0.7n 0", rise_extra, "rise", "0.36", "1.44") } else { ("0 0 0.5n 0 0.7n 1.8", fall_extra, "fall", "1.44", "0.36") };
         let deck = text
             .replace("DRIVER_INPUT", input)
             .replace("EXTRA", extra)
@@ -211,7 +214,7 @@ fn pin_charge_agrees_with_a_real_driver() {
             .replace("SLEW_TO", to);
         Job::new(name, deck, vec!["hand_charge".into(), "hand_slew".into()])
     };
-    eprintln!("running inv_1 A behind a real inv_1 in ngspice");
+    eprintln!("running {name} A behind a real driver in ngspice");
     let results: Vec<spice::Measurements> =
         pool.run("pindriver", &[deck("rising_pin", true), deck("falling_pin", false)]).into_iter().map(|run| run.unwrap()).collect();
     let real_rise = results[0].get("hand_charge").unwrap() / 0.9 * 1e12;
@@ -234,13 +237,23 @@ fn pin_charge_agrees_with_a_real_driver() {
     let measured = measure(&project, &pool, "pindriver", &[(&cell, corner, "pindriver".into(), points)]).unwrap();
     let shaped_rise = measured[0][0].capacitance.unwrap().0;
     let shaped_fall = measured[0][1].capacitance.unwrap().1;
-    for (name, shaped, real) in [("rise", shaped_rise, real_rise), ("fall", shaped_fall, real_fall)] {
-        eprintln!("{name}: shaped edge {:.4} fF, real driver {:.4} fF", shaped * 1e3, real * 1e3);
-        assert!((shaped - real).abs() <= 0.25e-3, "{name}: {shaped} pF against {real} pF");
+    for (edge, shaped, real) in [("rise", shaped_rise, real_rise), ("fall", shaped_fall, real_fall)] {
+        eprintln!("{name} {edge}: shaped edge {:.4} fF, real driver {:.4} fF", shaped * 1e3, real * 1e3);
+        assert!((shaped - real).abs() <= 0.25e-3, "{edge}: {shaped} pF against {real} pF");
     }
     // the two edges differ by more than the bound, so a swapped edge fails
     assert!((real_rise - real_fall).abs() > 0.25e-3, "rise {real_rise} and fall {real_fall} are too close to tell apart");
     let _ = std::fs::remove_dir_all(folder);
+}
+
+#[test]
+fn pin_charge_agrees_with_a_real_driver() {
+    pin_charge_against_a_real_driver("sky130_fd_sc_hd__inv_1", "tests/cases/characterise/inv_1_pin_driver.sp", "16.5f", "45f");
+}
+
+#[test]
+fn low_flavour_pin_charge_agrees_with_a_real_driver() {
+    pin_charge_against_a_real_driver("imdel_lvt__inv_1", "tests/cases/characterise/lvt_inv_1_pin_driver.sp", "8.6f", "30f");
 }
 
 #[test]

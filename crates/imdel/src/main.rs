@@ -304,7 +304,15 @@ fn flavours(config_path: &Path, lib: Option<PathBuf>, report: &Path) -> Result<(
     let cells = config.cells.names()?;
     eprintln!("checking {} netlists in {} and the flavours in {}", cells.len(), netlists.display(), lib.display());
 
-    let check = flavour_check::check(&lib, &netlists, &cells, &config.cells.low);
+    let mut check = flavour_check::check(&lib, &netlists, &cells, &config.cells.low);
+
+    // take the listed misses from the pending list
+    let pending = root.join("signoff/pending");
+    let pending_text = std::fs::read_to_string(&pending).map_err(|error| format!("{}: {error}", pending.display()))?;
+    flavour_check::apply_listed(&mut check, &flavour_check::listed_keys(&pending_text));
+    for listed in &check.listed {
+        println!("listed in signoff/pending: {listed}");
+    }
     let report = root.join(report);
     if let Some(folder) = report.parent().filter(|folder| !folder.as_os_str().is_empty()) {
         std::fs::create_dir_all(folder)?;
@@ -315,7 +323,7 @@ fn flavours(config_path: &Path, lib: Option<PathBuf>, report: &Path) -> Result<(
     // fail after the report is written
     if !check.passed() {
         for failure in &check.failures {
-            println!("{failure}");
+            println!("flavour check failure: {failure}");
         }
         return Err(format!("flavour check failed {} times; see the lines above and {}", check.failures.len(), report.display()).into());
     }
