@@ -21,7 +21,7 @@ The plan was read by three reviewers, each looking for one kind of failure: ordi
      - The low flavour is not faster at every entry: inv_1 at a 1.5 ns slew and 0.5 fF falls later than the high flavour.
      - high
      - Gate on the device names and on the low flavour being at least 5 % faster where drive decides (fastest slew, loads from the middle index up, both edges).
-     - Not built. It comes with the threshold flavours, under ``plan:flavours/*`` and ``plan:fault/swapped-threshold-models``.
+     - Built. ``imdel flavours`` (``crates/characterise/src/flavour_check.rs``) checks the device models of every netlist and the 5 % speed-up where drive decides, writes ``reports/flavours.md`` and runs in ``make test``. Its tests cover 4.99 and 5.01 %, the fastest slew and the worst point in both orders, a wrong device model, and a missing or garbled library or cell. The swapped-model fault is caught by sign-off's ``faults`` check. At commit 3a2c9a0 the rising outputs are at least 11.2 % faster, but the falling outputs of inv_8, nor2_1 and nor2_8 are not (3.15 % down to -8.03 %), because the 0.35 um p-devices that the bins force hold the fall back. Those five arcs stand in ``signoff/pending`` under ``case:flavours/`` rows with their figures.
    * - R3
      - The 0.9 V threshold conversion under droop corrected only the output end, about 15 ps on an inv_1 stage at 1.60 V.
      - high
@@ -111,7 +111,7 @@ A second reading of the revised plan found R10 to R14, and a reading of the chan
      - The low flavour's rising tail is 0.05 to 0.10 of the slew longer than the high flavour's.
      - medium
      - Run the waveform study on the low flavour too and give it its own shapes where the tails differ by more than 0.05.
-     - Not built. ``imdel waveform`` applies the 0.05 rule across supplies (1.60 V against 1.80 V), and the flavours come with the threshold flavours, under ``plan:flavours/*``.
+     - Built. ``imdel waveform`` measures each flavour with drivers, pre-drivers and receivers of that flavour, and applies the 0.05 rule across supplies and across flavours. At commit c83186c the low rising tail lies 0.049 (1.80 V) and 0.051 (1.60 V) of the slew above the high shape, so the low flavour carries ``imdel_lvt_rise`` and ``imdel_lvt_fall`` on its pins (``reports/waveform_lvt.md``). ``low_tails_just_past_the_limit_get_their_own_shapes`` tests the rule at 0.0501 on each supply and edge, in both directions.
    * - R18
      - The waveform step asked for path and ring figures before any path or ring tool existed.
      - low
@@ -161,7 +161,7 @@ A reading of the plan's edge tables, budgets and stage model found R20 to R24, a
      - Drawing each stage's cell from one stream over twelve cells changes every path of seed 1.
      - medium
      - Draw the flavour from a second stream of the same seed, so that seed 1 keeps its kinds, drives, pins and loads.
-     - Built. ``seed_1_keeps_its_paths_with_flavours`` in ``crates/characterise/src/paths.rs`` compares the flavoured draw with the six-cell draw and with paths 1 and 5 of the committed six-cell report. PATHS_FIGURES
+     - Built. ``seed_1_keeps_its_paths_with_flavours`` in ``crates/characterise/src/paths.rs`` compares the flavoured draw with the six-cell draw and with paths 1 and 5 of the committed six-cell report. The rerun at commit 3a2c9a0 keeps seed 1's kinds, drives, pins and loads and makes 100 of its 200 stages low (``reports/paths_no_noise.md``: worst path -6.56 %, 51 of 200 stages beyond 5 % or 2 ps).
    * - R25
      - Gate-voltage data stored as a ratio blow up where a falling delay nears zero or changes sign (inv_8 A at 1.5 ns and 14.56 fF: 0.86 ps at 1.80 V, -15.35 ps at a 1.60 V input level).
      - high

@@ -195,7 +195,13 @@ No layout of the low flavour exists. Its ``area`` is the kit's LEF macro size of
 
 The low flavour is driven by its own measured edges. ``imdel waveform`` runs the study of the next section on each flavour, with drivers, pre-drivers and receivers all of that flavour, and writes ``reports/waveform.md`` and ``reports/waveform_lvt.md``. Where the low flavour's median tail (80 to 95 %) at any supply differs from the high flavour's shape by more than 0.05 of the slew, the low flavour keeps its own shapes, written under ``[lvt.every]`` (or ``[lvt.supply."V"]``) of ``grids/driver.toml``. In the run at commit c83186c the low rising tail was 0.711 of the slew at 1.80 V and 0.714 at 1.60 V, against 0.663 for the high shape, 0.049 and 0.051 apart, and the falling tails lay 0.018 and 0.011 apart. The 1.60 V rise is past the limit, so the library carries ``imdel_lvt_rise`` and ``imdel_lvt_fall`` beside ``imdel_rise`` and ``imdel_fall``, and every pin of a low cell names them.
 
-FLAVOUR_CHECK_TEXT
+The flavour check, ``imdel flavours`` (``make flavour-check``, part of ``make test``), guards the derivation. It reads every netlist in ``build/netlists`` and requires each device of a low cell to be ``sky130_fd_pr__nfet_01v8_lvt`` or ``sky130_fd_pr__pfet_01v8_lvt`` and each device of a kit cell one of the kit's two models. It then compares each low cell with its kit cell in the library where drive decides the delay: at the fastest slew of the index and at every load from the middle of the index up, on every arc and for both ``cell_rise`` and ``cell_fall``. The low flavour must be at least 5 % faster there, the speed-up being 1 less the low delay over the high delay. Both cells are read at the same points by bilinear interpolation, because their grids differ. The whole grid is compared too and reported, but not gated, because at slow slews and light loads the low-threshold p-device moves the switching point and the low flavour can be slower on a sound build. The figures go to ``reports/flavours.md``.
+
+In the checked region of the twelve-cell library at commit 3a2c9a0 every rising output is at least 11.2 % faster, and so are the falling outputs of inv_1 (at least 5.09 %, the smallest speed-up that passes) and of both NAND2 cells (at least 7.8 %). The falling outputs of inv_8, nor2_1 and nor2_8 are not. Their speed-ups run from 3.15 % (inv_8) down to -8.03 % (nor2_8 A at 30.1 fF), because the p-devices that the bins force to 0.35 um hold the falling output back. ``tests/cases/characterise/lvt_nor2_1_fall_parts.sp`` splits the effect on nor2_1 A at 10 ps and 4.67 fF: 29.13 ps with the kit's devices, 24.41 ps with only the n-devices of the low flavour, 37.12 ps with only its p-devices, and 30.93 ps with both. These five arcs stand in ``signoff/pending`` under ``case:flavours/CELL/PIN/TABLE`` rows with their figures. The check reads those rows, reports the arcs they name as listed misses, and fails on any other arc short of 5 %, on any device of the wrong model, and on a row whose arc has reached 5 %.
+
+The planted fault ``tests/faults/swapped_threshold_models.patch`` builds ``imdel_lvt__inv_1`` from the kit's models, with the derived 0.35 um p-device. Sign-off applies it to a copy of the project, rebuilds the library (only the decks of that cell miss the cache, because each deck carries its cell's subcircuit text) and runs the flavour check, which must fail on the rise of ``imdel_lvt__inv_1``.
+
+Two tests hold the low flavour against decks written apart from the product. ``low_flavour_fall_agrees_with_a_separate_deck`` types the low inv_1 by hand in ``tests/cases/characterise/lvt_inv_1_fall.sp`` and drives it with the low flavour's rise shape at 122 ps and 9.5 fF. The product's ``cell_fall`` and the deck's agreed within 0.003 ps (71.055 and 71.058 ps), and the same deck with the kit's models gives 86.8 ps. ``low_flavour_pin_charge_agrees_with_a_real_driver`` charges the low inv_1's pin from a real low inv_1 (``tests/cases/characterise/lvt_inv_1_pin_driver.sp``), and the two routes gave 3.436 and 3.448 fF for the rising pin and 2.370 and 2.371 fF for the falling one. Note that sign-off compares pin capacitance with the settled charge over the whole swing, which for the low inverters is more than 1.35 times the charge to 50 % (3.26 against 2.37 fF on inv_1). ``signoff/pending`` holds those two items as faults of the tool's definition, and the real-driver test stands in for inv_1.
 
 Driver waveform
 ---------------
@@ -272,6 +278,8 @@ The report also lists the stages of its draw that belong to the kickback class: 
    imdel paths --no-noise --lib build/lib/imdel_tt_025C_1v80.lib --baseline lib/imdel_tt_025C_1v80.lib --jobs 2
 
 ``make paths`` runs the study on ``lib/`` without a baseline, because the last ramp library (commit 649d215, straight ramp and settled pin charge) holds the six high cells only and cannot time a low stage. The run at commit 1a75d46 drew the six high cells alone and had that ramp library as its baseline. In it the shaped library's worst path error is -2.31 % and its mean absolute path error 0.97 %, against -1.95 % and 1.05 % for the ramp library. 25 of 200 stages are beyond 5 % or 2 ps, against 42 with the ramp: 6 of the 88 x1 stages and 19 of the 112 x8 stages. The worst stage is an inv_8 falling output behind a rising nor2_1 edge (path 5 stage 3), 10.9 ps (79 %) long on a 13.7 ps delay, and the rising outputs of inv_8 and nand2_8 are the stage kinds most often out (7 of 17 and 7 of 21). These stage figures are the measured floor from which the droop step sets the stage class's bound. Note that the nor2_1 driver of that worst stage carries 18.4 fF, so the stage lies just outside the kickback class as the report lists it, and that the draw with both flavours makes its inv_8 a low one.
+
+The run with both flavours at commit 3a2c9a0 (``make paths``, seed 1, 100 of the 200 stages low) times every path, with a worst path error of -6.56 % (path 19) and a mean absolute path error of 2.46 %. 51 of 200 stages are beyond 5 % or 2 ps. The worst stage is still path 5 stage 3, now a low inv_8, +10.57 ps (+151 %) on a 7.0 ps delay. Each flavour's tables were made with its own flavour's input shape, while a stage in a path is driven by a cell of either flavour, and the run does not separate that effect from others. The low inv_8 and nor2_8 falling outputs are read 15 and 21 % long on average, and the high x1 rising outputs up to 15 % short. These are the no-noise figures that the droop step's stage model must bring in.
 
 The tests check the product's deck on one inv_1 stage against ``tests/cases/paths/inv_1_shaped.sp``, a deck written apart from it that drives the same waveform, and require the delays to agree within 0.05 ps. ``tests/cases/paths/shaped.lib`` is the test library, with a made-up shaped waveform.
 

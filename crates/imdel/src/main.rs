@@ -522,7 +522,9 @@ fn study(project: &Project, pool: &spice::Pool, names: &[String], report: &Path)
     let worst = step_rule::worst(&rows)?;
     let step = &project.config.step;
     let bound = format!("{STEP_BOUND_PCT} % or {STEP_BOUND_PS} ps, whichever is larger");
-    let shapes = project.shapes(characterise::flavour::Flavour::High, corner.vdd)?;
+    // the input edge's length as the first cell's flavour drives it
+    let flavour = cells.first().map(|cell| cell.flavour).ok_or("no cell to study")?;
+    let shapes = project.shapes(flavour, corner.vdd)?;
 
     let mut text = String::new();
     text.push_str("# Step rule\n\n");
@@ -556,7 +558,8 @@ fn study(project: &Project, pool: &spice::Pool, names: &[String], report: &Path)
         corner.name,
         step_rule::REFERENCE_STEP * 1e3
     ));
-    text.push_str(&format!("Command: `imdel step-rule` at commit {}, with {}.\n\n", commit(), pool.version()));
+    let command = std::iter::once("imdel".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+    text.push_str(&format!("Command: `{command}` at commit {}, with {}.\n\n", commit(), pool.version()));
 
     text.push_str("| cell | values | rule steps (ps) | worst change (ps) | worst change (%) | of the bound | result |\n|---|---|---|---|---|---|---|\n");
     for cell in &cells {
