@@ -32,7 +32,7 @@ libraries: characterise
 paths: build
 	$(IMDEL) paths --no-noise --lib lib/imdel_tt_025C_1v80.lib
 
-# measure real gate edges; writes grids/driver.toml and reports/waveform.*
+# measure real gate edges of each flavour; writes grids/driver.toml and reports/waveform*
 waveform: build
 	$(IMDEL) waveform
 

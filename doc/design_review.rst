@@ -36,7 +36,7 @@ The plan was read by three reviewers, each looking for one kind of failure: ordi
      - The cache key left out the netlist and model contents, so a swapped-model fault hit clean results.
      - high
      - The deck carries the cell's subcircuit text, and the key is the SHA-256 of the deck, the model file paths, a digest of every model file reached from the library, and the ngspice version line.
-     - ``one_device_model_changes_the_key`` and ``good_run_is_cached_and_failed_run_is_not`` (``crates/spice/tests/pool.rs``), and ``digest_follows_includes_and_contents``.
+     - ``one_device_model_changes_the_key`` and ``good_run_is_cached_and_failed_run_is_not`` (``crates/spice/tests/pool.rs``), and ``digest_follows_includes_and_contents``. Sign-off's ``faults`` check applies ``tests/faults/swapped_threshold_models.patch`` to a copy that carries ``build/cache``, and the rebuilt ``imdel_lvt__inv_1`` fails the flavour check (caught at commit 3a2c9a0).
    * - R6
      - A dropped charge-change term is about the size of the 5 % stage gate, so the gate would pass or fail it by chance.
      - high

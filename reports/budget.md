@@ -36,6 +36,21 @@ With the shaped input edge and the near-zero divisor of 40, the same command fro
 
 Grid refinement of the six cells from the kit's indices took 310 s wall and 2,325 CPU seconds with the ramp (`imdel grid` at commit 1dd301d, 8 workers) and 437 s wall and 3,188 CPU seconds with the shaped edge (commit 114c464). The step-rule study of the six cells took 140 s wall and 1,027 CPU seconds at commit d088386 from an empty cache, and 144 s wall and 1,081 CPU seconds at commit 5709a54 from a cache that held only the characterisation's decks, both on 8 workers. The driver-waveform study (`imdel waveform`, 72 decks of 24 edges at a fixed 0.5 ps step) took 676 s wall and 4,139 CPU seconds on 7 workers at commit d0dcbff. None of these runs in CI.
 
+## Both flavours
+
+The low flavour doubles the cells. Every figure below is from this machine, with CPU seconds as user plus system time from `/usr/bin/time`.
+
+| Work | Command and commit | Workers | Wall (s) | CPU (s) |
+|---|---|---|---|---|
+| driver-waveform study of the low flavour, 72 decks | `imdel waveform` on the low flavour at 732b035, beside other runs | 6 | 407 | 1,783 |
+| grid refinement of the twelve cells from the kit's indices | `imdel grid` at a9404c7, in two invocations (the first stopped at a lost coarse edge, and its finished decks were cached) | 8 | about 500 | about 3,250 |
+| step-rule study of the six low cells | `imdel step-rule --cells imdel_lvt__...` at 24df4c9 | 8 | 59 | 408 |
+| characterisation of the twelve cells at tt_025C_1v80, empty cache | `taskset -c 2,3 make fresh-library` in a clean clone of b891187 | 2 | 227 | 444 |
+
+None of the studies runs in CI. Characterisation of the twelve cells costs 444 CPU seconds on two cores, against 309 for the six high cells at commit 4b09fea, so the low flavour costs less than the high one. Its p-devices are longer, and the fine pass follows the output edge rather than the device.
+
+The whole of `.ci/run` in a clean clone of commit b891187, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took 831 s wall and 1,543 CPU seconds (`make test` 814 s), against 681 s and 1,260 CPU seconds at commit 65c585b. The growth is the six low cells, the flavour check, three more ngspice tests and the swapped-model fault in sign-off, which rebuilds two crates in its copy (170 s of sign-off's run on two cores). CI's library was byte-identical to `lib/`.
+
 ## CI steps
 
 Each step of `.ci/run` and `make test` was run on its own in a clean clone of commit 4b09fea, pinned to two cores with `taskset -c 0,1`, and timed with `/usr/bin/time`. The cargo registry was fetched afresh into the clone's own `CARGO_HOME`.
@@ -59,12 +74,12 @@ The tests grew by about 28 CPU seconds against commit 4159235: the stack-history
 
 ## Whole set and CI sample
 
-The six high-flavour cells at one supply cost 363 CPU seconds on 2 workers. The low flavour is not built and is assumed to cost as much as the high one, and every supply as much as 1.80 V, since the step follows the output edge at any supply.
+The twelve cells at one supply cost 444 CPU seconds on 2 workers (commit b891187). Every supply is assumed to cost as much as 1.80 V, since the step follows the output edge at any supply.
 
 | Set | CPU on 2 cores (s) |
 |---|---|
-| six cells, one flavour, one supply (measured, the larger of the two runs) | 363 |
-| twelve cells at five supplies (estimate) | 3,630 |
+| twelve cells, one supply (measured at b891187) | 444 |
+| twelve cells at five supplies (estimate) | 2,220 |
 
 The rest of CI is still the plan's estimate, except the steps measured above.
 
@@ -79,7 +94,7 @@ The rest of CI is still the plan's estimate, except the steps measured above.
 | sign-off with the four faults | 900 | plan estimate |
 | total | 2,730 | |
 
-That leaves about 2,070 CPU seconds for characterisation at every supply. The whole set of twelve cells at five supplies, about 3,630 CPU seconds, does not fit, so CI still samples. The plan's example sample, inv_1, nand2_8 and nor2_1 of each flavour at every supply, is about 1,420 CPU seconds (their share, 39 %, of the six cells' cost, from the table of points above and the refined grids, times two flavours and five supplies) and fits. The choice of the sample belongs to the supply-grid step, and `plan:supplies/*` on the pending list keeps it open until then.
+That leaves about 2,070 CPU seconds for characterisation at every supply. The whole set of twelve cells at five supplies, about 2,220 CPU seconds from the measured twelve-cell figure, is just over it, and the edge tables and the droop reference are not measured yet. The point cost step and the supply grid decide whether CI characterises every cell afresh, and `plan:supplies/*` on the pending list keeps that open.
 
 ## Share of the 5 % bound
 
@@ -90,6 +105,6 @@ The stage-delay gate under droop has the same 5 % or 2 ps bound as sign-off's ar
 | time step against a 0.05 ps step | 0.2 % or 0.004 ps | measured worst 0.57 of it, nor2_8 near zero delay (`reports/step_rule.md`, commit 5709a54) |
 | table interpolation between grid points | 1.25 % or 0.5 ps target | measured worst 2.59 times the target on inv_8 at tt_025C_1v80 (`reports/grid.md`, commit 114c464); every cell is at the 15-point limit |
 | interpolation between supplies | 1 % | plan estimate, measured with scale |
-| one shaped input edge against every real driver's edge | the rest | measured by the no-noise paths: 25 of 200 stages beyond 5 % or 2 ps, worst +79 % (+10.9 ps) on an inv_8 (`reports/paths_no_noise.md`, commit 1a75d46) |
+| one shaped input edge against every real driver's edge | the rest | measured by the no-noise paths: with the six high cells 25 of 200 stages beyond 5 % or 2 ps, worst +79 % (+10.9 ps) on an inv_8 (commit 1a75d46); with both flavours 51 of 200, worst +151 % (+10.6 ps) on a low inv_8 (`reports/paths_no_noise.md`, commit 3a2c9a0) |
 
 The interpolation target is missed at 35 to 65 interval midpoints of each cell, all of them below sign-off's 5 % or 2 ps, whose `arcs` check passed all 90 items with the library of commit 1a75d46.
