@@ -21,7 +21,7 @@ The plan was read by three reviewers, each looking for one kind of failure: ordi
      - The low flavour is not faster at every entry: inv_1 at a 1.5 ns slew and 0.5 fF falls later than the high flavour.
      - high
      - Gate on the device names and on the low flavour being at least 5 % faster where drive decides (fastest slew, loads from the middle index up, both edges).
-     - Built. ``imdel flavours`` (``crates/characterise/src/flavour_check.rs``) checks the device models of every netlist and the 5 % speed-up where drive decides, writes ``reports/flavours.md`` and runs in ``make test``. Its tests cover 4.99 and 5.01 %, the fastest slew and the worst point in both orders, a wrong device model, and a missing or garbled library or cell. The swapped-model fault is caught by sign-off's ``faults`` check. At commit 3a2c9a0 the rising outputs are at least 11.2 % faster, but the falling outputs of inv_8, nor2_1 and nor2_8 are not (3.15 % down to -8.03 %), because the 0.35 um p-devices that the bins force hold the fall back. Those five arcs stand in ``signoff/pending`` under ``case:flavours/`` rows with their figures.
+     - Built. ``imdel flavours`` (``crates/characterise/src/flavour_check.rs``) checks the device models of every netlist and the 5 % speed-up where drive decides, writes ``reports/flavours.md`` and runs in ``make test``. Its tests cover 4.99 and 5.01 %, the fastest slew and the worst point in both orders, a wrong device model, and a missing or garbled library or cell. The swapped-model fault is caught by sign-off's ``faults`` check. In the library of commit ee36c05 the rising outputs are at least 11.2 % faster, but the falling outputs of inv_8, nor2_1 and nor2_8 are not (3.15 % down to -8.03 %), because the 0.35 um p-devices that the bins force hold the fall back. Those five arcs stand in ``signoff/pending`` under ``case:flavours/`` rows with their figures.
    * - R3
      - The 0.9 V threshold conversion under droop corrected only the output end, about 15 ps on an inv_1 stage at 1.60 V.
      - high
@@ -36,7 +36,7 @@ The plan was read by three reviewers, each looking for one kind of failure: ordi
      - The cache key left out the netlist and model contents, so a swapped-model fault hit clean results.
      - high
      - The deck carries the cell's subcircuit text, and the key is the SHA-256 of the deck, the model file paths, a digest of every model file reached from the library, and the ngspice version line.
-     - ``one_device_model_changes_the_key`` and ``good_run_is_cached_and_failed_run_is_not`` (``crates/spice/tests/pool.rs``), and ``digest_follows_includes_and_contents``. Sign-off's ``faults`` check applies ``tests/faults/swapped_threshold_models.patch`` to a copy that carries ``build/cache``, and the rebuilt ``imdel_lvt__inv_1`` fails the flavour check (caught at commit 3a2c9a0).
+     - ``one_device_model_changes_the_key`` and ``good_run_is_cached_and_failed_run_is_not`` (``crates/spice/tests/pool.rs``), and ``digest_follows_includes_and_contents``. Sign-off's ``faults`` check applies ``tests/faults/swapped_threshold_models.patch`` to a copy that carries ``build/cache``, and the rebuilt ``imdel_lvt__inv_1`` fails the flavour check (caught in the sign-off run of ``.ci/run`` at commit b891187).
    * - R6
      - A dropped charge-change term is about the size of the 5 % stage gate, so the gate would pass or fail it by chance.
      - high

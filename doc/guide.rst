@@ -197,7 +197,7 @@ The low flavour is driven by its own measured edges. ``imdel waveform`` runs the
 
 The flavour check, ``imdel flavours`` (``make flavour-check``, part of ``make test``), guards the derivation. It reads every netlist in ``build/netlists`` and requires each device of a low cell to be ``sky130_fd_pr__nfet_01v8_lvt`` or ``sky130_fd_pr__pfet_01v8_lvt`` and each device of a kit cell one of the kit's two models. It then compares each low cell with its kit cell in the library where drive decides the delay: at the fastest slew of the index and at every load from the middle of the index up, on every arc and for both ``cell_rise`` and ``cell_fall``. The low flavour must be at least 5 % faster there, the speed-up being 1 less the low delay over the high delay. Both cells are read at the same points by bilinear interpolation, because their grids differ. The whole grid is compared too and reported, but not gated, because at slow slews and light loads the low-threshold p-device moves the switching point and the low flavour can be slower on a sound build. The figures go to ``reports/flavours.md``.
 
-In the checked region of the twelve-cell library at commit 3a2c9a0 every rising output is at least 11.2 % faster, and so are the falling outputs of inv_1 (at least 5.09 %, the smallest speed-up that passes) and of both NAND2 cells (at least 7.8 %). The falling outputs of inv_8, nor2_1 and nor2_8 are not. Their speed-ups run from 3.15 % (inv_8) down to -8.03 % (nor2_8 A at 30.1 fF), because the p-devices that the bins force to 0.35 um hold the falling output back. ``tests/cases/characterise/lvt_nor2_1_fall_parts.sp`` splits the effect on nor2_1 A at 10 ps and 4.67 fF: 29.13 ps with the kit's devices, 24.41 ps with only the n-devices of the low flavour, 37.12 ps with only its p-devices, and 30.93 ps with both. These five arcs stand in ``signoff/pending`` under ``case:flavours/CELL/PIN/TABLE`` rows with their figures. The check reads those rows, reports the arcs they name as listed misses, and fails on any other arc short of 5 %, on any device of the wrong model, and on a row whose arc has reached 5 %.
+In the checked region of the twelve-cell library (``imdel characterise`` at commit ee36c05, checked by ``imdel flavours`` at 4b7161b) every rising output is at least 11.2 % faster, and so are the falling outputs of inv_1 (at least 5.09 %, the smallest speed-up that passes) and of both NAND2 cells (at least 7.8 %). The falling outputs of inv_8, nor2_1 and nor2_8 are not. Their speed-ups run from 3.15 % (inv_8) down to -8.03 % (nor2_8 A at 30.1 fF), because the p-devices that the bins force to 0.35 um hold the falling output back. ``tests/cases/characterise/lvt_nor2_1_fall_parts.sp`` splits the effect on nor2_1 A at 10 ps and 4.67 fF: 29.13 ps with the kit's devices, 24.41 ps with only the n-devices of the low flavour, 37.12 ps with only its p-devices, and 30.93 ps with both. These five arcs stand in ``signoff/pending`` under ``case:flavours/CELL/PIN/TABLE`` rows with their figures. The check reads those rows, reports the arcs they name as listed misses, and fails on any other arc short of 5 %, on any device of the wrong model, and on a row whose arc has reached 5 %.
 
 The planted fault ``tests/faults/swapped_threshold_models.patch`` builds ``imdel_lvt__inv_1`` from the kit's models, with the derived 0.35 um p-device. Sign-off applies it to a copy of the project, rebuilds the library (only the decks of that cell miss the cache, because each deck carries its cell's subcircuit text) and runs the flavour check, which must fail on the rise of ``imdel_lvt__inv_1``.
 

@@ -43,7 +43,7 @@ The low flavour doubles the cells. Every figure below is from this machine, with
 | Work | Command and commit | Workers | Wall (s) | CPU (s) |
 |---|---|---|---|---|
 | driver-waveform study of the low flavour, 72 decks | `imdel waveform` on the low flavour at 732b035, beside other runs | 6 | 407 | 1,783 |
-| grid refinement of the twelve cells from the kit's indices | `imdel grid` at a9404c7, in two invocations (the first stopped at a lost coarse edge, and its finished decks were cached) | 8 | about 500 | about 3,250 |
+| grid refinement of the twelve cells from the kit's indices | `imdel grid` at a9404c7, in two invocations (the first stopped at a lost coarse edge, and its finished decks were cached) | 8 | about 450 | about 3,250 |
 | step-rule study of the six low cells | `imdel step-rule --cells imdel_lvt__...` at 24df4c9 | 8 | 59 | 408 |
 | characterisation of the twelve cells at tt_025C_1v80, empty cache | `taskset -c 2,3 make fresh-library` in a clean clone of b891187 | 2 | 227 | 444 |
 
