@@ -150,7 +150,7 @@ Every cell comes in two threshold flavours. The high flavour is the kit's cell a
 
 A device is resized only where no bin of its new model covers its width and length. The bins are the ``lmin``, ``lmax``, ``wmin`` and ``wmax`` of each ``.model`` behind the device's subcircuit in the model files that the decks load, and the netlist scale is their ``.option scale``. A bin covers a size from its minimum up to, but not including, its maximum. A device that no bin covers is moved to the nearest size that a bin covers, nearness being the summed log ratio of the two sides. If that needs either side changed by more than ``[cells] resize_limit`` (3), the derivation fails and names the cell and instance. A device line with a model other than the two of the high flavour fails the same way.
 
-In sky130A every bin of ``pfet_01v8_lvt`` starts at a length of 0.35 um, so every p-device of the low flavour goes from 0.15 to 0.35 um at its width of 1 um, in the bin ``plowvt_model.28`` (L 0.35 to 0.5 um, W 1 to 3 um). The n-devices keep 0.65 by 0.15 um, which ``nlowvt_model.40`` covers. The record is ``reports/resize.csv``, one row a device, written beside the netlists and copied by ``make``:
+In sky130A every bin of ``pfet_01v8_lvt`` starts at a length of 0.35 um, so every p-device of the low flavour goes from 0.15 to 0.35 um at its width of 1 um, in the bin ``plowvt_model.28`` (L 0.35 to 0.5 um, W 1 to 3 um). The n-devices keep 0.65 by 0.15 um, which ``nlowvt_model.40`` covers. The record is ``reports/resize.csv``, one row a device, written beside the netlists and copied by ``make``. The table below sums the one that ``make libraries`` wrote at commit ee36c05:
 
 .. list-table:: Resized devices (``reports/resize.csv``)
    :header-rows: 1
@@ -201,7 +201,7 @@ In the checked region of the twelve-cell library (``imdel characterise`` at comm
 
 The planted fault ``tests/faults/swapped_threshold_models.patch`` builds ``imdel_lvt__inv_1`` from the kit's models, with the derived 0.35 um p-device. Sign-off applies it to a copy of the project, rebuilds the library (only the decks of that cell miss the cache, because each deck carries its cell's subcircuit text) and runs the flavour check, which must fail on the rise of ``imdel_lvt__inv_1``.
 
-Two tests hold the low flavour against decks written apart from the product. ``low_flavour_fall_agrees_with_a_separate_deck`` types the low inv_1 by hand in ``tests/cases/characterise/lvt_inv_1_fall.sp`` and drives it with the low flavour's rise shape at 122 ps and 9.5 fF. The product's ``cell_fall`` and the deck's agreed within 0.003 ps (71.055 and 71.058 ps), and the same deck with the kit's models gives 86.8 ps. ``low_flavour_pin_charge_agrees_with_a_real_driver`` charges the low inv_1's pin from a real low inv_1 (``tests/cases/characterise/lvt_inv_1_pin_driver.sp``), and the two routes gave 3.436 and 3.448 fF for the rising pin and 2.370 and 2.371 fF for the falling one. Note that sign-off compares pin capacitance with the settled charge over the whole swing, which for the low inverters is more than 1.35 times the charge to 50 % (3.26 against 2.37 fF on inv_1). ``signoff/pending`` holds those two items as faults of the tool's definition, and the real-driver test stands in for inv_1.
+Two tests hold the low flavour against decks written apart from the product. ``low_flavour_fall_agrees_with_a_separate_deck`` types the low inv_1 by hand in ``tests/cases/characterise/lvt_inv_1_fall.sp`` and drives it with the low flavour's rise shape at 122 ps and 9.5 fF. At commit fe991f6 the product's ``cell_fall`` and the deck's agreed within 0.003 ps (72.565 and 72.568 ps), and the same deck with the kit's models gave 88.717 ps. ``low_flavour_pin_charge_agrees_with_a_real_driver`` charges the low inv_1's pin from a real low inv_1 (``tests/cases/characterise/lvt_inv_1_pin_driver.sp``), and at the same commit the two routes gave 3.436 and 3.448 fF for the rising pin and 2.370 and 2.371 fF for the falling one. Note that sign-off compares pin capacitance with the settled charge over the whole swing, which for the low inverters is more than 1.35 times the charge to 50 % (3.26 against 2.37 fF on inv_1 in sign-off's run of ``.ci/run`` at commit b891187). ``signoff/pending`` holds those two items as faults of the tool's definition, and the real-driver test stands in for inv_1.
 
 Driver waveform
 ---------------

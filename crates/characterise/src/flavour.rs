@@ -139,6 +139,7 @@ impl ModelBins {
         let mut scale = None;
         let mut subcircuits: BTreeMap<String, String> = BTreeMap::new();
         let mut models: BTreeMap<String, Vec<Bin>> = BTreeMap::new();
+        let mut garbled: BTreeMap<String, String> = BTreeMap::new();
         for (place, text) in texts {
             let mut current: Option<String> = None;
             for statement in statements(text) {
@@ -157,9 +158,19 @@ impl ModelBins {
                     ".model" if words.len() > 2 => {
                         let name = words[1];
                         let Some((base, _)) = name.rsplit_once('.') else { continue };
-                        let get = |key: &str| assignment(&statement, key).as_deref().and_then(number);
-                        if let (Some(lmin), Some(lmax), Some(wmin), Some(wmax)) = (get("lmin"), get("lmax"), get("wmin"), get("wmax")) {
-                            models.entry(base.to_string()).or_default().push(Bin { model: name.to_string(), lmin, lmax, wmin, wmax });
+                        let limits = ["lmin", "lmax", "wmin", "wmax"].map(|key| assignment(&statement, key));
+                        if limits.iter().all(Option::is_none) {
+                            continue;
+                        }
+
+                        // a bin with some limits missing or unreadable fails its device below
+                        match limits.iter().map(|text| text.as_deref().and_then(number)).collect::<Option<Vec<f64>>>().as_deref() {
+                            Some(&[lmin, lmax, wmin, wmax]) => {
+                                models.entry(base.to_string()).or_default().push(Bin { model: name.to_string(), lmin, lmax, wmin, wmax })
+                            }
+                            _ => {
+                                garbled.entry(base.to_string()).or_insert_with(|| format!("{place}: .model {name} has unreadable or missing bin limits"));
+                            }
                         }
                     }
                     _ => {
@@ -180,6 +191,9 @@ impl ModelBins {
             let model = subcircuits
                 .get(*device)
                 .ok_or_else(|| Error::Input(format!("the model files have no subcircuit {device} with a transistor line")))?;
+            if let Some(message) = garbled.get(model) {
+                return Err(Error::Input(format!("{device}: {message}")));
+            }
             let bins = models
                 .get(model)
                 .filter(|bins| !bins.is_empty())
@@ -513,6 +527,24 @@ Msky130_fd_pr__pfet_01v8_lvt d g s b plow l = {l} w = {w}
         assert!(missing.contains("no subcircuit sky130_fd_pr__nfet_01v8_lvt"), "{missing}");
         let no_scale = ModelBins::parse(&[("m".into(), "* nothing\n".into())], &Flavour::Low.models()).unwrap_err().to_string();
         assert!(no_scale.contains("scale"), "{no_scale}");
+
+        // a bin of a device's model with an unreadable or missing limit fails
+        let text = "\
+.option scale=1.0u
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
+Mn d g s b nlow l = {l} w = {w}
+.ends
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
+Mp d g s b plow l = {l} w = {w}
+.ends
+.model nlow.1 nmos lmin = 1.5E-7 lmax = 1.8E-7 wmin = 4.2E-7 wmax = 1E-6
+.model plow.1 pmos lmin = 3.5E-7 lmax = 5E-7 wmin = 5.5E-7 wmax = 1E-6
+";
+        assert!(ModelBins::parse(&[("m".into(), text.into())], &Flavour::Low.models()).is_ok());
+        for broken in [text.replace("wmax = 1E-6\n.model plow", "wmax = {w}\n.model plow"), text.replace(" lmax = 5E-7", "")] {
+            let error = ModelBins::parse(&[("m".into(), broken)], &Flavour::Low.models()).unwrap_err().to_string();
+            assert!(error.contains("bin limits"), "{error}");
+        }
     }
 
     #[test]
