@@ -8,7 +8,6 @@ pub mod grid;
 pub mod kit;
 pub mod library;
 pub mod logic;
-pub mod paths;
 pub mod refine;
 pub mod run;
 pub mod step_rule;

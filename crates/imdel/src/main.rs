@@ -201,87 +201,9 @@ fn run_project(cli: Cli) -> Result<()> {
 }
 
 fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, baseline: Option<PathBuf>, report: &Path) -> Result<()> {
-    use characterise::paths::{self, PathCell, PathLibrary};
-    let settings = &project.config.paths_study;
-
-    // load the libraries
-    let lib = match lib {
-        Some(file) => file,
-        None => {
-            let corner = project.config.corners.first().ok_or("no corner")?;
-            project.path(Path::new("lib")).join(format!("{}.lib", library::library_name(corner)))
-        }
-    };
-    let mut libraries = vec![PathLibrary::load(&lib)?];
-    if let Some(file) = &baseline {
-        libraries.push(PathLibrary::load(file)?);
-    }
-
-    // draw the paths
-    let cells: Vec<PathCell> = project
-        .config
-        .cells
-        .high
-        .iter()
-        .map(|name| PathCell::from_kit(&characterise::kit::KitCell::read(project.kit.cell(name)?)?))
-        .collect::<std::result::Result<_, _>>()?;
-    let low = &project.config.cells.low;
-    let drawn = paths::draw(&cells, low, settings)?;
-    let low_stages = drawn.iter().flat_map(|path| &path.stages).filter(|stage| stage.flavour() == characterise::flavour::Flavour::Low).count();
-    eprintln!(
-        "drew {} paths of {} stages from seed {} over {} cells, {} of them with a low flavour ({low_stages} low stages)",
-        drawn.len(),
-        settings.stages,
-        settings.seed,
-        cells.len(),
-        low.len()
-    );
-    eprintln!("{} stages of the kickback class", paths::kickback_stages(&drawn).len());
-
-    let study = paths::run_study(project, pool, &libraries, &drawn)?;
     let command = std::iter::once("imdel".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
-    let info = paths::ReportRun { command: &command, commit: &commit(), ngspice: pool.version(), settings, low };
-    let text = paths::report(&info, &study, &drawn);
-    let report = project.path(report);
-    if let Some(folder) = report.parent().filter(|folder| !folder.as_os_str().is_empty()) {
-        std::fs::create_dir_all(folder)?;
-    }
-    std::fs::write(&report, &text)?;
-    eprintln!("wrote {}", report.display());
-
-    // print the figures
-    for run in &study.runs {
-        let summary = paths::summarise(run, &drawn);
-        let figures = match &summary.worst_path {
-            Some(path) => format!(
-                "worst path {:+.2} % (path {}), mean |error| {:.2} %, {} of {} stages out",
-                path.error_pct(),
-                path.path,
-                summary.mean_abs_pct,
-                summary.out,
-                summary.stages
-            ),
-            None => "no path to compare".to_string(),
-        };
-        eprintln!("{}: {} of {} paths timed, {figures}", run.file.display(), summary.timed, summary.paths);
-    }
-
-    // fail after the report is written
-    let failed: usize = study.runs.iter().map(|run| run.ngspice_failures()).sum();
-    if failed > 0 {
-        return Err(format!("{failed} path deck(s) failed in ngspice; see the misses in {}", report.display()).into());
-    }
-    match &study.step {
-        Some(check) if !check.met() => Err(format!(
-            "path {} moves by {:.4} ps at half the step, over {} ps",
-            check.path,
-            check.change_ps,
-            paths::STEP_CHANGE_PS
-        )
-        .into()),
-        Some(_) => Ok(()),
-        None => Err("no path was timed by the library, so nothing was compared".into()),
-    }
+    let run = droop::paths::StudyRun { command: &command, commit: &commit(), lib, baseline, report };
+    Ok(droop::paths::no_noise(project, pool, &run)?)
 }
 
 fn flavours(config_path: &Path, lib: Option<PathBuf>, report: &Path) -> Result<()> {

@@ -3,7 +3,7 @@
 use characterise::deck::InputEdge;
 use characterise::flavour::SUBSTITUTIONS;
 use characterise::kit::{self, Subcircuit};
-use characterise::paths::{path_subcircuits, stimulus, stop_time, time_path, DrawnPath, PathDeck, PathLibrary, Reference, Stage};
+use droop::paths::{path_subcircuits, stimulus, stop_time, time_path, DrawnPath, PathDeck, PathLibrary, Reference, Stage};
 use characterise::run::Project;
 use spice::{Job, Pool, PoolConfig};
 use std::collections::BTreeMap;

@@ -1,0 +1,5 @@
+// Path delay under supply noise
+
+pub mod paths;
+
+pub use characterise::{Error, Result};
