@@ -156,12 +156,12 @@ A reading of the plan's edge tables, budgets and stage model found R20 to R24, a
      - Seed 1, path 5, stage 3 (a nor2_1 rising into an inv_8) misses by +10.88 ps without noise, and no planned model brought its class in.
      - high
      - Record the input charge at 19 shares, build the current-source stage model, and keep the class as a committed case under a ``case:`` row.
-     - Not built. The stage model and ``tests/cases/droop/kickback`` come with the droop step, under ``plan:droop/*``. The no-noise report lists the stages of its draw in the class (an x8 stage whose input rises from an x1 stage with 20 fF or more of added load); R23's own stage carries 18.4 fF and lies just outside that list.
+     - Not built. The stage model and ``tests/cases/droop/kickback`` come with the droop step, under ``plan:droop/*``. The no-noise report lists the stages of its draw in the class (an x8 stage whose input rises from an x1 stage), R23's own stage among them.
    * - R24
      - Drawing each stage's cell from one stream over twelve cells changes every path of seed 1.
      - medium
      - Draw the flavour from a second stream of the same seed, so that seed 1 keeps its kinds, drives, pins and loads.
-     - Built. ``seed_1_keeps_its_paths_with_flavours`` in ``crates/characterise/src/paths.rs`` compares the flavoured draw with the six-cell draw and with paths 1 and 5 of the committed six-cell report. The rerun at commit 3a2c9a0 keeps seed 1's kinds, drives, pins and loads and makes 100 of its 200 stages low (``reports/paths_no_noise.md``: worst path -6.56 %, 51 of 200 stages beyond 5 % or 2 ps).
+     - Built. ``seed_1_keeps_its_paths_with_flavours`` in ``crates/droop/src/paths.rs`` compares the flavoured draw with the six-cell draw, and ``seed_1_keeps_the_first_five_paths_of_its_study`` compares the kinds, pins and loads of seed 1's first five paths with and without flavours with the draw of commit 1a75d46 (``tests/cases/paths/seed_1_first_five.csv``). The rerun at commit 3a2c9a0 keeps seed 1's kinds, drives, pins and loads and makes 100 of its 200 stages low (``reports/paths_no_noise.md``: worst path -6.56 %, 51 of 200 stages beyond 5 % or 2 ps).
    * - R25
      - Gate-voltage data stored as a ratio blow up where a falling delay nears zero or changes sign (inv_8 A at 1.5 ns and 14.56 fF: 0.86 ps at 1.80 V, -15.35 ps at a 1.60 V input level).
      - high

@@ -265,11 +265,11 @@ The library times a stage at its input slew and at its own load plus the next st
 
 The first input follows the library's own driver waveform. The pin's ``driver_waveform_rise`` names a ``normalized_driver_waveform`` group of the header by its ``driver_waveform_name``. A pin without one takes the group named by the library's ``driver_model``, and a library with neither fails. The row whose slew lies nearest the first slew is scaled in time so that the slew thresholds' shares of the swing lie the first slew times ``slew_derate_from_library`` apart, and it becomes a PWL source. A library with the kit's straight ``ramp`` therefore drives a ramp, and a library with shaped groups such as ``imdel_rise`` drives that shape.
 
-ngspice runs each path in one deck (``decks/path.sp``): the subcircuit of each stage's cell (the kit's for the high flavour, the derived one for the low flavour), the wells tied to their rails, every stage output driving the next stage's pin and its own load capacitor, and one transient from DC with the fixed largest step. The stop time leaves room for a path half again as slow as the library says. Each stage's input and output crossings are measured at the library's thresholds, and the stage delay is their difference. One path of the run is simulated again at half the step, and the command fails if a stage delay moves by 0.05 ps or more. A deck that fails in ngspice is listed under the misses, and the command fails once the report is written.
+The study lives in the ``droop`` crate, which the droop estimator will extend. ngspice runs each path in one deck (``crates/droop/decks/path.sp``): the subcircuit of each stage's cell (the kit's for the high flavour, the derived one for the low flavour), the wells tied to their rails, every stage output driving the next stage's pin and its own load capacitor, and one transient from DC with the fixed largest step. The stop time leaves room for a path half again as slow as the library says. Each stage's input and output crossings are measured at the library's thresholds, and the stage delay is their difference. One path of the run is simulated again at half the step, and the command fails if a stage delay moves by 0.05 ps or more. A deck that fails in ngspice is listed under the misses, and the command fails once the report is written, naming the first failed path and its ngspice error. When either deck of the step check fails, the report and the error name that path, its step and the ngspice error.
 
 A stage error is the library delay less the ngspice delay, in ps and in percent of the ngspice delay. A stage is out when the error exceeds 5 % of the ngspice delay or 2 ps, whichever is larger. A path error is in percent of the ngspice path delay. The report gives the paths with their cells, a summary (worst and mean path error, stages out, worst stage), and the stage figures by cell and output edge, with the x8 cells in a table of their own and each flavour of a cell in rows of its own.
 
-The report also lists the stages of its draw that belong to the kickback class: an x8 stage whose input rises from the x1 stage before it, when that x1 stage carries an added load of 20 fF or more. Each row gives the two cells with their flavours, the driver's added load and the stage error. Seed 1 has five such stages, the same with and without flavours: stage 5 of paths 11, 13 and 19, and stage 3 of paths 17 and 20.
+The report also lists the stages of its draw that belong to the kickback class: an x8 stage whose input rises from the x1 stage before it. Each row gives the two cells with their flavours, the driver's added load and the stage error. Seed 1 has 23 such stages, the same with and without flavours, among them path 5 stage 3, the worst stage of both runs below. The test ``seed_1_keeps_the_first_five_paths_of_its_study`` compares the kinds, pins and loads of seed 1's first five paths, with and without flavours, with ``tests/cases/paths/seed_1_first_five.csv``, which the draw of commit 1a75d46 printed.
 
 ``--baseline FILE`` times the same paths with a second library, drives its decks with that library's own waveform, and puts its summary beside the first one's. For example, you compare a library with a shaped waveform against the ramp library with:
 
@@ -277,7 +277,7 @@ The report also lists the stages of its draw that belong to the kickback class: 
 
    imdel paths --no-noise --lib build/lib/imdel_tt_025C_1v80.lib --baseline lib/imdel_tt_025C_1v80.lib --jobs 2
 
-``make paths`` runs the study on ``lib/`` without a baseline, because the last ramp library (commit 649d215, straight ramp and settled pin charge) holds the six high cells only and cannot time a low stage. The run at commit 1a75d46 drew the six high cells alone and had that ramp library as its baseline. In it the shaped library's worst path error is -2.31 % and its mean absolute path error 0.97 %, against -1.95 % and 1.05 % for the ramp library. 25 of 200 stages are beyond 5 % or 2 ps, against 42 with the ramp: 6 of the 88 x1 stages and 19 of the 112 x8 stages. The worst stage is an inv_8 falling output behind a rising nor2_1 edge (path 5 stage 3), 10.9 ps (79 %) long on a 13.7 ps delay, and the rising outputs of inv_8 and nand2_8 are the stage kinds most often out (7 of 17 and 7 of 21). These stage figures are the measured floor from which the droop step sets the stage class's bound. Note that the nor2_1 driver of that worst stage carries 18.4 fF, so the stage lies just outside the kickback class as the report lists it, and that the draw with both flavours makes its inv_8 a low one.
+``make paths`` runs the study on ``lib/`` without a baseline, because the last ramp library (commit 649d215, straight ramp and settled pin charge) holds the six high cells only and cannot time a low stage. The run at commit 1a75d46 drew the six high cells alone and had that ramp library as its baseline. In it the shaped library's worst path error is -2.31 % and its mean absolute path error 0.97 %, against -1.95 % and 1.05 % for the ramp library. 25 of 200 stages are beyond 5 % or 2 ps, against 42 with the ramp: 6 of the 88 x1 stages and 19 of the 112 x8 stages. The worst stage is an inv_8 falling output behind a rising nor2_1 edge (path 5 stage 3), 10.9 ps (79 %) long on a 13.7 ps delay, and the rising outputs of inv_8 and nand2_8 are the stage kinds most often out (7 of 17 and 7 of 21). These stage figures are the measured floor from which the droop step sets the stage class's bound. Note that the nor2_1 driver of that worst stage carries 18.4 fF, and that the draw with both flavours makes its inv_8 a low one.
 
 The run with both flavours at commit 3a2c9a0 (``make paths``, seed 1, 100 of the 200 stages low) times every path, with a worst path error of -6.56 % (path 19) and a mean absolute path error of 2.46 %. 51 of 200 stages are beyond 5 % or 2 ps. The worst stage is still path 5 stage 3, now a low inv_8, +10.57 ps (+151 %) on a 7.0 ps delay. Each flavour's tables were made with its own flavour's input shape, while a stage in a path is driven by a cell of either flavour, and the run does not separate that effect from others. The low inv_8 and nor2_8 falling outputs are read 15 and 21 % long on average, and the high x1 rising outputs up to 15 % short. These are the no-noise figures that the droop step's stage model must bring in.
 
