@@ -3,7 +3,7 @@
 use crate::config::{Corner, StepSettings};
 use crate::kit::{KitCell, Subcircuit, Thresholds};
 use crate::logic::{sensitise, Expr, Sense};
-use crate::waveform::{EdgeShapes, Shape};
+use crate::stimulus::{EdgeShapes, Shape};
 use crate::{Error, Result};
 use spice::{Job, Measurements, Models, Template};
 use std::collections::BTreeMap;

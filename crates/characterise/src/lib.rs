@@ -12,6 +12,7 @@ pub mod paths;
 pub mod refine;
 pub mod run;
 pub mod step_rule;
+pub mod stimulus;
 pub mod waveform;
 
 use std::path::{Path, PathBuf};

@@ -5,7 +5,7 @@ use crate::deck::TableKind;
 use crate::flavour::Flavour;
 use crate::kit::KitCell;
 use crate::run::CellTables;
-use crate::waveform::{EdgeShapes, Shape};
+use crate::stimulus::{EdgeShapes, Shape};
 use crate::{Error, Result};
 use liberty::{Group, Item, Table, Value};
 use std::path::Path;

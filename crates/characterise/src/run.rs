@@ -5,7 +5,7 @@ use crate::deck::{cut_decks, fine_timing, CellSetup, Coarse, Decks, Edge, Measur
 use crate::grid::{self, Index};
 use crate::flavour::{self, Flavour, ModelBins, Resize};
 use crate::kit::{self, KitCell, KitLibrary, Subcircuit};
-use crate::waveform::{DriverShapes, EdgeShapes};
+use crate::stimulus::{DriverShapes, EdgeShapes};
 use crate::{Error, Result};
 use spice::{Models, Pool, PoolConfig};
 use std::collections::BTreeMap;

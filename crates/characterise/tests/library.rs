@@ -4,7 +4,7 @@ use characterise::config::Corner;
 use characterise::kit::{KitCell, KitLibrary};
 use characterise::flavour::Flavour;
 use characterise::library::{driver_waveforms, header, waveform_names};
-use characterise::waveform::{EdgeShapes, Shape, SHARES};
+use characterise::stimulus::{EdgeShapes, Shape, SHARES};
 use std::path::{Path, PathBuf};
 
 fn case(name: &str) -> PathBuf {

@@ -3,7 +3,7 @@
 use characterise::config::{Corner, StepSettings};
 use characterise::deck::{CellSetup, Decks, Edge, InputEdge, Pass, Point, Timing};
 use characterise::kit::{KitCell, Subcircuit, Thresholds};
-use characterise::waveform::{EdgeShapes, Shape, SHARES};
+use characterise::stimulus::{EdgeShapes, Shape, SHARES};
 use spice::{Measurements, Models};
 use std::path::{Path, PathBuf};
 

@@ -2,7 +2,7 @@
 
 use characterise::deck::Point;
 use characterise::run::{measure, Project};
-use characterise::waveform::{DriverShapes, EdgeShapes, Shape, SupplyShapes, SHARES};
+use characterise::stimulus::{DriverShapes, EdgeShapes, Shape, SupplyShapes, SHARES};
 use spice::{Job, Models, Pool, PoolConfig};
 use std::path::{Path, PathBuf};
 

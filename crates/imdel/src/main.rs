@@ -404,7 +404,8 @@ fn characterise_corners(project: &Project, pool: &spice::Pool, corners: &[Corner
 
 fn waveform(project: &Project, pool: &spice::Pool) -> Result<()> {
     use characterise::flavour::Flavour;
-    use characterise::waveform::{self, DriverShapes};
+    use characterise::stimulus::DriverShapes;
+    use characterise::waveform;
     let settings = &project.config.waveform;
     eprintln!("{} workers, {}", pool.workers(), pool.version());
     let run = format!("commit {}, {}", commit(), pool.version());
