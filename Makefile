@@ -3,16 +3,27 @@
 export CARGO_TARGET_DIR := $(CURDIR)/build/target
 IMDEL := $(CARGO_TARGET_DIR)/release/imdel
 CORNERS := tt_025C_1v80
-PYTHON := $(CURDIR)/build/venv/bin/python
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
 KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 JOBS := $(shell nproc)
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all build characterise libraries waveform grid step-rule cost paths test fresh-library peer-check flavour-check clean
+.PHONY: all build venv characterise libraries waveform grid step-rule cost paths test fresh-library peer-check flavour-check clean
 
 all: libraries
 
 build:
 	cargo build --release --locked
+
+# the peer check's and the plots' Python packages, pinned in python/requirements.txt
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: python/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r python/requirements.txt
+	touch $@
 
 # characterise every cell into build/lib, reusing cached runs
 characterise: build
@@ -56,11 +67,11 @@ flavour-check: build
 	$(IMDEL) flavours
 
 # every table of every shipped hd Liberty file, read by liberty-parser and by imdel
-peer-check:
+peer-check: venv
 	$(PYTHON) python/peer_check.py --imdel $(IMDEL) --work build/peer --jobs $(JOBS) $(sort $(wildcard $(KIT_LIBERTY)/*.lib))
 
 # the peer check runs beside characterisation, which leaves cores idle at its end
-test: build
+test: build venv
 	cargo test --release --locked
 	$(PYTHON) -m unittest -v python/test_peer_check.py
 	$(MAKE) --no-print-directory -j 2 fresh-library peer-check
