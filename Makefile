@@ -10,7 +10,7 @@ JOBS := $(shell nproc)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all build venv characterise libraries waveform grid step-rule cost paths test fresh-library peer-check flavour-check clean
+.PHONY: all build venv characterise libraries waveform plots grid step-rule cost paths test fresh-library peer-check flavour-check clean
 
 all: libraries
 
@@ -43,9 +43,14 @@ libraries: characterise
 paths: build
 	$(IMDEL) paths --no-noise --lib lib/imdel_tt_025C_1v80.lib
 
-# measure real gate edges of each flavour; writes grids/driver.toml and reports/waveform*
-waveform: build
+# measure real gate edges of each flavour; writes grids/driver.toml, reports/waveform*.md and the plots
+waveform: build venv
 	$(IMDEL) waveform
+	$(MAKE) --no-print-directory plots
+
+# draw the report figures from their data
+plots: venv
+	for data in reports/waveform*.csv; do $(PYTHON) python/plots.py waveform $$data $${data%.csv}.svg || exit 1; done
 
 grid: build
 	$(IMDEL) grid
@@ -73,7 +78,7 @@ peer-check: venv
 # the peer check runs beside characterisation, which leaves cores idle at its end
 test: build venv
 	cargo test --release --locked
-	$(PYTHON) -m unittest -v python/test_peer_check.py
+	$(PYTHON) -m unittest -v python/test_peer_check.py python/test_plots.py
 	$(MAKE) --no-print-directory -j 2 fresh-library peer-check
 	$(MAKE) --no-print-directory flavour-check
 	@echo "== signoff/pending"

@@ -500,66 +500,45 @@ pub fn report(study: &Study, run: &str, against_high: Option<(&Option<SupplyShap
     text
 }
 
-/// The chosen shapes and a straight ramp as an SVG plot of share against time.
-pub fn plot(shapes: &[(String, &Shape)]) -> String {
-    let (width, height, margin) = (640.0, 420.0, 50.0);
-    let (low, high) = (-1.0, 2.5);
-    let x = |time: f64| margin + (time - low) / (high - low) * (width - 2.0 * margin);
-    let y = |share: f64| height - margin - share * (height - 2.0 * margin);
-    let colours = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#8c564b", "#e377c2"];
-    let mut svg = format!(
-        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{width}\" height=\"{height}\" font-family=\"sans-serif\" font-size=\"12\">\n\
-         <rect width=\"100%\" height=\"100%\" fill=\"white\"/>\n"
-    );
-    svg.push_str(&format!(
-        "<line x1=\"{m}\" y1=\"{b}\" x2=\"{r}\" y2=\"{b}\" stroke=\"black\"/>\n<line x1=\"{m}\" y1=\"{t}\" x2=\"{m}\" y2=\"{b}\" stroke=\"black\"/>\n",
-        m = margin,
-        b = height - margin,
-        r = width - margin,
-        t = margin
-    ));
-    for tick in [-1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 2.5] {
-        svg.push_str(&format!("<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">{tick}</text>\n", x(tick), height - margin + 16.0));
-    }
-    for tick in [0.0, 0.2, 0.5, 0.8, 1.0] {
-        svg.push_str(&format!("<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"end\">{tick}</text>\n", margin - 6.0, y(tick) + 4.0));
-        svg.push_str(&format!(
-            "<line x1=\"{m}\" y1=\"{v:.1}\" x2=\"{r}\" y2=\"{v:.1}\" stroke=\"#dddddd\"/>\n",
-            m = margin,
-            r = width - margin,
-            v = y(tick)
-        ));
-    }
-    svg.push_str(&format!(
-        "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">time in 20 to 80 % times from the 20 % crossing</text>\n",
-        width / 2.0,
-        height - 12.0
-    ));
-    svg.push_str(&format!("<text x=\"14\" y=\"{:.1}\" transform=\"rotate(-90 14 {:.1})\" text-anchor=\"middle\">share of the swing</text>\n", height / 2.0, height / 2.0));
+/// The chosen shapes and a straight ramp as CSV for python/plots.py: one
+/// row a share from 0 to 1, one column of times a line.
+pub fn plot_data(shapes: &[(String, &Shape)]) -> String {
+    let ramp = Shape::new(SHARES.iter().map(|share| (share - 0.2) / 0.6).collect()).expect("a straight ramp is a shape");
+    let mut columns = vec![ramp.points()];
+    columns.extend(shapes.iter().map(|(_, shape)| shape.points()));
 
-    let ramp = [(-1.0 / 3.0, 0.0), (4.0 / 3.0, 1.0)];
-    let mut lines: Vec<(String, Vec<(f64, f64)>)> = vec![("ramp".to_string(), ramp.to_vec())];
-    for (name, shape) in shapes {
-        lines.push((name.clone(), shape.points().iter().map(|(share, time)| (*time, *share)).collect()));
+    let mut text = String::from("share,ramp");
+    for (name, _) in shapes {
+        text.push_str(&format!(",{name}"));
     }
-    for (number, (name, points)) in lines.iter().enumerate() {
-        let colour = if number == 0 { "#888888" } else { colours[(number - 1) % colours.len()] };
-        let path: Vec<String> = points.iter().map(|(time, share)| format!("{:.1},{:.1}", x(*time), y(*share))).collect();
-        svg.push_str(&format!("<polyline fill=\"none\" stroke=\"{colour}\" stroke-width=\"1.5\" points=\"{}\"/>\n", path.join(" ")));
-        svg.push_str(&format!(
-            "<text x=\"{:.1}\" y=\"{:.1}\" fill=\"{colour}\">{name}</text>\n",
-            width - margin - 110.0,
-            margin + 16.0 * (number as f64 + 1.0)
-        ));
+    text.push('\n');
+    for (row, (share, _)) in columns[0].iter().enumerate() {
+        text.push_str(&format!("{share:.2}"));
+        for points in &columns {
+            text.push_str(&format!(",{:.4}", points[row].1));
+        }
+        text.push('\n');
     }
-    svg.push_str("</svg>\n");
-    svg
+    text
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::stimulus::tests::{pair, with_tail};
+
+    #[test]
+    fn plot_data_has_a_row_a_share_and_a_column_a_line() {
+        let (rise, fall) = (with_tail(0.6), with_tail(0.3));
+        let text = plot_data(&[("rise".to_string(), &rise), ("fall 1.80 V".to_string(), &fall)]);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], "share,ramp,rise,fall 1.80 V");
+        assert_eq!(lines.len(), SHARES.len() + 3);
+        assert_eq!(lines[1 + 1 + AT_20], "0.20,0.0000,0.0000,0.0000");
+        assert_eq!(lines[1 + 1 + AT_80], "0.80,1.0000,1.0000,1.0000");
+        assert_eq!(lines[1 + 1 + AT_95], "0.95,1.2500,1.6000,1.3000");
+        assert!(lines.last().unwrap().starts_with("1.00,1.3333,"));
+    }
 
     #[test]
     fn tails_at_the_limit_keep_one_shape() {

@@ -429,7 +429,7 @@ fn waveform(project: &Project, pool: &spice::Pool) -> Result<()> {
     std::fs::write(&path, text)?;
     eprintln!("wrote {}", path.display());
 
-    // write a report and plot a flavour
+    // write a report and the plot's data for each flavour
     let mut studies = vec![(&high, "reports/waveform.md", None)];
     if let (Some(low), Some((own, differences))) = (&low, &choice) {
         studies.push((low, "reports/waveform_lvt.md", Some((own, differences.as_slice()))));
@@ -438,9 +438,9 @@ fn waveform(project: &Project, pool: &spice::Pool) -> Result<()> {
         let report = project.path(Path::new(report));
         std::fs::write(&report, waveform::report(study, &run, against_high))?;
         let lines = study.chosen.labelled("");
-        let plot = report.with_extension("svg");
-        std::fs::write(&plot, waveform::plot(&lines))?;
-        eprintln!("wrote {} and {}", report.display(), plot.display());
+        let data = report.with_extension("csv");
+        std::fs::write(&data, waveform::plot_data(&lines))?;
+        eprintln!("wrote {} and {}", report.display(), data.display());
         for (name, shape) in &lines {
             eprintln!("{} {name}: head {:.3}, tail {:.3} of the slew", study.flavour.word(), shape.head(), shape.tail());
         }
