@@ -25,7 +25,7 @@ die() {
 [ -x /usr/bin/time ] || die "/usr/bin/time is missing (apt-get install time)"
 [ -x "$imdel" ] || die "no imdel binary at $imdel (cargo build --release --locked)"
 command -v "$sta" >/dev/null || die "OpenSTA ($sta) is not on PATH"
-[ -x "$python" ] || die "no Python at $python; make one with: python3 -m venv build/venv && build/venv/bin/pip install liberty-parser==0.0.29 numpy"
+[ -x "$python" ] || die "no Python at $python; make one with: make venv"
 "$python" -c 'import liberty.parser' 2>/dev/null || die "$python cannot import liberty.parser (pip install liberty-parser==0.0.29 numpy)"
 for file in "${files[@]}"; do
     [ -f "$kit/$file" ] || die "kit file $kit/$file is missing"

@@ -208,7 +208,7 @@ Driver waveform
 
 A gate's output edge is not a straight ramp. It has a slow tail, and tables made with a ramp of the same 20 to 80 % slew time real paths short. ``imdel waveform`` therefore measures the edges that the cells give and makes their median the input edge of every deck.
 
-Each cell of one flavour drives, on its A pin, each receiver listed in ``[waveform]`` of ``imdel.toml``, taken in the same flavour, plus a load of 1, 3, 10 or 30 fF. The other inputs of both sit at their sensitising levels. The driver's own input comes from a pre-driver inverter of the driver's drive and flavour (inv_1 for x1 cells, inv_8 for x8 cells) fed by a ramp of 20, 150 or 600 ps, and the receiver drives 5 fF. Every edge is a transient from DC with a 0.5 ps largest step, at 1.80 V and at 1.60 V. The time at which the driver's output crosses 5, 10, ... 95 % of the swing is counted from its 20 % crossing in units of its 20 to 80 % time, and the median of each share over all edges of one direction is the shape of that edge. A shape is 19 numbers, 0 at 20 % and 1 at 80 %, and a falling edge counts its shares from the top. One shape an edge serves every supply when the median tail (80 to 95 %) at 1.60 V lies within 0.05 of the slew of the 1.80 V one for both edges; otherwise each supply gets its own. The shapes are written to ``grids/driver.toml``, a model input beside the index grids, and ``reports/waveform.md`` gives the spread of the tails and heads, with a plot in ``reports/waveform.svg``.
+Each cell of one flavour drives, on its A pin, each receiver listed in ``[waveform]`` of ``imdel.toml``, taken in the same flavour, plus a load of 1, 3, 10 or 30 fF. The other inputs of both sit at their sensitising levels. The driver's own input comes from a pre-driver inverter of the driver's drive and flavour (inv_1 for x1 cells, inv_8 for x8 cells) fed by a ramp of 20, 150 or 600 ps, and the receiver drives 5 fF. Every edge is a transient from DC with a 0.5 ps largest step, at 1.80 V and at 1.60 V. The time at which the driver's output crosses 5, 10, ... 95 % of the swing is counted from its 20 % crossing in units of its 20 to 80 % time, and the median of each share over all edges of one direction is the shape of that edge. A shape is 19 numbers, 0 at 20 % and 1 at 80 %, and a falling edge counts its shares from the top. One shape an edge serves every supply when the median tail (80 to 95 %) at 1.60 V lies within 0.05 of the slew of the 1.80 V one for both edges; otherwise each supply gets its own. The shapes are written to ``grids/driver.toml``, a model input beside the index grids, and ``reports/waveform.md`` gives the spread of the tails and heads, with a plot in ``reports/waveform.svg``. The plot is drawn by ``python/plots.py`` with matplotlib from ``reports/waveform.csv``, which ``imdel waveform`` writes beside the report, and ``make plots`` redraws it.
 
 In the run at commit d0dcbff (1,728 edges, 8 to 1,303 ps) the median rising tail is 0.663 of the slew and the falling one 0.554, against 0.25 for a ramp, and the heads (5 to 20 %) are 0.202 and 0.299. The 1.60 V tails differ from the 1.80 V ones by -0.004 and +0.006, so one shape an edge serves both supplies. The tails follow the driver more than the load: x8 drivers have the longer rising tails (0.71 to 0.74 against 0.58 for x1 cells).
 
@@ -334,7 +334,7 @@ You build and run everything with two commands:
    make
    make test
 
-The first characterises every cell of ``imdel.toml`` and copies ``build/lib/imdel_tt_025C_1v80.lib`` into ``lib/``. The second runs the tests, rebuilds the library from an empty cache while the peer check runs beside it, and runs sign-off. The tests include the round trip, which writes each of the kit's 18 hd Liberty files under ``build/roundtrip/`` and reads it back to an equal tree. The peer check reads the same files with the Python package liberty-parser and compares every number of every table with ``imdel lib tables``. It needs ``build/venv``, which ``.ci/run`` makes. The steps can also be run one at a time:
+The first characterises every cell of ``imdel.toml`` and copies ``build/lib/imdel_tt_025C_1v80.lib`` into ``lib/``. The second runs the tests, rebuilds the library from an empty cache while the peer check runs beside it, and runs sign-off. The tests include the round trip, which writes each of the kit's 18 hd Liberty files under ``build/roundtrip/`` and reads it back to an equal tree. The peer check reads the same files with the Python package liberty-parser and compares every number of every table with ``imdel lib tables``. ``make test`` makes ``build/venv`` itself from the pinned ``python/requirements.txt`` when it is missing, so a clean clone passes it with no set-up beyond the tools that the README lists. The steps can also be run one at a time:
 
 .. code-block:: sh
 

@@ -7,7 +7,7 @@ make
 make test
 ```
 
-`make` builds the `imdel` program, derives the low-threshold flavour of the cells, characterises every cell of both flavours at every corner, and copies the libraries into `lib/`, their pin-charge figures into `reports/` and the low flavour's resize record into `reports/resize.csv`. Every deck drives its input with the measured gate edge of `grids/driver.toml`, which `make waveform` makes again. `make test` builds, runs `cargo test` (with the Liberty round trip over every shipped hd file) and the peer check's own tests, runs the peer check beside a rebuild of the library from an empty cache, runs the flavour check on that library, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails. It needs `build/venv`, which `.ci/run` makes before it calls `make test`.
+`make` builds the `imdel` program, derives the low-threshold flavour of the cells, characterises every cell of both flavours at every corner, and copies the libraries into `lib/`, their pin-charge figures into `reports/` and the low flavour's resize record into `reports/resize.csv`. Every deck drives its input with the measured gate edge of `grids/driver.toml`, which `make waveform` makes again. That target also writes the shapes to `reports/waveform.csv` and `reports/waveform_lvt.csv` and draws their plots with `python/plots.py` (`make plots` draws them alone). `make test` builds, runs `cargo test` (with the Liberty round trip over every shipped hd file) and the Python tests of the peer check and the plots, runs the peer check beside a rebuild of the library from an empty cache, runs the flavour check on that library, prints `signoff/pending`, and runs `signoff run signoff/imdel.toml` whole. It fails when any of these fails. On a fresh machine `make test` makes `build/venv` itself and installs the Python packages pinned in `python/requirements.txt`, and it does so again whenever that file changes (`make venv` does only this step). `.ci/run` installs the Debian packages and checks the tools that `make` cannot install, then runs `make test`.
 
 ## What you need
 
@@ -16,7 +16,9 @@ make test
 | Rust (cargo) | the `imdel` program and its tests |
 | ngspice 45 | every simulation, one thread a run |
 | sky130A under `$PDK_ROOT` | the cells' SPICE, LEF and Liberty header, `libs.tech/combined/sky130.lib.spice`, and the 18 hd Liberty files of the round trip and the peer check |
-| Python 3 with liberty-parser 0.0.29 and numpy in `build/venv` | the peer check (`.ci/run` makes the venv) |
+| Python 3 with `venv` | `build/venv`, which `make` fills from `python/requirements.txt` |
+| liberty-parser 0.0.29, numpy 2.4.6 | the peer check |
+| matplotlib 3.11.2 | the report plots (`python/plots.py`) |
 | OpenSTA (`sta`) | the parse-speed benchmark only |
 | `signoff` | the project's sign-off |
 
@@ -26,7 +28,7 @@ make test
 
 | Command | What it does |
 |---|---|
-| `imdel waveform` | measures the output edges of real gates of each flavour and writes the input shapes to `grids/driver.toml`, with `reports/waveform.md` and `reports/waveform_lvt.md` |
+| `imdel waveform` | measures the output edges of real gates of each flavour and writes the input shapes to `grids/driver.toml`, with `reports/waveform.md` and `reports/waveform_lvt.md` and the plot data beside them (`.csv`) |
 | `imdel netlists` | writes `build/netlists/CELL.sp` for every cell, the derived low flavour included, and the resize record `build/netlists/resize.csv` |
 | `imdel characterise [--corner NAME]` | writes the netlists as `imdel netlists` does, `build/lib/imdel_CORNER.lib` and its pin-charge figures `build/lib/imdel_CORNER.pins.md` |
 | `imdel grid` | refines each cell's index grid and writes `grids/hd.toml` |
