@@ -11,6 +11,7 @@ pub mod logic;
 pub mod refine;
 pub mod run;
 pub mod step_rule;
+pub mod stimulus;
 pub mod waveform;
 
 use std::path::{Path, PathBuf};
