@@ -55,3 +55,15 @@ The `lib` commands read with the `liberty` crate and write through its writer, w
 Two proofs run in `make test`. The round trip parses each of the 18 Liberty files in the kit's `sky130_fd_sc_hd/lib` folder, writes it under `build/roundtrip/` and reads it back to an equal tree. The folder is listed, so a missing or extra file fails the count. The peer check (`python/peer_check.py`) reads the same files with the Python package liberty-parser and compares every number of every table with `imdel lib tables`, as doubles, and both sides must list the same tables.
 
 `bench/parse_speed.sh` times `imdel lib show` against OpenSTA's `read_liberty` and liberty-parser and writes `reports/parse_speed.md`. It is a benchmark and does not run in CI.
+
+## Source layout
+
+| Crate | Contents |
+|---|---|
+| `crates/liberty` | the Liberty grammar, tree, writer, tables and the `lib` commands' edits |
+| `crates/spice` | deck templates, the model part of the kit's section, the run cache and the job pool |
+| `crates/characterise` | cells, flavours, decks, tables, grids and the written libraries; `stimulus` holds the driver shapes, and the waveform study sits above it |
+| `crates/droop` | the random-path study (`imdel paths`) and its deck `decks/path.sp`, which the droop estimator will extend |
+| `crates/imdel` | the command line |
+
+`python/plots.py` draws the report figures from data that `imdel` writes (`reports/waveform.csv`), and `python/peer_check.py` is the peer check.
