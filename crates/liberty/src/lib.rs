@@ -3,6 +3,7 @@
 mod diff;
 mod edit;
 mod file;
+mod grammar;
 mod label;
 mod parser;
 mod records;

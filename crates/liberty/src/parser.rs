@@ -1,46 +1,25 @@
 // Liberty parser
 //
-// A hand-written scanner over the file's bytes. Every token the grammar
-// looks for is ASCII, so byte offsets always fall on character boundaries
-// and slices of the text stay valid UTF-8.
+// The nom grammar in `grammar.rs` reads one statement at a time, and the
+// reader here builds the tree from them. Groups are kept on an explicit
+// stack rather than in nested parser calls, so that nesting costs no native
+// stack and a file read in pieces can stop after any statement.
 
+use crate::grammar::{fail, next, statement, trivia, Fault, Input, Next, Parsed, Statement};
 use crate::{Group, Item, LibertyError, Value};
-use std::cell::Cell;
+use nom::{Complete, Err, IsStreaming, Streaming};
 
 /// Deeper nesting is refused because the writer, equality and drop all
 /// recurse over the tree. The kit nests 6 levels.
 const DEPTH_LIMIT: usize = 100;
 
-/// The byte offset where the problem sits, and what went wrong.
-#[derive(Debug)]
-struct Fault {
-    at: usize,
-    message: String,
-}
-
-type Step<T> = Result<T, Fault>;
-
-fn fail<T>(at: usize, message: impl Into<String>) -> Step<T> {
-    Err(Fault {
-        at,
-        message: message.into(),
-    })
-}
-
-enum Statement<'a> {
-    Open { kind: &'a str, args: Vec<Value> },
-    Attribute(Item),
-}
-
-/// Parse the text of one Liberty file into its `library` group. Groups are
-/// kept on an explicit stack, so nesting costs no native stack.
+/// Parse the text of one Liberty file into its `library` group.
 pub fn parse(text: &str, file: &str) -> Result<Group, LibertyError> {
-    let start = text.len() - text.strip_prefix('\u{feff}').unwrap_or(text).len();
-    match Reader::new().read(text, start, true) {
+    match Reader::new().read::<Complete>(text.as_bytes(), byte_order_mark(text)) {
         Ok(Read::Done(library)) => Ok(library),
-        Ok(Read::Starved(_)) => unreachable!("the whole text was given"),
+        Ok(Read::Starved(_)) => unreachable!("a complete read never waits for more text"),
         Err(fault) => {
-            let (line, column) = position(text, fault.at);
+            let (line, column) = position(text, text.len() - fault.rest.len());
             Err(LibertyError {
                 file: file.to_string(),
                 line,
@@ -49,6 +28,10 @@ pub fn parse(text: &str, file: &str) -> Result<Group, LibertyError> {
             })
         }
     }
+}
+
+fn byte_order_mark(text: &str) -> usize {
+    text.len() - text.strip_prefix('\u{feff}').unwrap_or(text).len()
 }
 
 /// Parse a file read a piece at a time, so that its whole text is never
@@ -82,9 +65,14 @@ pub(crate) fn parse_pieces(source: &mut impl std::io::Read, capacity: usize) -> 
             }
             Err(_) => return None,
         };
-        let from = *start.get_or_insert_with(|| text.len() - text.strip_prefix('\u{feff}').unwrap_or(text).len());
+        let from = *start.get_or_insert_with(|| byte_order_mark(text));
 
-        match reader.read(text, from, last) {
+        let read = if last {
+            reader.read::<Complete>(text.as_bytes(), from)
+        } else {
+            reader.read::<Streaming>(text.as_bytes(), from)
+        };
+        match read {
             Ok(Read::Done(library)) => return Some(library),
             Ok(Read::Starved(cut)) => {
                 // Keep what is not read yet, and make room when a statement fills the buffer
@@ -114,8 +102,11 @@ struct Reader {
     /// is allocated once, at its exact size, when the group closes.
     open: Vec<(Group, usize)>,
     items: Vec<Item>,
+    /// The library once its group has closed, with the line of its `}`.
     library: Option<(Group, usize)>,
     lines: LineCounter,
+    /// Arguments being read, before they go to a list of their exact size.
+    args: Vec<Value>,
 }
 
 impl Reader {
@@ -125,96 +116,108 @@ impl Reader {
             items: Vec::new(),
             library: None,
             lines: LineCounter { offset: 0, line: 1 },
+            args: Vec::new(),
         }
     }
 
-    /// Read the statements of `text` from `pos`. Unless the text is the
-    /// `last` of the file, stop where a statement may go on past its end.
-    fn read(&mut self, text: &str, mut pos: usize, last: bool) -> Step<Read> {
-        let mut scan = Scanner::new(text, last);
+    /// Read the statements of `bytes` from `from`. In the streaming mode,
+    /// stop before a statement that may go on past the end of the piece.
+    fn read<'a, S: IsStreaming>(&mut self, bytes: &'a [u8], from: usize) -> Result<Read, Fault<'a>> {
+        let mut input = &bytes[from..];
         loop {
-            let begin = pos;
-            let trivia = scan.trivia(pos);
-            if scan.starved.get() {
-                return Ok(Read::Starved(begin));
-            }
-            pos = trivia?;
-
-            // Finish at the end of the file
-            let Some(byte) = scan.at(pos) else {
-                if scan.starved.get() {
-                    return Ok(Read::Starved(begin));
+            match self.step::<S>(bytes, input) {
+                Ok((_, Some(library))) => return Ok(Read::Done(library)),
+                Ok((rest, None)) => input = rest,
+                Err(Err::Incomplete(_)) => return Ok(Read::Starved(bytes.len() - input.len())),
+                Err(Err::Error(fault) | Err::Failure(fault)) => {
+                    debug_assert!(!fault.message.is_empty(), "a grammar error went unnamed");
+                    return Err(fault);
                 }
+            }
+        }
+    }
+
+    /// Read one statement, and give the library when the file ends after it.
+    fn step<'a, S: IsStreaming>(&mut self, bytes: &'a [u8], input: Input<'a>) -> Parsed<'a, Option<Group>> {
+        let (at, _) = trivia::<S>(input)?;
+        let (rest, found) = next::<S>(at)?;
+        let offset = bytes.len() - at.len();
+        match found {
+            // Finish at the end of the file
+            Next::End => {
                 if let Some((group, _)) = self.open.last() {
                     let message = format!(
                         "file ends inside the `{}` group opened on line {}",
                         group.kind, group.line
                     );
-                    return fail(pos, message);
+                    return fail(at, message);
                 }
-                return match self.library.take() {
-                    Some((group, _)) => Ok(Read::Done(group)),
-                    None => fail(pos, "no library group"),
-                };
-            };
+                match self.library.take() {
+                    Some((group, _)) => Ok((rest, Some(group))),
+                    None => fail(at, "no library group"),
+                }
+            }
 
             // Close the innermost group
-            if byte == b'}' {
+            Next::Close => {
                 let Some((mut group, start)) = self.open.pop() else {
-                    return fail(pos, "`}` closes no group");
+                    return fail(at, "`}` closes no group");
                 };
                 group.items = self.items.drain(start..).collect();
                 if self.open.is_empty() {
-                    self.library = Some((group, self.lines.line_at(scan.bytes, pos)));
+                    self.library = Some((group, self.lines.line_at(bytes, offset)));
                 } else {
                     self.items.push(Item::Group(group));
                 }
-                pos += 1;
-                continue;
+                Ok((rest, None))
             }
 
-            // Skip an empty statement, as in `};`
-            if byte == b';' {
-                pos += 1;
-                continue;
-            }
+            Next::Empty => Ok((rest, None)),
 
-            if let Some((_, closed)) = &self.library {
-                let message =
-                    format!("text follows the end of the library group on line {closed} (is a `}}` before it stray?)");
-                return fail(pos, message);
-            }
-            let statement = scan.statement(pos);
-            if scan.starved.get() {
-                return Ok(Read::Starved(begin));
-            }
-            let (after, found) = statement?;
-            match found {
-                Statement::Open { kind, args } => {
-                    if self.open.is_empty() && kind != "library" {
-                        return fail(pos, format!("expected a `library` group, found `{kind}`"));
-                    }
-                    if self.open.len() == DEPTH_LIMIT {
-                        return fail(pos, format!("groups nest deeper than {DEPTH_LIMIT} levels"));
-                    }
-                    let group = Group {
-                        kind: kind.to_string(),
-                        args,
-                        items: Vec::new(),
-                        line: self.lines.line_at(scan.bytes, pos),
-                    };
-                    self.open.push((group, self.items.len()));
+            Next::Statement => {
+                if let Some((_, closed)) = &self.library {
+                    let message =
+                        format!("text follows the end of the library group on line {closed} (is a `}}` before it stray?)");
+                    return fail(at, message);
                 }
-                Statement::Attribute(item) => {
-                    if self.open.is_empty() {
-                        return fail(pos, "attribute outside the library group");
+                let (rest, found) = statement::<S>(at, &mut self.args)?;
+                match found {
+                    Statement::Open { kind, args } => {
+                        if self.open.is_empty() && kind != "library" {
+                            return fail(at, format!("expected a `library` group, found `{kind}`"));
+                        }
+                        if self.open.len() == DEPTH_LIMIT {
+                            return fail(at, format!("groups nest deeper than {DEPTH_LIMIT} levels"));
+                        }
+                        let group = Group {
+                            kind: kind.to_string(),
+                            args,
+                            items: Vec::new(),
+                            line: self.lines.line_at(bytes, offset),
+                        };
+                        self.open.push((group, self.items.len()));
                     }
-                    self.items.push(item);
+                    Statement::Attribute(item) => {
+                        if self.open.is_empty() {
+                            return fail(at, "attribute outside the library group");
+                        }
+                        self.items.push(item);
+                    }
                 }
+                Ok((rest, None))
             }
-            pos = after;
         }
     }
+}
+
+/// Newlines in a stretch of bytes. Runs of 255 bytes are counted in a byte
+/// counter, which the compiler turns into wide vector adds; a plain count
+/// widens every byte to a word first and is several times slower.
+fn count_newlines(bytes: &[u8]) -> usize {
+    bytes
+        .chunks(255)
+        .map(|run| usize::from(run.iter().fold(0u8, |count, &byte| count + u8::from(byte == b'\n'))))
+        .sum()
 }
 
 /// 1-based line and column of a byte offset, the column counted in characters.
@@ -242,365 +245,6 @@ impl LineCounter {
     fn rebase(&mut self, bytes: &[u8], cut: usize) {
         self.line_at(bytes, cut);
         self.offset = 0;
-    }
-}
-
-/// Newlines in a stretch of bytes, counted a word at a time.
-fn count_newlines(bytes: &[u8]) -> usize {
-    let mut chunks = bytes.chunks_exact(8);
-    let mut count = 0;
-    for chunk in &mut chunks {
-        count += matches(word(chunk), b'\n').count_ones() as usize;
-    }
-    count + chunks.remainder().iter().filter(|&&byte| byte == b'\n').count()
-}
-
-// Eight bytes at a time
-
-const ONES: u64 = 0x0101_0101_0101_0101;
-const LOW7: u64 = ONES * 0x7f;
-
-fn word(chunk: &[u8]) -> u64 {
-    u64::from_le_bytes(chunk[..8].try_into().unwrap())
-}
-
-/// The high bit of each byte of `word` that equals `byte`, and no other bit.
-fn matches(word: u64, byte: u8) -> u64 {
-    let zero = word ^ (ONES * u64::from(byte));
-    // A byte is zero when neither its high bit nor the sum of its low bits
-    // and 0x7f sets the high bit; the sum never carries into the next byte
-    !(((zero & LOW7) + LOW7) | zero | LOW7)
-}
-
-// Byte classes
-
-const NAME_START: u8 = 1;
-const NAME_REST: u8 = 2;
-/// Ends an unquoted simple attribute value.
-const VALUE_END: u8 = 4;
-/// Ends an unquoted group or complex attribute argument.
-const ARGUMENT_END: u8 = 8;
-/// Any of `"`, `\` and newline, which a quoted string must look at.
-const QUOTED_STOP: u8 = 16;
-
-static CLASS: [u8; 256] = classes();
-
-const fn classes() -> [u8; 256] {
-    let mut table = [0u8; 256];
-    let mut byte = 0;
-    while byte < 256 {
-        let c = byte as u8;
-        let mut class = 0;
-        if c.is_ascii_alphabetic() || c == b'_' {
-            class |= NAME_START | NAME_REST;
-        }
-        if c.is_ascii_digit() || c == b'.' {
-            class |= NAME_REST;
-        }
-        if matches!(c, b' ' | b'\t' | b';' | b'\r' | b'\n' | b'{' | b'}' | b'"' | b'\\') {
-            class |= VALUE_END;
-        }
-        if matches!(
-            c,
-            b' ' | b'\t' | b',' | b'(' | b')' | b';' | b'\r' | b'\n' | b'{' | b'}' | b'"' | b'\\'
-        ) {
-            class |= ARGUMENT_END;
-        }
-        if matches!(c, b'"' | b'\\' | b'\n') {
-            class |= QUOTED_STOP;
-        }
-        table[byte] = class;
-        byte += 1;
-    }
-    table
-}
-
-fn is(byte: u8, class: u8) -> bool {
-    CLASS[byte as usize] & class != 0
-}
-
-struct Scanner<'a> {
-    text: &'a str,
-    bytes: &'a [u8],
-    /// Whether the text runs to the end of the file.
-    last: bool,
-    /// Set when a look past the end of a text that is not the last one
-    /// may have found something else in the rest of the file.
-    starved: Cell<bool>,
-    /// Arguments being read, before they go to a list of their exact size.
-    args: Vec<Value>,
-}
-
-impl<'a> Scanner<'a> {
-    fn new(text: &'a str, last: bool) -> Self {
-        Scanner {
-            text,
-            bytes: text.as_bytes(),
-            last,
-            starved: Cell::new(false),
-            args: Vec::new(),
-        }
-    }
-
-    /// The byte at `pos`. Every look at the text's end goes through here
-    /// or through `starve`, so that a piece of a file ends no statement.
-    #[inline]
-    fn at(&self, pos: usize) -> Option<u8> {
-        match self.bytes.get(pos) {
-            Some(&byte) => Some(byte),
-            None => {
-                self.starve();
-                None
-            }
-        }
-    }
-
-    fn starve(&self) {
-        if !self.last {
-            self.starved.set(true);
-        }
-    }
-
-    // Whitespace, comments and continuations
-
-    /// The end of a `/* ... */` comment that opens at `pos`.
-    fn block_comment(&self, pos: usize) -> Step<usize> {
-        let body = pos + 2;
-        match self.bytes[body..].windows(2).position(|pair| pair == b"*/") {
-            Some(end) => Ok(body + end + 2),
-            None => {
-                self.starve();
-                fail(pos, "unterminated comment")
-            }
-        }
-    }
-
-    /// The end of a backslash, spaces or tabs, and a newline at `pos`.
-    fn continuation(&self, pos: usize) -> Option<usize> {
-        let mut end = pos + 1;
-        while matches!(self.at(end), Some(b' ' | b'\t')) {
-            end += 1;
-        }
-        if self.at(end) == Some(b'\r') {
-            end += 1;
-        }
-        (self.at(end) == Some(b'\n')).then_some(end + 1)
-    }
-
-    /// Skip anything that carries no meaning, newlines included.
-    fn trivia(&self, mut pos: usize) -> Step<usize> {
-        loop {
-            match self.at(pos) {
-                Some(b' ') => {
-                    // Indents are long runs of spaces
-                    pos += 1;
-                    while self.bytes.get(pos..pos + 8).is_some_and(|chunk| word(chunk) == ONES * u64::from(b' ')) {
-                        pos += 8;
-                    }
-                }
-                Some(b'\t' | b'\n' | b'\r' | b'\x0c') => pos += 1,
-                Some(b'/') => match self.at(pos + 1) {
-                    Some(b'/') => {
-                        pos += 2;
-                        while self.at(pos).is_some_and(|byte| byte != b'\n') {
-                            pos += 1;
-                        }
-                    }
-                    Some(b'*') => pos = self.block_comment(pos)?,
-                    _ => return Ok(pos),
-                },
-                Some(b'\\') => match self.continuation(pos) {
-                    Some(end) => pos = end,
-                    None => return Ok(pos),
-                },
-                _ => return Ok(pos),
-            }
-        }
-    }
-
-    /// Skip spaces, block comments and continuations, but stop at a newline.
-    fn inline_trivia(&self, mut pos: usize) -> Step<usize> {
-        loop {
-            match self.at(pos) {
-                Some(b' ' | b'\t') => pos += 1,
-                Some(b'/') if self.at(pos + 1) == Some(b'*') => pos = self.block_comment(pos)?,
-                Some(b'\\') => match self.continuation(pos) {
-                    Some(end) => pos = end,
-                    None => return Ok(pos),
-                },
-                _ => return Ok(pos),
-            }
-        }
-    }
-
-    // Tokens
-
-    /// The end of a name at `pos`, if one starts there.
-    fn name(&self, pos: usize) -> Option<usize> {
-        if !is(self.at(pos)?, NAME_START) {
-            return None;
-        }
-        let mut end = pos + 1;
-        while self.at(end).is_some_and(|byte| is(byte, NAME_REST)) {
-            end += 1;
-        }
-        Some(end)
-    }
-
-    /// A quoted string at `pos`, returned without its quotes and
-    /// continuations. A newline before the closing quote ends the string
-    /// with an error, so that a missing quote is reported where the
-    /// string opens.
-    fn quoted(&self, pos: usize) -> Step<(usize, String)> {
-        let bytes = self.bytes;
-        let mut text = String::new();
-        let mut start = pos + 1;
-        let mut index = start;
-        loop {
-            // Skip eight bytes at a time while none of them is `"`, `\\` or a newline
-            while let Some(chunk) = bytes.get(index..index + 8) {
-                let chunk = word(chunk);
-                let stops = matches(chunk, b'"') | matches(chunk, b'\\') | matches(chunk, b'\n');
-                if stops != 0 {
-                    index += stops.trailing_zeros() as usize / 8;
-                    break;
-                }
-                index += 8;
-            }
-            let stop = loop {
-                match self.at(index) {
-                    Some(byte) if !is(byte, QUOTED_STOP) => index += 1,
-                    stop => break stop,
-                }
-            };
-            match stop {
-                Some(b'"') => {
-                    if text.is_empty() {
-                        text = self.text[start..index].to_string();
-                    } else {
-                        text.push_str(&self.text[start..index]);
-                    }
-                    return Ok((index + 1, text));
-                }
-                Some(b'\\') => {
-                    if let Some(after) = self.continuation(index) {
-                        text.push_str(&self.text[start..index]);
-                        index = after;
-                        start = index;
-                    } else {
-                        // Keep the escape as written, and never stop on `\"`
-                        index += 1;
-                        if self.at(index).is_some_and(|byte| byte.is_ascii()) {
-                            index += 1;
-                        }
-                    }
-                }
-                _ => return fail(pos, "unterminated string"),
-            }
-        }
-    }
-
-    /// An unquoted word at `pos`, up to a blank, a delimiter or a comment.
-    fn bare(&self, pos: usize, delimiters: u8, what: &str) -> Step<(usize, &'a str)> {
-        let mut end = pos;
-        while let Some(byte) = self.at(end) {
-            if is(byte, delimiters) || (byte == b'/' && matches!(self.at(end + 1), Some(b'*' | b'/'))) {
-                break;
-            }
-            end += 1;
-        }
-        if end == pos {
-            return fail(pos, format!("missing {what}"));
-        }
-        Ok((end, &self.text[pos..end]))
-    }
-
-    /// A quoted string, or an unquoted word up to one of `delimiters`.
-    fn value(&self, pos: usize, delimiters: u8, what: &str) -> Step<(usize, Value)> {
-        if self.at(pos) == Some(b'"') {
-            let (end, text) = self.quoted(pos)?;
-            return Ok((end, Value::Quoted(text)));
-        }
-        let (end, text) = self.bare(pos, delimiters, what)?;
-        Ok((end, Value::unquoted(text)))
-    }
-
-    /// The arguments after an opening parenthesis, through the closing one.
-    fn arguments(&mut self, pos: usize) -> Step<(usize, Vec<Value>)> {
-        let mut pos = self.trivia(pos)?;
-        if self.at(pos) == Some(b')') {
-            return Ok((pos + 1, Vec::new()));
-        }
-        self.args.clear();
-        loop {
-            let (after, found) = self.value(pos, ARGUMENT_END, "argument")?;
-            self.args.push(found);
-            let after = self.trivia(after)?;
-            match self.at(after) {
-                Some(b',') => pos = self.trivia(after + 1)?,
-                Some(b')') => return Ok((after + 1, self.args.drain(..).collect())),
-                _ => return fail(after, "expected `,` or `)`"),
-            }
-        }
-    }
-
-    // Statements
-
-    /// The semicolon after an attribute, which may be left out before a
-    /// newline, a `}` or the end of the file.
-    fn terminator(&self, pos: usize) -> Step<usize> {
-        let rest = self.trivia(pos)?;
-        match self.at(rest) {
-            Some(b';') => Ok(rest + 1),
-            None | Some(b'}') => Ok(rest),
-            _ if self.bytes[pos..rest].contains(&b'\n') => Ok(rest),
-            _ => fail(rest, "expected `;`"),
-        }
-    }
-
-    fn statement(&mut self, pos: usize) -> Step<(usize, Statement<'a>)> {
-        let Some(end) = self.name(pos) else {
-            return fail(pos, "expected an attribute or group name");
-        };
-        let found = &self.text[pos..end];
-        let rest = self.trivia(end)?;
-
-        match self.at(rest) {
-            // Read a simple attribute
-            Some(b':') => {
-                let after = self.inline_trivia(rest + 1)?;
-                let (after, value) = self.value(after, VALUE_END, "value")?;
-                let after = self.terminator(after)?;
-                Ok((
-                    after,
-                    Statement::Attribute(Item::Simple {
-                        name: found.to_string(),
-                        value,
-                    }),
-                ))
-            }
-
-            // Read a group, complex attribute or define
-            Some(b'(') => {
-                let (after, args) = self.arguments(rest + 1)?;
-                let body = self.trivia(after)?;
-                if self.at(body) == Some(b'{') {
-                    return Ok((body + 1, Statement::Open { kind: found, args }));
-                }
-                let after = self.terminator(after)?;
-                let item = if found == "define" {
-                    Item::Define(args)
-                } else {
-                    Item::Complex {
-                        name: found.to_string(),
-                        args,
-                    }
-                };
-                Ok((after, Statement::Attribute(item)))
-            }
-
-            _ => fail(rest, format!("expected `:` or `(` after `{found}`")),
-        }
     }
 }
 
