@@ -7,6 +7,7 @@ mod grammar;
 mod label;
 mod parser;
 mod records;
+mod span;
 mod table;
 mod tree;
 mod writer;

@@ -5,7 +5,8 @@
 // stack rather than in nested parser calls, so that nesting costs no native
 // stack and a file read in pieces can stop after any statement.
 
-use crate::grammar::{fail, next, statement, trivia, Fault, Input, Next, Parsed, Statement};
+use crate::grammar::{fail, next, statement, trivia, Fault, Next, Parsed, Statement};
+use crate::span::Span;
 use crate::{Group, Item, LibertyError, Value};
 use nom::{Complete, Err, IsStreaming, Streaming};
 
@@ -15,7 +16,7 @@ const DEPTH_LIMIT: usize = 100;
 
 /// Parse the text of one Liberty file into its `library` group.
 pub fn parse(text: &str, file: &str) -> Result<Group, LibertyError> {
-    match Reader::new().read::<Complete>(text.as_bytes(), byte_order_mark(text)) {
+    match Reader::new().read::<Complete>(text, byte_order_mark(text)) {
         Ok(Read::Done(library)) => Ok(library),
         Ok(Read::Starved(_)) => unreachable!("a complete read never waits for more text"),
         Err(fault) => {
@@ -68,9 +69,9 @@ pub(crate) fn parse_pieces(source: &mut impl std::io::Read, capacity: usize) -> 
         let from = *start.get_or_insert_with(|| byte_order_mark(text));
 
         let read = if last {
-            reader.read::<Complete>(text.as_bytes(), from)
+            reader.read::<Complete>(text, from)
         } else {
-            reader.read::<Streaming>(text.as_bytes(), from)
+            reader.read::<Streaming>(text, from)
         };
         match read {
             Ok(Read::Done(library)) => return Some(library),
@@ -120,15 +121,15 @@ impl Reader {
         }
     }
 
-    /// Read the statements of `bytes` from `from`. In the streaming mode,
+    /// Read the statements of `text` from `from`. In the streaming mode,
     /// stop before a statement that may go on past the end of the piece.
-    fn read<'a, S: IsStreaming>(&mut self, bytes: &'a [u8], from: usize) -> Result<Read, Fault<'a>> {
-        let mut input = &bytes[from..];
+    fn read<'a, S: IsStreaming>(&mut self, text: &'a str, from: usize) -> Result<Read, Fault<'a>> {
+        let mut input = Span(&text[from..]);
         loop {
-            match self.step::<S>(bytes, input) {
+            match self.step::<S>(text.as_bytes(), input) {
                 Ok((_, Some(library))) => return Ok(Read::Done(library)),
                 Ok((rest, None)) => input = rest,
-                Err(Err::Incomplete(_)) => return Ok(Read::Starved(bytes.len() - input.len())),
+                Err(Err::Incomplete(_)) => return Ok(Read::Starved(text.len() - input.len())),
                 Err(Err::Error(fault) | Err::Failure(fault)) => {
                     debug_assert!(!fault.message.is_empty(), "a grammar error went unnamed");
                     return Err(fault);
@@ -138,7 +139,7 @@ impl Reader {
     }
 
     /// Read one statement, and give the library when the file ends after it.
-    fn step<'a, S: IsStreaming>(&mut self, bytes: &'a [u8], input: Input<'a>) -> Parsed<'a, Option<Group>> {
+    fn step<'a, S: IsStreaming>(&mut self, bytes: &'a [u8], input: Span<'a>) -> Parsed<'a, Option<Group>> {
         let (at, _) = trivia::<S>(input)?;
         let (rest, found) = next::<S>(at)?;
         let offset = bytes.len() - at.len();
