@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Liberty parse speed against OpenSTA and liberty-parser
-# usage: bench/parse_speed.sh [IMDEL [PYTHON]], with STA, RUNS and PDK_ROOT from the environment
+# usage: bench/parse_speed.sh [IMDEL [PYTHON]], with STA, RUNS, PDK_ROOT and SCANNER_COMMIT from the environment
 set -euo pipefail
 
 command_line="bench/parse_speed.sh${*:+ $*}"
@@ -12,7 +12,11 @@ sta="${STA:-sta}"
 runs="${RUNS:-5}"
 kit="${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 files=(sky130_fd_sc_hd__tt_025C_1v80.lib sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib)
-tools=(imdel sta liberty-parser)
+tools=(imdel scanner sta liberty-parser)
+# The last commit whose liberty crate parsed with the hand-written byte scanner
+scanner_commit="${SCANNER_COMMIT:-6c18e93}"
+scanner_source="$root/build/scanner-src"
+scanner="$root/build/scanner-target/release/imdel"
 target=0.3
 report="$root/reports/parse_speed.md"
 
@@ -31,6 +35,17 @@ for file in "${files[@]}"; do
     [ -f "$kit/$file" ] || die "kit file $kit/$file is missing"
 done
 [[ "$runs" =~ ^[1-9][0-9]*$ ]] || die "RUNS must be a positive count, not $runs"
+git -C "$root" cat-file -e "$scanner_commit^{commit}" 2>/dev/null || die "scanner commit $scanner_commit is not in the repository"
+
+# Build the scanner's imdel into its own target folder, so that both
+# parsers are timed in the same rounds (a no-op once it is built)
+echo "parse_speed: building the scanner of commit $scanner_commit"
+rm -rf "$scanner_source"
+mkdir -p "$scanner_source"
+git -C "$root" archive "$scanner_commit" | tar -x -C "$scanner_source"
+(cd "$scanner_source" && CARGO_TARGET_DIR="$root/build/scanner-target" cargo build --release --locked -p imdel --quiet) ||
+    die "the scanner of commit $scanner_commit does not build"
+[ -x "$scanner" ] || die "no scanner binary at $scanner"
 
 work="$(mktemp -d)"
 trap 'rm -rf "$work"' EXIT
@@ -42,6 +57,7 @@ run() {
     local command=()
     case "$tool" in
         imdel) command=("$imdel" lib show "$path") ;;
+        scanner) command=("$scanner" lib show "$path") ;;
         sta)
             echo "read_liberty $path" >"$work/read.tcl"
             command=("$sta" -no_init -no_splash -exit "$work/read.tcl")
@@ -73,6 +89,11 @@ median() {
         if (NR % 2) print value[(NR + 1) / 2]; else print (value[NR / 2] + value[NR / 2 + 1]) / 2 }'
 }
 
+# Ratio of two tools' medians in one column, to a number of decimals
+ratio() {
+    awk -v a="$(median "$1" "$3" "$4")" -v b="$(median "$2" "$3" "$4")" -v places="$5" 'BEGIN { printf "%.*f", places, a / b }'
+}
+
 commit="$(git -C "$root" rev-parse --short HEAD)"
 if ! git -C "$root" diff --quiet HEAD -- . ':!reports/parse_speed.md'; then
     commit="$commit (with uncommitted changes)"
@@ -83,6 +104,7 @@ load_before="$(cut -d ' ' -f 1-3 /proc/loadavg)"
 sta_version="$("$sta" -version 2>&1 | head -n 1)"
 lp_version="$("$python" -c 'from importlib.metadata import version; print(version("liberty-parser"))')"
 python_version="$("$python" -c 'import platform; print(platform.python_version())')"
+nom_version="$(awk '$0 == "name = \"nom\"" { getline; gsub(/[^0-9.]/, ""); print }' "$root/Cargo.lock")"
 
 echo "parse_speed: commit $commit, $cores cores, running on CPUs $allowed, $runs rounds"
 start=$SECONDS
@@ -113,38 +135,47 @@ echo "parse_speed: timing took $((SECONDS - start)) s"
     fi
     echo "Load average (1, 5, 15 min) was $load_before before the run and $load_after after it."
     echo
-    echo "Each tool read each file $runs times, in rounds of imdel, OpenSTA and liberty-parser, timed by \`/usr/bin/time\` (wall and CPU time to 0.01 s, peak resident memory). The tables give medians, and the ratios are of wall time. Every tool reads on one thread."
+    echo "Each tool read each file $runs times, in rounds of imdel, the scanner, OpenSTA and liberty-parser, timed by \`/usr/bin/time\` (wall and CPU time to 0.01 s, peak resident memory). The tables give medians, and the ratios are of wall time and of peak memory. Every tool reads on one thread."
+    echo
+    echo "imdel parses with a grammar written in nom $nom_version. The scanner is the hand-written byte scanner that the grammar replaced, built from commit $scanner_commit into a second target folder (\`build/scanner-target\`) and timed in the same rounds, so that the two parsers are compared under the same load."
     echo
     echo "- imdel: \`imdel lib show FILE\`"
+    echo "- scanner: \`imdel lib show FILE\` of commit $scanner_commit"
     echo "- OpenSTA $sta_version: \`sta -no_init -no_splash -exit\` on a script with \`read_liberty FILE\`"
     echo "- liberty-parser $lp_version on Python $python_version: \`liberty.parser.parse_liberty\` on the file's text"
     echo
-    echo "| file | size (MB) | imdel (s) | OpenSTA (s) | liberty-parser (s) | imdel CPU (s) | OpenSTA CPU (s) | liberty-parser CPU (s) | imdel / OpenSTA | imdel / liberty-parser |"
+    echo "| file | size (MB) | imdel (s) | scanner (s) | OpenSTA (s) | liberty-parser (s) | imdel / OpenSTA | scanner / OpenSTA | imdel / scanner | imdel / liberty-parser |"
     echo "|---|---|---|---|---|---|---|---|---|---|"
     met=yes
     for file in "${files[@]}"; do
         size="$(stat -c %s "$kit/$file")"
         row="| ${file%.lib} | $(awk -v b="$size" 'BEGIN { printf "%.1f", b / 1e6 }')"
-        for column in 1 3; do
-            for tool in "${tools[@]}"; do
-                row="$row | $(median "$tool" "$file" "$column" | awk '{ printf "%.2f", $1 }')"
-            done
+        for tool in "${tools[@]}"; do
+            row="$row | $(median "$tool" "$file" 1 | awk '{ printf "%.2f", $1 }')"
         done
-        imdel_wall="$(median imdel "$file" 1)"
-        sta_ratio="$(awk -v a="$imdel_wall" -v b="$(median sta "$file" 1)" 'BEGIN { printf "%.3f", a / b }')"
-        lp_ratio="$(awk -v a="$imdel_wall" -v b="$(median liberty-parser "$file" 1)" 'BEGIN { printf "%.4f", a / b }')"
-        awk -v r="$sta_ratio" -v t="$target" 'BEGIN { exit !(r <= t) }' || met=no
-        echo "$row | $sta_ratio | $lp_ratio |"
+        imdel_ratio="$(ratio imdel sta "$file" 1 3)"
+        awk -v r="$imdel_ratio" -v t="$target" 'BEGIN { exit !(r <= t) }' || met=no
+        echo "$row | $imdel_ratio | $(ratio scanner sta "$file" 1 3) | $(ratio imdel scanner "$file" 1 2) | $(ratio imdel liberty-parser "$file" 1 4) |"
     done
     echo
-    echo "| file | imdel (MB) | OpenSTA (MB) | liberty-parser (MB) |"
-    echo "|---|---|---|---|"
+    echo "| file | imdel CPU (s) | scanner CPU (s) | OpenSTA CPU (s) | liberty-parser CPU (s) |"
+    echo "|---|---|---|---|---|"
+    for file in "${files[@]}"; do
+        row="| ${file%.lib}"
+        for tool in "${tools[@]}"; do
+            row="$row | $(median "$tool" "$file" 3 | awk '{ printf "%.2f", $1 }')"
+        done
+        echo "$row |"
+    done
+    echo
+    echo "| file | imdel (MB) | scanner (MB) | OpenSTA (MB) | liberty-parser (MB) | imdel / OpenSTA | scanner / OpenSTA |"
+    echo "|---|---|---|---|---|---|---|"
     for file in "${files[@]}"; do
         row="| ${file%.lib}"
         for tool in "${tools[@]}"; do
             row="$row | $(median "$tool" "$file" 2 | awk '{ printf "%.0f", $1 / 1024 }')"
         done
-        echo "$row |"
+        echo "$row | $(ratio imdel sta "$file" 2 2) | $(ratio scanner sta "$file" 2 2) |"
     done
     echo
     if [ "$met" = yes ]; then

@@ -299,6 +299,21 @@ mod tests {
     }
 
     #[test]
+    fn piece_ends_inside_comments_continuations_and_strings() {
+        let text = "library (x) {\n  /* block */ a : 1 ; // line\n  b : \"one \\\n two\" ;\n  \
+                    values (\"1, 2\", \\\r\n    \"3, 4\") ;\n  c : \"say \\\"hi\\\"\" /* end */\n  d : e/f\n}\n";
+        let library = parse(text, "inline").unwrap();
+        assert_eq!(library.simple("b"), Some(&Value::Quoted("one  two".into())));
+        assert_eq!(library.complex("values").map(<[Value]>::len), Some(2));
+        assert_eq!(library.simple("c").unwrap().text(), r#"say \"hi\""#);
+
+        // Put a piece's end at every byte of the text
+        for capacity in 16..=text.len() {
+            same_in_pieces(text, capacity);
+        }
+    }
+
+    #[test]
     fn bytes_that_are_not_utf8_are_left_to_the_whole_read() {
         let mut bytes = case("syntax.lib").into_bytes();
         bytes.insert(300, 0xff);

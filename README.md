@@ -48,8 +48,8 @@ The user guide is in `doc/`.
 
 ## Liberty files
 
-The `lib` commands read with the `liberty` crate and write through its writer, which keeps every number and string as written and indents as the kit does. Outputs are written to a temporary file in the output folder and renamed, so a failed command leaves no partial file. The comments before the `library` group are carried over. A path such as `cell(sky130_fd_sc_hd__inv_*)/pin(A)/capacitance` names attributes and groups, and `imdel lib diff` prints its differences with paths of the same form. The user guide describes paths and the table records.
+The `liberty` crate parses with a grammar written in nom 8 (release 8.0.0, pinned in `Cargo.lock`). The `lib` commands read with it and write through its writer, which keeps every number and string as written and indents as the kit does. Outputs are written to a temporary file in the output folder and renamed, so a failed command leaves no partial file. The comments before the `library` group are carried over. A path such as `cell(sky130_fd_sc_hd__inv_*)/pin(A)/capacitance` names attributes and groups, and `imdel lib diff` prints its differences with paths of the same form. The user guide describes paths and the table records.
 
 Two proofs run in `make test`. The round trip parses each of the 18 Liberty files in the kit's `sky130_fd_sc_hd/lib` folder, writes it under `build/roundtrip/` and reads it back to an equal tree. The folder is listed, so a missing or extra file fails the count. The peer check (`python/peer_check.py`) reads the same files with the Python package liberty-parser and compares every number of every table with `imdel lib tables`, as doubles, and both sides must list the same tables.
 
-`bench/parse_speed.sh` times `imdel lib show` against OpenSTA's `read_liberty` and liberty-parser and writes `reports/parse_speed.md`. It is a benchmark and does not run in CI.
+`bench/parse_speed.sh` times `imdel lib show` against OpenSTA's `read_liberty`, liberty-parser and the byte scanner that the nom grammar replaced (built from commit 6c18e93 into `build/scanner-target`), and writes `reports/parse_speed.md`. It is a benchmark and does not run in CI.
