@@ -3,9 +3,11 @@
 mod diff;
 mod edit;
 mod file;
+mod grammar;
 mod label;
 mod parser;
 mod records;
+mod span;
 mod table;
 mod tree;
 mod writer;
