@@ -669,7 +669,7 @@ pub fn run_study(project: &Project, pool: &Pool, libraries: &[PathLibrary], path
     }
 
     // run ngspice
-    let outcomes = pool.run("paths", &jobs);
+    let outcomes = pool.run("paths", &jobs)?;
     let mut half_reference = None;
     for (owner, outcome) in owners.into_iter().zip(outcomes) {
         let index = match owner {

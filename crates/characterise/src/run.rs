@@ -450,7 +450,7 @@ fn run_pass<T>(
             None => format!("{label}, {} pass", pass.word()),
             Some(factor) => format!("{label}, {} pass, {} deck(s) of lost edges at a {:.0} % step", pass.word(), jobs.len(), factor * 100.0),
         };
-        let runs = pool.run(&label, &jobs);
+        let runs = pool.run(&label, &jobs)?;
         let mut lost = Vec::new();
         for (((job, deck), edges), run) in jobs.iter().zip(&decks).zip(&used).zip(runs) {
             match run {

@@ -586,7 +586,7 @@ pub fn study(project: &Project, pool: &Pool, settings: &WaveformSettings, flavou
     check_thresholds(&project.kit.thresholds)?;
     let decks = decks(project, settings, flavour)?;
     let jobs: Vec<Job> = decks.iter().map(|deck| deck.job.clone()).collect();
-    let runs = pool.run("waveform", &jobs);
+    let runs = pool.run("waveform", &jobs)?;
     let mut samples = Vec::new();
     let mut failures = Vec::new();
     for (setting, run) in decks.iter().zip(runs) {

@@ -69,7 +69,7 @@ fn shaped_edges_agree_with_a_separate_deck() {
     ];
     eprintln!("running the product's edges and four separate decks in ngspice");
     let measured = measure(&project, &pool, "edges", &[(&cell, corner, "edges".into(), vec![point])]).unwrap()[0][0];
-    let results: Vec<spice::Measurements> = pool.run("edges", &jobs).into_iter().map(|run| run.unwrap()).collect();
+    let results: Vec<spice::Measurements> = pool.run("edges", &jobs).unwrap().into_iter().map(|run| run.unwrap()).collect();
     let hand = |index: usize, name: &str| results[index].get(name).unwrap() * 1e9;
 
     let pairs = [
@@ -119,7 +119,7 @@ fn low_flavour_fall_agrees_with_a_separate_deck() {
     ];
     eprintln!("running imdel_lvt__inv_1 at {slew} ns and {load} pF and two separate decks in ngspice");
     let measured = measure(&project, &pool, "lvt edge", &[(&cell, corner, "lvt_edge".into(), vec![point])]).unwrap()[0][0];
-    let results: Vec<spice::Measurements> = pool.run("lvt edge", &jobs).into_iter().map(|run| run.unwrap()).collect();
+    let results: Vec<spice::Measurements> = pool.run("lvt edge", &jobs).unwrap().into_iter().map(|run| run.unwrap()).collect();
     let separate = results[0].get("hand_delay").unwrap() * 1e9;
     let swapped = results[1].get("hand_delay").unwrap() * 1e9;
     eprintln!(
@@ -216,7 +216,7 @@ fn pin_charge_against_a_real_driver(name: &str, deck_file: &str, rise_extra: &st
     };
     eprintln!("running {name} A behind a real driver in ngspice");
     let results: Vec<spice::Measurements> =
-        pool.run("pindriver", &[deck("rising_pin", true), deck("falling_pin", false)]).into_iter().map(|run| run.unwrap()).collect();
+        pool.run("pindriver", &[deck("rising_pin", true), deck("falling_pin", false)]).unwrap().into_iter().map(|run| run.unwrap()).collect();
     let real_rise = results[0].get("hand_charge").unwrap() / 0.9 * 1e12;
     let real_fall = -results[1].get("hand_charge").unwrap() / 0.9 * 1e12;
     let rise_slew = results[0].get("hand_slew").unwrap() * 1e9;

@@ -51,7 +51,7 @@ fn one_stage_agrees_with_a_hand_deck() {
     let config = PoolConfig { workers: 2, runs: folder.join("runs"), cache: folder.join("cache"), ngspice: "ngspice".into() };
     let pool = Pool::new(config, project.models.clone()).unwrap();
     eprintln!("running the product's one-stage path and the hand deck in ngspice");
-    let mut results = pool.run("one stage", &[product, hand]).into_iter();
+    let mut results = pool.run("one stage", &[product, hand]).unwrap().into_iter();
     let product = Reference::read(&path, &results.next().unwrap().unwrap()).unwrap();
     let hand = results.next().unwrap().unwrap();
 

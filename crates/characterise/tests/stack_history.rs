@@ -96,7 +96,7 @@ fn nor2_a_rises_sooner_after_an_edge() {
     let job = Job::new("nor2_stack_history", text.replace("PDK_ROOT", &pdk), names.clone());
     eprintln!("running the nor2 stack-history deck in ngspice");
     let start = std::time::Instant::now();
-    let results = pool.run("stack", std::slice::from_ref(&job));
+    let results = pool.run("stack", std::slice::from_ref(&job)).unwrap();
     let measured = results[0].as_ref().unwrap();
     eprintln!("deck done in {:.1} s", start.elapsed().as_secs_f64());
 

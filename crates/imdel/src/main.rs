@@ -635,7 +635,7 @@ fn cost(project: &Project, names: &[String]) -> Result<()> {
         // keep the deck for a look at what was timed
         std::fs::write(decks.join(format!("{}.sp", job.name)), &job.deck)?;
         let before = step_rule::children_cpu_seconds()?;
-        let values = pool.run("cost", std::slice::from_ref(job)).remove(0)?;
+        let values = pool.run("cost", std::slice::from_ref(job))?.remove(0)?;
         Ok((values, step_rule::children_cpu_seconds()? - before))
     };
 

@@ -30,6 +30,13 @@ pub enum SpiceError {
 
     #[error("models {path}: {message}")]
     Models { path: PathBuf, message: String },
+
+    #[error("job pool: {0}")]
+    Pool(String),
+
+    /// The pool was stopped, and the counts cover every deck it was given.
+    #[error("interrupted: {finished} of {queued} decks finished, {killed} killed")]
+    Interrupted { finished: usize, queued: usize, killed: usize },
 }
 
 pub type Result<T> = std::result::Result<T, SpiceError>;

@@ -4,9 +4,13 @@ use crate::{cache_key, io_error, read_measurements, read_partial, Cache, Measure
 use indicatif::{ProgressBar, ProgressStyle};
 use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::process::{Command, ExitStatus, Stdio};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::{Arc, Mutex};
+use std::time::Duration;
+
+/// How often a worker looks at its ngspice and at the stop flag.
+const POLL: Duration = Duration::from_millis(10);
 
 /// One rendered deck and the names it must print.
 #[derive(Debug, Clone)]
@@ -34,14 +38,32 @@ pub struct PoolConfig {
     pub ngspice: PathBuf,
 }
 
-/// Runs decks on a fixed number of workers, each in its own folder with one
-/// ngspice thread, and keeps good results in the cache.
+/// Runs decks on a rayon pool of a fixed number of workers, each in its own
+/// folder with one ngspice thread, and keeps good results in the cache.
 pub struct Pool {
     config: PoolConfig,
     models: Models,
     version: String,
     cache: Cache,
     workers: usize,
+    threads: rayon::ThreadPool,
+    stop: Arc<AtomicBool>,
+    tally: Tally,
+}
+
+/// Decks over the pool's life, for the line of an interrupted run.
+#[derive(Default)]
+struct Tally {
+    queued: AtomicUsize,
+    finished: AtomicUsize,
+    killed: AtomicUsize,
+}
+
+/// How one job ended.
+enum Outcome {
+    Done(Result<Measurements>),
+    Killed,
+    NotStarted,
 }
 
 impl Pool {
@@ -49,7 +71,12 @@ impl Pool {
         let version = crate::ngspice_version(&config.ngspice)?;
         let cache = Cache::new(&config.cache)?;
         let workers = config.workers.max(1);
-        Ok(Pool { config, models, version, cache, workers })
+        let threads = rayon::ThreadPoolBuilder::new()
+            .num_threads(workers)
+            .thread_name(|index| format!("ngspice-worker-{index}"))
+            .build()
+            .map_err(|error| SpiceError::Pool(error.to_string()))?;
+        Ok(Pool { config, models, version, cache, workers, threads, stop: Arc::default(), tally: Tally::default() })
     }
 
     pub fn models(&self) -> &Models {
@@ -68,47 +95,93 @@ impl Pool {
         cache_key(&job.deck, &self.models, &self.version)
     }
 
+    /// The flag that stops the pool once set, as a signal handler sets it.
+    /// Running ngspice processes are killed, and no further deck is started.
+    pub fn stop_flag(&self) -> Arc<AtomicBool> {
+        Arc::clone(&self.stop)
+    }
+
+    fn stopped(&self) -> bool {
+        self.stop.load(Ordering::SeqCst)
+    }
+
     /// Run every job and return the results in the jobs' order; a hit
     /// returns the stored text. Workers take the jobs in the order given,
     /// so a caller that puts the largest decks first keeps every worker busy.
-    pub fn run(&self, label: &str, jobs: &[Job]) -> Vec<Result<Measurements>> {
+    /// Once the pool is stopped, no result comes back, only the count of
+    /// decks that finished.
+    pub fn run(&self, label: &str, jobs: &[Job]) -> Result<Vec<Result<Measurements>>> {
+        self.tally.queued.fetch_add(jobs.len(), Ordering::SeqCst);
         let progress = Progress::new(label, jobs.len());
         let next = AtomicUsize::new(0);
         let results: Mutex<Vec<Option<Result<Measurements>>>> = Mutex::new(jobs.iter().map(|_| None).collect());
-        std::thread::scope(|scope| {
-            for worker in 0..self.workers.min(jobs.len()) {
-                let (next, results, progress) = (&next, &results, &progress);
-                scope.spawn(move || loop {
-                    let index = next.fetch_add(1, Ordering::SeqCst);
-                    let Some(job) = jobs.get(index) else { break };
-                    let result = self.run_one(job, worker);
-                    progress.tick(&job.name);
-                    results.lock().expect("no worker panicked")[index] = Some(result);
-                });
+
+        // pull from the ordered queue on every thread, since rayon's own
+        // splitting of a range would not take the largest decks first
+        self.threads.broadcast(|context| {
+            let worker = context.index();
+            while !self.stopped() {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(job) = jobs.get(index) else { break };
+                match self.run_one(job, worker) {
+                    Outcome::Done(result) => {
+                        self.tally.finished.fetch_add(1, Ordering::SeqCst);
+                        progress.tick(&job.name);
+                        results.lock().expect("no worker panicked")[index] = Some(result);
+                    }
+                    Outcome::Killed => {
+                        self.tally.killed.fetch_add(1, Ordering::SeqCst);
+                    }
+                    Outcome::NotStarted => break,
+                }
             }
         });
+
+        if self.stopped() {
+            progress.abandon();
+            return Err(SpiceError::Interrupted {
+                finished: self.tally.finished.load(Ordering::SeqCst),
+                queued: self.tally.queued.load(Ordering::SeqCst),
+                killed: self.tally.killed.load(Ordering::SeqCst),
+            });
+        }
         progress.finish();
-        results.into_inner().expect("no worker panicked").into_iter().map(|result| result.expect("every job ran")).collect()
+        Ok(results.into_inner().expect("no worker panicked").into_iter().map(|result| result.expect("every job ran")).collect())
     }
 
-    fn run_one(&self, job: &Job, worker: usize) -> Result<Measurements> {
+    fn run_one(&self, job: &Job, worker: usize) -> Outcome {
         let key = self.key(job);
         let deck_name = format!("{}.sp", job.name);
 
         // use a stored result
         if let Some(text) = self.cache.get(&key) {
             let stored = self.cache.path(&key);
-            return read_measurements(&text, &job.expect, &PathBuf::from(&deck_name), &stored);
+            return Outcome::Done(read_measurements(&text, &job.expect, &PathBuf::from(&deck_name), &stored));
+        }
+        if self.stopped() {
+            return Outcome::NotStarted;
         }
 
         // run in this worker's folder
         let folder = self.config.runs.join(format!("w{worker}"));
-        std::fs::create_dir_all(&folder).map_err(|error| io_error(&folder, error))?;
         let deck = folder.join(&deck_name);
         let log = folder.join(format!("{}.log", job.name));
-        std::fs::write(&deck, &job.deck).map_err(|error| io_error(&deck, error))?;
+        if let Err(error) = std::fs::create_dir_all(&folder) {
+            return Outcome::Done(Err(io_error(&folder, error)));
+        }
+        if let Err(error) = std::fs::write(&deck, &job.deck) {
+            return Outcome::Done(Err(io_error(&deck, error)));
+        }
 
-        let outcome = run_ngspice(&self.config.ngspice, &folder, &deck, &log, job.partial).and_then(|(text, aborted)| {
+        let (text, status) = match run_ngspice(&self.config.ngspice, &folder, &deck, &log, &self.stop) {
+            Ok(Some(run)) => run,
+            Ok(None) => {
+                eprintln!("killed {}, deck and log kept", deck.display());
+                return Outcome::Killed;
+            }
+            Err(error) => return Outcome::Done(Err(self.keep_failed(error, &deck, &log, &job.name))),
+        };
+        let outcome = check_run(&text, status, &deck, &log, job.partial).and_then(|aborted| {
             let measurements = if job.partial {
                 read_partial(&text, &job.expect, &deck, &log)?
             } else {
@@ -116,22 +189,24 @@ impl Pool {
             };
             Ok((measurements, aborted))
         });
-        match outcome {
-            Ok((measurements, false)) if measurements.missing.is_empty() => {
-                self.cache.put(&key, &measurements)?;
-                let _ = std::fs::remove_file(&deck);
-                let _ = std::fs::remove_file(&log);
-                Ok(measurements)
-            }
+        Outcome::Done(match outcome {
+            Ok((measurements, false)) if measurements.missing.is_empty() => match self.cache.put(&key, &measurements) {
+                Ok(()) => {
+                    let _ = std::fs::remove_file(&deck);
+                    let _ = std::fs::remove_file(&log);
+                    Ok(measurements)
+                }
+                Err(error) => Err(error),
+            },
             Ok((measurements, _)) => {
                 self.keep_deck(&deck, &log, &job.name);
                 Ok(measurements)
             }
             Err(error) => Err(self.keep_failed(error, &deck, &log, &job.name)),
-        }
+        })
     }
 
-    /// Keep a partial run's deck and log beside the failed ones.
+/// Keep a partial run's deck and log beside the failed ones.
     fn keep_deck(&self, deck: &Path, log: &Path, name: &str) {
         let failed = self.config.runs.join("failed");
         if std::fs::create_dir_all(&failed).is_ok() {
@@ -166,12 +241,15 @@ impl Pool {
     }
 }
 
-/// Run one deck. The text comes back with whether a transient was stopped
-/// early by "timestep too small", which only a partial job may survive.
-fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path, partial: bool) -> Result<(String, bool)> {
+/// Run one deck and return its output and exit status, or nothing when the
+/// stop flag was set before it ended. The child is polled rather than waited
+/// on, because ngspice in batch mode ignores SIGINT, and a killed run leaves
+/// its deck and log in place.
+fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path, stop: &AtomicBool) -> Result<Option<(String, ExitStatus)>> {
     let log_file = std::fs::File::create(log).map_err(|error| io_error(log, error))?;
     let log_err = log_file.try_clone().map_err(|error| io_error(log, error))?;
-    let status = Command::new(ngspice)
+    let fail = |message: String| SpiceError::Run { deck: deck.to_path_buf(), log: log.to_path_buf(), message };
+    let mut child = Command::new(ngspice)
         .arg("-b")
         .arg(deck.file_name().expect("deck has a name"))
         .current_dir(folder)
@@ -179,17 +257,36 @@ fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path, partial: 
         .stdin(Stdio::null())
         .stdout(log_file)
         .stderr(log_err)
-        .status()
-        .map_err(|error| SpiceError::Run {
-            deck: deck.to_path_buf(),
-            log: log.to_path_buf(),
-            message: format!("cannot start {}: {error}", ngspice.display()),
-        })?;
-    let text = std::fs::read_to_string(log).map_err(|error| io_error(log, error))?;
-    let fail = |message: String| SpiceError::Run { deck: deck.to_path_buf(), log: log.to_path_buf(), message };
+        .spawn()
+        .map_err(|error| fail(format!("cannot start {}: {error}", ngspice.display())))?;
 
+    // wait for the run or the stop flag
+    let status = loop {
+        match child.try_wait() {
+            Ok(Some(status)) => break status,
+            Ok(None) if stop.load(Ordering::SeqCst) => {
+                let _ = child.kill();
+                let _ = child.wait();
+                return Ok(None);
+            }
+            Ok(None) => std::thread::sleep(POLL),
+            Err(error) => {
+                let _ = child.kill();
+                let _ = child.wait();
+                return Err(fail(format!("cannot wait for ngspice: {error}")));
+            }
+        }
+    };
+    let text = std::fs::read_to_string(log).map_err(|error| io_error(log, error))?;
+    Ok(Some((text, status)))
+}
+
+/// Check a finished run's output. It comes back with whether a transient was
+/// stopped early by "timestep too small", which only a partial job may survive.
+fn check_run(text: &str, status: ExitStatus, deck: &Path, log: &Path, partial: bool) -> Result<bool> {
+    let fail = |message: String| SpiceError::Run { deck: deck.to_path_buf(), log: log.to_path_buf(), message };
     let aborted = text.lines().any(is_step_abort);
-    if let Some(line) = fatal_line(&text, aborted) {
+    if let Some(line) = fatal_line(text, aborted) {
         return Err(fail(format!("ngspice: {}", line.trim())));
     }
     if aborted && !partial {
@@ -199,7 +296,7 @@ fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path, partial: 
     if !status.success() && !aborted {
         return Err(fail(format!("ngspice exited with {status}")));
     }
-    Ok((text, aborted))
+    Ok(aborted)
 }
 
 fn is_step_abort(line: &str) -> bool {
@@ -272,6 +369,14 @@ impl Progress {
             bar.finish_and_clear();
             eprintln!("{}: {} decks", self.label, self.total);
         }
+    }
+
+    fn abandon(&self) {
+        let done = self.done.load(Ordering::SeqCst);
+        if let Some(bar) = &self.bar {
+            bar.finish_and_clear();
+        }
+        eprintln!("{}: stopped after {done} of {} decks", self.label, self.total);
     }
 }
 
