@@ -243,8 +243,7 @@ impl Pool {
 
 /// Run one deck and return its output and exit status, or nothing when the
 /// stop flag was set before it ended. The child is polled rather than waited
-/// on, because ngspice in batch mode ignores SIGINT, and a killed run leaves
-/// its deck and log in place.
+/// on, so that a stop kills it (SIGKILL) within a poll.
 fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path, stop: &AtomicBool) -> Result<Option<(String, ExitStatus)>> {
     let log_file = std::fs::File::create(log).map_err(|error| io_error(log, error))?;
     let log_err = log_file.try_clone().map_err(|error| io_error(log, error))?;
@@ -263,6 +262,9 @@ fn run_ngspice(ngspice: &Path, folder: &Path, deck: &Path, log: &Path, stop: &At
     // wait for the run or the stop flag
     let status = loop {
         match child.try_wait() {
+            // A run that ends once the pool is stopped counts as killed, since
+            // Ctrl-C reaches ngspice too and can end it before the flag is seen.
+            Ok(Some(_)) if stop.load(Ordering::SeqCst) => return Ok(None),
             Ok(Some(status)) => break status,
             Ok(None) if stop.load(Ordering::SeqCst) => {
                 let _ = child.kill();
