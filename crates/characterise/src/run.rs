@@ -33,6 +33,13 @@ pub fn root(config_path: &Path) -> PathBuf {
     if root.as_os_str().is_empty() { PathBuf::from(".") } else { root }
 }
 
+/// The job pool of a project: `jobs` workers or one a core, with the run
+/// and cache folders of its set-up.
+pub fn pool_config(root: &Path, config: &Config, jobs: Option<usize>) -> PoolConfig {
+    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    PoolConfig { workers, runs: root.join(&config.paths.runs), cache: root.join(&config.paths.cache), ngspice: PathBuf::from("ngspice") }
+}
+
 /// One cell ready for decks.
 pub struct Cell {
     pub flavour: Flavour,
@@ -74,14 +81,7 @@ impl Project {
     }
 
     pub fn pool(&self, jobs: Option<usize>) -> Result<Pool> {
-        let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-        let config = PoolConfig {
-            workers,
-            runs: self.path(&self.config.paths.runs),
-            cache: self.path(&self.config.paths.cache),
-            ngspice: PathBuf::from("ngspice"),
-        };
-        Ok(Pool::new(config, self.models.clone())?)
+        Ok(Pool::new(pool_config(&self.root, &self.config, jobs), self.models.clone())?)
     }
 
     /// The cell with the committed grid, or the kit's own index where the

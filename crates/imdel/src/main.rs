@@ -9,6 +9,10 @@ use clap::{Parser, Subcommand};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+/// The signal that stopped the job pool, or 0.
+static CAUGHT: AtomicUsize = AtomicUsize::new(0);
 
 #[derive(Parser)]
 #[command(name = "imdel", about = "Liberty characterisation of sky130 hd cells in ngspice")]
@@ -73,6 +77,15 @@ enum Command {
     Cost {
         #[arg(long, num_args = 1.., required = true)]
         cells: Vec<String>,
+    },
+    /// Run SPICE decks through the job pool and the cache and print the values they echo
+    Simulate {
+        /// Decks, taken in the order given; a file name is the deck's name in the run folders
+        #[arg(required = true)]
+        decks: Vec<PathBuf>,
+        /// Names that every deck prints as `NAME = VALUE`
+        #[arg(long, num_args = 1.., required = true)]
+        values: Vec<String>,
     },
     /// Liberty files
     Lib {
@@ -141,7 +154,10 @@ fn main() -> ExitCode {
         Ok(code) => code,
         Err(error) => {
             eprintln!("imdel: {error}");
-            trouble
+            match CAUGHT.load(Ordering::SeqCst) {
+                0 => trouble,
+                signal => ExitCode::from(128 + signal as u8),
+            }
         }
     }
 }
@@ -165,23 +181,23 @@ fn run_project(cli: Cli) -> Result<()> {
         }
         Command::Characterise { corner } => {
             let project = Project::load(&cli.config)?;
-            let pool = project.pool(cli.jobs)?;
+            let pool = stop_on_signals(project.pool(cli.jobs)?)?;
             let corners = pick_corners(&project, &corner)?;
             characterise_corners(&project, &pool, &corners)
         }
         Command::Waveform => {
             let project = Project::load(&cli.config)?;
-            let pool = project.pool(cli.jobs)?;
+            let pool = stop_on_signals(project.pool(cli.jobs)?)?;
             waveform(&project, &pool)
         }
         Command::Grid => {
             let project = Project::load(&cli.config)?;
-            let pool = project.pool(cli.jobs)?;
+            let pool = stop_on_signals(project.pool(cli.jobs)?)?;
             grid(&project, &pool)
         }
         Command::StepRule { cells, report } => {
             let project = Project::load(&cli.config)?;
-            let pool = project.pool(cli.jobs)?;
+            let pool = stop_on_signals(project.pool(cli.jobs)?)?;
             study(&project, &pool, &cells, &report)
         }
         Command::Flavours { lib, report } => flavours(&cli.config, lib, &report),
@@ -189,15 +205,67 @@ fn run_project(cli: Cli) -> Result<()> {
             let project = Project::load(&cli.config)?;
             cost(&project, &cells)
         }
+        Command::Simulate { decks, values } => simulate(&cli.config, cli.jobs, &decks, &values),
         Command::Paths { no_noise, lib, baseline, report } => {
             if !no_noise {
                 return Err("imdel paths runs only with --no-noise for now; droop paths come with the droop step".into());
             }
             let project = Project::load(&cli.config)?;
-            let pool = project.pool(cli.jobs)?;
+            let pool = stop_on_signals(project.pool(cli.jobs)?)?;
             paths_no_noise(&project, &pool, lib, baseline, &report)
         }
     }
+}
+
+/// Let SIGINT and SIGTERM stop the pool: its running ngspice processes are
+/// killed, and the command fails with the count of finished decks.
+fn stop_on_signals(pool: spice::Pool) -> Result<spice::Pool> {
+    use signal_hook::consts::{SIGINT, SIGTERM};
+    for signal in [SIGINT, SIGTERM] {
+        signal_hook::flag::register(signal, pool.stop_flag())?;
+        signal_hook::flag::register_usize(signal, &CAUGHT, signal as usize)?;
+    }
+    Ok(pool)
+}
+
+fn simulate(config_path: &Path, jobs: Option<usize>, decks: &[PathBuf], values: &[String]) -> Result<()> {
+    use characterise::config::{expand, Config};
+    let root = characterise::run::root(config_path);
+    let config = Config::load(config_path)?;
+    let models = spice::Models::load(&expand(&config.kit.models)?, &config.kit.section)?;
+    let pool = stop_on_signals(spice::Pool::new(characterise::run::pool_config(&root, &config, jobs), models)?)?;
+
+    // read the decks
+    let mut names = std::collections::BTreeSet::new();
+    let mut batch = Vec::new();
+    for deck in decks {
+        let name = deck.file_stem().map(|stem| stem.to_string_lossy().into_owned()).ok_or_else(|| format!("{}: no file name", deck.display()))?;
+        if !names.insert(name.clone()) {
+            return Err(format!("two decks are named {name}").into());
+        }
+        let text = std::fs::read_to_string(deck).map_err(|error| format!("{}: {error}", deck.display()))?;
+        batch.push(spice::Job::new(&name, text, values.to_vec()));
+    }
+
+    // run them and print each value
+    let mut failed = 0;
+    for (job, result) in batch.iter().zip(pool.run("simulate", &batch)?) {
+        match result {
+            Ok(measurements) => {
+                for name in values {
+                    println!("{}\t{name}\t{:e}", job.name, measurements.get(name).expect("every expected value is read"));
+                }
+            }
+            Err(error) => {
+                eprintln!("imdel: {error}");
+                failed += 1;
+            }
+        }
+    }
+    if failed > 0 {
+        return Err(format!("{failed} of {} decks failed", batch.len()).into());
+    }
+    Ok(())
 }
 
 fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, baseline: Option<PathBuf>, report: &Path) -> Result<()> {
@@ -628,7 +696,7 @@ fn cost(project: &Project, names: &[String]) -> Result<()> {
     let folder = project.path(Path::new("build/cost"));
     let _ = std::fs::remove_dir_all(&folder);
     let config = spice::PoolConfig { workers: 1, runs: folder.join("runs"), cache: folder.join("cache"), ngspice: "ngspice".into() };
-    let pool = spice::Pool::new(config, project.models.clone())?;
+    let pool = stop_on_signals(spice::Pool::new(config, project.models.clone())?)?;
     let decks = folder.join("decks");
     std::fs::create_dir_all(&decks)?;
     let run = |job: &spice::Job| -> Result<(spice::Measurements, f64)> {
