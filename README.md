@@ -20,6 +20,19 @@ make test
 | OpenSTA (`sta`) | the parse-speed benchmark only |
 | `signoff` | the project's sign-off |
 
+The program is built from these crates:
+
+| Crate | Use |
+|---|---|
+| clap | the command line |
+| rayon | the job pool's worker threads |
+| signal-hook | SIGINT and SIGTERM set the job pool's stop flag |
+| sha2 | cache keys |
+| indicatif | the progress bar |
+| serde, toml | `imdel.toml`, the grid and the driver-shape files |
+| thiserror | error types |
+| rand, rand_chacha | the seeded draw of random paths |
+
 `signoff` is a tool the project needs and does not build. It re-simulates the written libraries and compares them with the kit. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of what is not built or not met yet.
 
 ## Commands
@@ -34,6 +47,7 @@ make test
 | `imdel flavours [--lib FILE]` | checks that each flavour's netlists use only its two device models and that the low flavour is at least 5 % faster where drive decides, and writes `reports/flavours.md` |
 | `imdel cost --cells ...` | measures the model load and the CPU seconds of one table point, one deck at a time |
 | `imdel paths --no-noise [--lib FILE] [--baseline FILE]` | times 20 random paths of both flavours from a library and in ngspice and writes `reports/paths_no_noise.md` |
+| `imdel simulate DECK... --values NAME...` | runs SPICE decks through the job pool and the cache, in the order given, and prints each deck's named values as tab-separated lines |
 | `imdel lib show FILE` | parses a Liberty file and lists its cells |
 | `imdel lib write IN -o OUT` | parses a Liberty file and writes it back |
 | `imdel lib subset IN --cells NAME... -o OUT` | keeps the header and the cells that match the names or shell-style patterns |
@@ -42,7 +56,9 @@ make test
 | `imdel lib tables FILE` | prints every table as one tab-separated record a line |
 | `imdel lib diff A B` | prints the first differences by path, and exits 1 when the trees differ (2 on an error) |
 
-`--jobs N` sets how many ngspice runs go at once (one a core by default). Results are cached under `build/cache/`, keyed by the deck text, the model files and their contents, and the ngspice version.
+`--jobs N` sets how many ngspice runs go at once (one a core by default). The runs go on a rayon thread pool of that many workers. Each worker takes the next deck in the order given, which puts the largest first, and runs one single-threaded ngspice in its own folder `build/runs/wN/`. Results come back in the order of the decks. They are cached under `build/cache/`, keyed by the deck text, the model files and their contents, and the ngspice version. A failed deck and its log are moved to `build/runs/failed/`, and nothing is cached for it. `imdel simulate` keys its decks the same way, so a file that a deck includes, other than the kit's models, is not part of the key. Paths inside such a deck are read from the worker's folder and must be given in full.
+
+Ctrl-C (SIGINT) or SIGTERM stops a run within a second. The running ngspice processes are killed and their decks and logs are left in the workers' folders. Nothing more enters the cache, no library or report is written from the stopped work, and `imdel` exits with 130 (143 on SIGTERM) after a line such as `imdel: interrupted: 41 of 120 decks finished, 8 killed`. A rerun takes the finished decks from the cache.
 
 The user guide is in `doc/`.
 
