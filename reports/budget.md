@@ -51,6 +51,21 @@ None of the studies runs in CI. Characterisation of the twelve cells costs 444 C
 
 The whole of `.ci/run` in a clean clone of commit b891187, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took 831 s wall and 1,543 CPU seconds (`make test` 814 s), against 681 s and 1,260 CPU seconds at commit 65c585b. The growth is the six low cells, the flavour check, three more ngspice tests and the swapped-model fault in sign-off, which rebuilds two crates in its copy (170 s of sign-off's run on two cores). CI's library was byte-identical to `lib/`.
 
+## Job pool on rayon
+
+The twelve cells at tt_025C_1v80 were characterised from an empty cache on 8 workers, three times with the atomic queue of commit 6c18e93 and three times with the rayon pool of commit d400c38. Each commit ran in its own clean worktree with its own `build/cache`, as `rm -rf build/cache build/lib build/netlists build/runs` and then `/usr/bin/time -f "%e %U %S" imdel characterise`, which has no option that picks the six high cells. The runs alternated (queue, rayon, rayon, queue, queue, rayon) under a lock that kept other benchmarks off the machine. Every run cut the same 85 decks, 39 in the coarse pass and 46 in the fine pass with their retries.
+
+| Run | Queue, 6c18e93, wall (s) | Queue CPU (s) | Rayon, d400c38, wall (s) | Rayon CPU (s) |
+|---|---|---|---|---|
+| 1 | 68.0 | 476.1 | 68.7 | 489.3 |
+| 2 | 67.2 | 477.4 | 71.7 | 501.7 |
+| 3 | 66.2 | 466.7 | 66.5 | 471.6 |
+| mean | 67.1 | 473.4 | 69.0 | 487.5 |
+
+The rayon pool took 3 % more wall and CPU time on average, less than the spread between runs of one build on this machine, and its third run is within 0.4 s of the queue's. The two libraries of each pair were byte-identical, and those of the first and third pairs also matched `lib/imdel_tt_025C_1v80.lib` byte for byte.
+
+The same command at d400c38, from an empty cache, was sent SIGINT to its process group 40 s into the run, during the fine pass. It exited 0.06 s later with status 130 and the line `imdel: interrupted: 52 of 77 decks finished, 8 killed`. It left the 8 killed decks and their logs in `build/runs/w0` to `w7`, wrote no library and left no ngspice running, and the cache held 47 entries both before and after the signal. The rerun took 46.4 s wall and 269.5 CPU seconds and wrote a library byte-identical to that of the uninterrupted third run.
+
 ## CI steps
 
 Each step of `.ci/run` and `make test` was run on its own in a clean clone of commit 4b09fea, pinned to two cores with `taskset -c 0,1`, and timed with `/usr/bin/time`. The cargo registry was fetched afresh into the clone's own `CARGO_HOME`.
