@@ -77,9 +77,15 @@ struct Group(u32);
 impl Drop for Group {
     fn drop(&mut self) {
         if std::thread::panicking() {
-            let _ = Command::new("kill").args(["-KILL", "--", &format!("-{}", self.0)]).stderr(Stdio::null()).status();
+            let _ = send_signal("KILL", &format!("-{}", self.0));
         }
     }
+}
+
+/// Send a signal through the shell's own kill, which takes a process group
+/// as a negative number.
+fn send_signal(name: &str, target: &str) -> bool {
+    Command::new("sh").arg("-c").arg(format!("kill -s {name} -- {target}")).stderr(Stdio::null()).status().is_ok_and(|status| status.success())
 }
 
 fn finish(child: Child) -> Output {
@@ -124,7 +130,7 @@ fn interrupt(name: &str, signal: &str, group: bool) {
 
     // signal and give the run at most 100 polls of 10 ms
     let target = if group { format!("-{pid}") } else { pid.to_string() };
-    assert!(Command::new("kill").args([&format!("-{signal}"), "--", &target]).status().unwrap().success());
+    assert!(send_signal(signal, &target));
     let mut child = child;
     let mut polls = 0;
     while child.try_wait().unwrap().is_none() {
