@@ -244,6 +244,9 @@ fn simulate(config_path: &Path, jobs: Option<usize>, decks: &[PathBuf], values: 
             return Err(format!("two decks are named {name}").into());
         }
         let text = std::fs::read_to_string(deck).map_err(|error| format!("{}: {error}", deck.display()))?;
+
+        // key the run on the files the deck includes as well as its text
+        let text = spice::with_include_digest(&text).map_err(|error| format!("{}: {error}", deck.display()))?;
         batch.push(spice::Job::new(&name, text, values.to_vec()));
     }
 

@@ -150,8 +150,9 @@ fn interrupt(name: &str, signal: &str, group: bool) {
     assert_eq!(cache(&root), before, "the cache is unchanged after the signal");
     let models = spice::Models::load(&models(), "tt").unwrap();
     let version = spice::ngspice_version(Path::new("ngspice")).unwrap();
-    let long = std::fs::read_to_string(root.join("long.sp")).unwrap();
-    assert!(!before.contains_key(&spice::cache_key(&long, &models, &version)), "no entry for the killed deck");
+    let key = |file: &str| spice::cache_key(&spice::with_include_digest(&std::fs::read_to_string(root.join(file)).unwrap()).unwrap(), &models, &version);
+    assert!(before.contains_key(&key("quick_b.sp")), "the finished deck's entry is kept");
+    assert!(!before.contains_key(&key("long.sp")), "no entry for the killed deck");
     assert!(long_deck_started(&root), "the killed deck and its log stay in its run folder");
     assert_eq!(processes_in(&root), Vec::<String>::new(), "no ngspice left running");
 

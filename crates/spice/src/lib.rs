@@ -8,7 +8,7 @@ mod template;
 
 pub use cache::{cache_key, Cache};
 pub use measure::{read_measurements, read_partial, Measurements};
-pub use models::{ngspice_version, Models};
+pub use models::{include_digest, ngspice_version, with_include_digest, Models};
 pub use pool::{Job, Pool, PoolConfig};
 pub use template::Template;
 

@@ -197,6 +197,41 @@ fn collect(file: &Path, seen: &mut BTreeSet<PathBuf>) -> Result<()> {
     Ok(())
 }
 
+/// A digest of every file that a deck's `.include` and `.lib FILE SECTION`
+/// lines reach, through their own includes. A deck written outside the
+/// product carries it in its text, so that an edited include misses the
+/// cache. Relative names are taken from the current folder, and a file that
+/// cannot be read fails.
+pub fn include_digest(deck: &str) -> Result<String> {
+    let mut seen = BTreeSet::new();
+    for line in deck.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let target = match words.as_slice() {
+            [first, path, ..] if first.eq_ignore_ascii_case(".include") || first.eq_ignore_ascii_case(".inc") => path,
+            [first, path, _section, ..] if first.eq_ignore_ascii_case(".lib") => path,
+            _ => continue,
+        };
+        collect(Path::new(target.trim_matches(|c| c == '"' || c == '\'')), &mut seen)?;
+    }
+    let mut hasher = Sha256::new();
+    for file in &seen {
+        let text = std::fs::read(file).map_err(|error| io_error(file, error))?;
+        hasher.update(file.display().to_string().as_bytes());
+        hasher.update([0]);
+        hasher.update(&text);
+        hasher.update([0]);
+    }
+    Ok(hex(&hasher.finalize()))
+}
+
+/// A deck's text with the digest of its includes as a comment line after
+/// the title.
+pub fn with_include_digest(deck: &str) -> Result<String> {
+    let digest = include_digest(deck)?;
+    let (title, rest) = deck.split_once('\n').unwrap_or((deck, ""));
+    Ok(format!("{title}\n* included files {digest}\n{rest}"))
+}
+
 /// The version line of the ngspice on PATH, for the cache key.
 pub fn ngspice_version(ngspice: &Path) -> Result<String> {
     let output = Command::new(ngspice)
@@ -368,4 +403,29 @@ mod tests {
         assert_eq!(include_target("\"\""), None);
         assert_eq!(normalise(Path::new("/lib/./corners/../continuous/a.spice")), PathBuf::from("/lib/continuous/a.spice"));
     }
+
+    #[test]
+    fn include_digest_follows_the_files_a_deck_reaches() {
+        let folder = std::env::temp_dir().join(format!("imdel-include-digest-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let inner = folder.join("inner.spice");
+        std::fs::write(&inner, ".param vto=0.45\n").unwrap();
+        std::fs::write(folder.join("outer.spice"), ".include inner.spice\n").unwrap();
+        let deck = format!("* deck\n.include \"{}\"\n.end\n", folder.join("outer.spice").display());
+        eprintln!("digest of a deck with a nested include");
+
+        // an edit two levels down changes the digest
+        let before = include_digest(&deck).unwrap();
+        assert_eq!(include_digest(&deck).unwrap(), before);
+        std::fs::write(&inner, ".param vto=0.46\n").unwrap();
+        assert_ne!(include_digest(&deck).unwrap(), before);
+
+        // a deck without includes, and a missing include
+        assert_eq!(include_digest("* deck\n.end\n").unwrap(), include_digest("* other\n.end\n").unwrap());
+        std::fs::remove_file(&inner).unwrap();
+        assert!(include_digest(&deck).unwrap_err().to_string().contains("inner.spice"));
+        let _ = std::fs::remove_dir_all(folder);
+    }
+
 }

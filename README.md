@@ -58,7 +58,7 @@ The program is built from these crates:
 | `imdel lib tables FILE` | prints every table as one tab-separated record a line |
 | `imdel lib diff A B` | prints the first differences by path, and exits 1 when the trees differ (2 on an error) |
 
-`--jobs N` sets how many ngspice runs go at once (one a core by default). The runs go on a rayon thread pool of that many workers. Each worker takes the next deck in the order given, which puts the largest first, and runs one single-threaded ngspice in its own folder `build/runs/wN/`. Results come back in the order of the decks. They are cached under `build/cache/`, keyed by the deck text, the model files and their contents, and the ngspice version. A failed deck and its log are moved to `build/runs/failed/`, and nothing is cached for it. `imdel simulate` keys its decks the same way, so a file that a deck includes, other than the kit's models, is not part of the key. Paths inside such a deck are read from the worker's folder and must be given in full.
+`--jobs N` sets how many ngspice runs go at once (one a core by default). The runs go on a rayon thread pool of that many workers. Each worker takes the next deck in the order given, which puts the largest first, and runs one single-threaded ngspice in its own folder `build/runs/wN/`. Results come back in the order of the decks. They are cached under `build/cache/`, keyed by the deck text, the model files and their contents, and the ngspice version. A failed deck and its log are moved to `build/runs/failed/`, and nothing is cached for it. `imdel simulate` also puts a digest of every file that a deck's `.include` and `.lib` lines reach into the deck's text, so an edited include misses the cache. Paths inside such a deck are read from the worker's folder and must be given in full.
 
 Ctrl-C (SIGINT) or SIGTERM stops a run within a second. The running ngspice processes are killed and their decks and logs are left in the workers' folders. Nothing more enters the cache, no library or report is written from the stopped work, and `imdel` exits with 130 (143 on SIGTERM) after a line such as `imdel: interrupted: 41 of 120 decks finished, 8 killed`. A rerun takes the finished decks from the cache.
 
