@@ -64,6 +64,14 @@ The twelve cells at tt_025C_1v80 were characterised from an empty cache on 8 wor
 
 The rayon pool took 3 % more wall and CPU time on average, less than the spread between runs of one build on this machine, and its third run is within 0.4 s of the queue's. The two libraries of each pair were byte-identical, and those of the first and third pairs also matched `lib/imdel_tt_025C_1v80.lib` byte for byte.
 
+The six high cells alone were timed the same way afterwards, in clean clones of commit 6c18e93 (queue) and commit 7c3c3b3 (rayon) whose `imdel.toml` had `low = []`, from an empty cache on 8 workers, in the order queue, rayon, rayon, queue. Each run cut 35 coarse and 35 fine decks, and all four libraries were byte-identical, with the same six cells as `lib/imdel_tt_025C_1v80.lib` (`imdel lib diff` on the subsets found no difference).
+
+| Run | Queue, 6c18e93, wall (s) | Queue CPU (s) | Rayon, 7c3c3b3, wall (s) | Rayon CPU (s) |
+|---|---|---|---|---|
+| 1 | 32.7 | 231.8 | 32.6 | 222.5 |
+| 2 | 31.0 | 219.8 | 35.1 | 244.3 |
+| mean | 31.9 | 225.8 | 33.9 | 233.4 |
+
 The same command at d400c38, from an empty cache, was sent SIGINT to its process group 40 s into the run, during the fine pass. It exited 0.06 s later with status 130 and the line `imdel: interrupted: 52 of 77 decks finished, 8 killed`. It left the 8 killed decks and their logs in `build/runs/w0` to `w7`, wrote no library and left no ngspice running, and the cache held 47 entries both before and after the signal. The rerun took 46.4 s wall and 269.5 CPU seconds and wrote a library byte-identical to that of the uninterrupted third run.
 
 ## CI steps
