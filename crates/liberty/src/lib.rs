@@ -18,8 +18,8 @@ pub use file::{preamble, read_source, write_file, Source};
 pub use label::{base_label, child_labels, KEY_ATTRIBUTES};
 pub use parser::parse;
 pub use records::{table_records, RecordError, TableRecord};
-pub use table::{format_number, LookupError, Table, TableError};
-pub use tree::{Group, Item, Value};
+pub use table::{LookupError, Table, TableError};
+pub use tree::{format_number, Group, Item, Value};
 pub use writer::write;
 
 use std::path::Path;

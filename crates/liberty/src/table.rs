@@ -1,6 +1,6 @@
 // Lookup tables
 
-use crate::{Group, Item, Value};
+use crate::{format_number, Group, Item, Value};
 
 /// A table group such as `cell_rise`. Entries are `values[i1][i2]`; a 1-D
 /// table has no `index_2` and one row, `values[0][i1]`, as in the file.
@@ -222,16 +222,3 @@ pub(crate) fn numbers(group: &Group, attribute: &'static str) -> Result<Option<V
     Ok(Some(rows))
 }
 
-/// Table numbers with 10 decimals, as the kit writes them ("0.0143656000").
-/// Magnitudes below 1e-4 or from 1e6 up switch to 10 significant digits
-/// in exponent form, which fixed decimals would lose or bloat.
-pub fn format_number(value: f64) -> String {
-    let magnitude = value.abs();
-    if value == 0.0 {
-        "0.0000000000".to_string()
-    } else if (1e-4..1e6).contains(&magnitude) {
-        format!("{value:.10}")
-    } else {
-        format!("{value:.9e}")
-    }
-}

@@ -13,7 +13,7 @@ pub enum Value {
 impl Value {
     /// A number in the layout of the kit's tables.
     pub fn number(value: f64) -> Value {
-        Value::Number(crate::format_number(value))
+        Value::Number(format_number(value))
     }
 
     pub fn quoted(text: impl Into<String>) -> Value {
@@ -191,5 +191,19 @@ impl Group {
         self.items
             .retain(|item| !matches!(item, Item::Group(group) if matches(group)));
         before - self.items.len()
+    }
+}
+
+/// Table numbers with 10 decimals, as the kit writes them ("0.0143656000").
+/// Magnitudes below 1e-4 or from 1e6 up switch to 10 significant digits
+/// in exponent form, which fixed decimals would lose or bloat.
+pub fn format_number(value: f64) -> String {
+    let magnitude = value.abs();
+    if value == 0.0 {
+        "0.0000000000".to_string()
+    } else if (1e-4..1e6).contains(&magnitude) {
+        format!("{value:.10}")
+    } else {
+        format!("{value:.9e}")
     }
 }
