@@ -74,7 +74,7 @@ The six high cells alone were timed the same way afterwards, in clean clones of 
 
 The same command at d400c38, from an empty cache, was sent SIGINT to its process group 40 s into the run, during the fine pass. It exited 0.06 s later with status 130 and the line `imdel: interrupted: 52 of 77 decks finished, 8 killed`. It left the 8 killed decks and their logs in `build/runs/w0` to `w7`, wrote no library and left no ngspice running, and the cache held 47 entries both before and after the signal. The rerun took 46.4 s wall and 269.5 CPU seconds and wrote a library byte-identical to that of the uninterrupted third run.
 
-The whole of `.ci/run` in a clean clone of commit 03aa508 (nom grammar, rayon pool, matplotlib in the venv that `make test` now makes itself), pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took 688 s wall and 1,278 CPU seconds, and sign-off's run of the swapped-model fault took 162 s of it. CI's library was byte-identical to `lib/`. The same clone's `make test`, run directly on 8 cores with an empty HOME, took 240 s.
+The whole of `.ci/run` in a clean clone of commit 03aa508 (nom grammar, rayon pool, matplotlib in the venv that `make test` now makes itself), pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took 688 s wall and 1,278 CPU seconds, and sign-off's run of the swapped-model fault took 162 s of it. CI's library was byte-identical to `lib/`. `make test` run directly in a clean clone of the commit before it (7f1cbbe) on 8 cores, with an empty HOME and no `.ci/run`, passed in 240 s.
 
 ## CI steps
 
