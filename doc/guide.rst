@@ -14,11 +14,13 @@ The work is split into crates that each read the files written by the one before
    * - Crate
      - Role
    * - ``liberty``
-     - a hand-written scanner for Liberty text that reads a file in 1 MB pieces, a tree that keeps numbers and strings as written, the writer, and bilinear table lookup that refuses to extrapolate
+     - the Liberty grammar in nom, which reads a file in 1 MB pieces, a tree that keeps numbers and strings as written, the writer, and bilinear table lookup that refuses to extrapolate
    * - ``spice``
-     - deck templates with ``{{name}}`` placeholders, the ngspice job pool, the cache and the reading of ``name = value`` lines
+     - deck templates with ``{{name}}`` placeholders, the ngspice job pool on rayon, the cache and the reading of ``name = value`` lines
    * - ``characterise``
-     - kit reading, sensitising states, cell decks, grid refinement, the step-rule study, library assembly and the path study
+     - kit reading, sensitising states, the driver shapes (``stimulus``), cell decks, grid refinement, the step-rule and waveform studies and library assembly
+   * - ``droop``
+     - the random-path study, which the droop estimator will extend
    * - ``imdel``
      - the command line
 
@@ -201,7 +203,7 @@ In the checked region of the twelve-cell library (``imdel characterise`` at comm
 
 The planted fault ``tests/faults/swapped_threshold_models.patch`` builds ``imdel_lvt__inv_1`` from the kit's models, with the derived 0.35 um p-device. Sign-off applies it to a copy of the project, rebuilds the library (only the decks of that cell miss the cache, because each deck carries its cell's subcircuit text) and runs the flavour check, which must fail on the rise of ``imdel_lvt__inv_1``.
 
-Two tests hold the low flavour against decks written apart from the product. ``low_flavour_fall_agrees_with_a_separate_deck`` types the low inv_1 by hand in ``tests/cases/characterise/lvt_inv_1_fall.sp`` and drives it with the low flavour's rise shape at 122 ps and 9.5 fF. At commit fe991f6 the product's ``cell_fall`` and the deck's agreed within 0.003 ps (72.565 and 72.568 ps), and the same deck with the kit's models gave 88.717 ps. ``low_flavour_pin_charge_agrees_with_a_real_driver`` charges the low inv_1's pin from a real low inv_1 (``tests/cases/characterise/lvt_inv_1_pin_driver.sp``), and at the same commit the two routes gave 3.436 and 3.448 fF for the rising pin and 2.370 and 2.371 fF for the falling one. Note that sign-off compares pin capacitance with the settled charge over the whole swing, which for the low inverters is more than 1.35 times the charge to 50 % (3.26 against 2.37 fF on inv_1 in sign-off's run of ``.ci/run`` at commit b891187). ``signoff/pending`` holds those two items as faults of the tool's definition, and the real-driver test stands in for inv_1.
+Two tests hold the low flavour against decks written apart from the product. ``low_flavour_fall_agrees_with_a_separate_deck`` spells the low inv_1 out in ``tests/cases/characterise/lvt_inv_1_fall.sp``, apart from the product's derivation, and drives it with the low flavour's rise shape at 122 ps and 9.5 fF. At commit fe991f6 the product's ``cell_fall`` and the deck's agreed within 0.003 ps (72.565 and 72.568 ps), and the same deck with the kit's models gave 88.717 ps. ``low_flavour_pin_charge_agrees_with_a_real_driver`` charges the low inv_1's pin from a real low inv_1 (``tests/cases/characterise/lvt_inv_1_pin_driver.sp``), and at the same commit the two routes gave 3.436 and 3.448 fF for the rising pin and 2.370 and 2.371 fF for the falling one. Note that sign-off compares pin capacitance with the settled charge over the whole swing, which for the low inverters is more than 1.35 times the charge to 50 % (3.26 against 2.37 fF on inv_1 in sign-off's run of ``.ci/run`` at commit b891187). ``signoff/pending`` holds those two items as faults of the tool's definition, and the real-driver test stands in for inv_1.
 
 Driver waveform
 ---------------

@@ -272,7 +272,7 @@ fn simulate(config_path: &Path, jobs: Option<usize>, decks: &[PathBuf], values: 
 }
 
 fn paths_no_noise(project: &Project, pool: &spice::Pool, lib: Option<PathBuf>, baseline: Option<PathBuf>, report: &Path) -> Result<()> {
-    let command = std::iter::once("imdel".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+    let command = command_line();
     let run = droop::paths::StudyRun { command: &command, commit: &commit(), lib, baseline, report };
     Ok(droop::paths::no_noise(project, pool, &run)?)
 }
@@ -552,7 +552,7 @@ fn study(project: &Project, pool: &spice::Pool, names: &[String], report: &Path)
         corner.name,
         step_rule::REFERENCE_STEP * 1e3
     ));
-    let command = std::iter::once("imdel".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+    let command = command_line();
     text.push_str(&format!("Command: `{command}` at commit {}, with {}.\n\n", commit(), pool.version()));
 
     text.push_str("| cell | values | rule steps (ps) | worst change (ps) | worst change (%) | of the bound | result |\n|---|---|---|---|---|---|---|\n");
@@ -671,6 +671,11 @@ fn cost(project: &Project, names: &[String]) -> Result<()> {
 }
 
 /// The checked-out commit, for reports that name their run.
+/// The command as typed, for a report's first lines.
+fn command_line() -> String {
+    std::iter::once("imdel".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ")
+}
+
 fn commit() -> String {
     std::process::Command::new("git")
         .args(["rev-parse", "--short", "HEAD"])

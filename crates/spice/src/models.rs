@@ -184,17 +184,21 @@ fn collect(file: &Path, seen: &mut BTreeSet<PathBuf>) -> Result<()> {
     }
     let text = std::fs::read_to_string(&file).map_err(|error| io_error(&file, error))?;
     let folder = file.parent().unwrap_or(Path::new("/")).to_path_buf();
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let target = match words.as_slice() {
-            [first, path, ..] if first.eq_ignore_ascii_case(".include") || first.eq_ignore_ascii_case(".inc") => path,
-            [first, path, _section, ..] if first.eq_ignore_ascii_case(".lib") => path,
-            _ => continue,
-        };
-        let target = target.trim_matches(|c| c == '"' || c == '\'');
+    for target in text.lines().filter_map(included_file) {
         collect(&folder.join(target), seen)?;
     }
     Ok(())
+}
+
+/// The file that an `.include`, `.inc` or `.lib FILE SECTION` line names.
+fn included_file(line: &str) -> Option<&str> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let target = match words.as_slice() {
+        [first, path, ..] if first.eq_ignore_ascii_case(".include") || first.eq_ignore_ascii_case(".inc") => path,
+        [first, path, _section, ..] if first.eq_ignore_ascii_case(".lib") => path,
+        _ => return None,
+    };
+    Some(target.trim_matches(|c| c == '"' || c == '\''))
 }
 
 /// A digest of every file that a deck's `.include` and `.lib FILE SECTION`
@@ -204,14 +208,8 @@ fn collect(file: &Path, seen: &mut BTreeSet<PathBuf>) -> Result<()> {
 /// cannot be read fails.
 pub fn include_digest(deck: &str) -> Result<String> {
     let mut seen = BTreeSet::new();
-    for line in deck.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let target = match words.as_slice() {
-            [first, path, ..] if first.eq_ignore_ascii_case(".include") || first.eq_ignore_ascii_case(".inc") => path,
-            [first, path, _section, ..] if first.eq_ignore_ascii_case(".lib") => path,
-            _ => continue,
-        };
-        collect(Path::new(target.trim_matches(|c| c == '"' || c == '\'')), &mut seen)?;
+    for target in deck.lines().filter_map(included_file) {
+        collect(Path::new(target), &mut seen)?;
     }
     let mut hasher = Sha256::new();
     for file in &seen {

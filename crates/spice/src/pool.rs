@@ -206,7 +206,7 @@ impl Pool {
         })
     }
 
-/// Keep a partial run's deck and log beside the failed ones.
+    /// Keep a partial run's deck and log beside the failed ones.
     fn keep_deck(&self, deck: &Path, log: &Path, name: &str) {
         let failed = self.config.runs.join("failed");
         if std::fs::create_dir_all(&failed).is_ok() {
