@@ -58,9 +58,11 @@ grid: build
 step-rule: build
 	$(IMDEL) step-rule
 
+# CPU a table point, one deck at a time; pin it to one core (taskset -c N make cost)
 cost: build
 	$(IMDEL) cost --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nand2_1 \
-		sky130_fd_sc_hd__nand2_8 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__nor2_8
+		sky130_fd_sc_hd__nand2_8 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__nor2_8 \
+		imdel_lvt__inv_1 imdel_lvt__inv_8 imdel_lvt__nand2_1 imdel_lvt__nand2_8 imdel_lvt__nor2_1 imdel_lvt__nor2_8
 
 # rebuild the libraries from an empty cache
 fresh-library:

@@ -15,6 +15,7 @@ vgnd vgnd 0 0
 
 xdut {{ports}} {{cell}}
 cload {{output}} vgnd 1f
+{{hold}}
 
 .control
 set num_threads=1

@@ -79,6 +79,11 @@ pub struct StepSettings {
     pub min_step_ps: f64,
     pub coarse_divisions: f64,
     pub lead_ps: f64,
+    /// the fine pass's lead before its input edge, in its own largest steps
+    pub fine_lead_steps: f64,
+    /// a fine edge restarts this many output edges (20 to 80 % times) before
+    /// its output or input starts to move
+    pub restart_margin: f64,
     pub settle_ns: f64,
     pub settle_floor_ps: f64,
     pub settle_level_pct: f64,
@@ -97,6 +102,8 @@ impl StepSettings {
             ("min_step_ps", self.min_step_ps),
             ("coarse_divisions", self.coarse_divisions),
             ("lead_ps", self.lead_ps),
+            ("fine_lead_steps", self.fine_lead_steps),
+            ("restart_margin", self.restart_margin),
             ("settle_floor_ps", self.settle_floor_ps),
             ("settle_margin", self.settle_margin),
         ];

@@ -1,7 +1,7 @@
 // Cell decks: one transient an edge, each from DC, in two passes
 
 use crate::config::{Corner, StepSettings};
-use crate::kit::{KitCell, Subcircuit, Thresholds};
+use crate::kit::{merge_parallel, KitCell, Subcircuit, Thresholds};
 use crate::logic::{sensitise, Expr, Sense};
 use crate::stimulus::{EdgeShapes, Shape};
 use crate::{Error, Result};
@@ -19,6 +19,12 @@ pub struct Decks {
     pub coarse: Template,
     pub edge: Template,
     pub charge: Template,
+    /// counts a fine edge's time points before the output leaves its rail by
+    /// 1 %, and after it comes within 1 % of the other, for `imdel cost`
+    pub steps: Template,
+    /// a fine edge run from DC to its restart with ngspice's own steps, then
+    /// from the state there with the rule's step
+    pub restart: Template,
 }
 
 impl Decks {
@@ -29,6 +35,8 @@ impl Decks {
             coarse: load("edge_coarse.sp")?,
             edge: load("edge.sp")?,
             charge: load("edge_charge.sp")?,
+            steps: load("edge_steps.sp")?,
+            restart: load("edge_restart.sp")?,
         })
     }
 }
@@ -113,13 +121,15 @@ pub struct Edge {
 }
 
 /// What the coarse pass measures of an edge, in ns: the delay, the output's
-/// 20 to 80 % time (before derating) and the time at which the output comes
-/// within the settling share of its final rail.
+/// 20 to 80 % time (before derating), the time at which the output comes
+/// within the settling share of its final rail, and the time at which it
+/// leaves its first rail by that share.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Coarse {
     pub delay: f64,
     pub edge: f64,
     pub settle: f64,
+    pub leave: f64,
 }
 
 /// What the fine pass measures of an edge, in ns and pF, with the largest
@@ -229,6 +239,9 @@ pub struct Timing {
     pub first_edge: f64,
     pub stop: f64,
     pub step: f64,
+    /// a fine edge that restarts: the time of its restart, reached from DC
+    /// with ngspice's own steps
+    pub restart: Option<f64>,
 }
 
 impl Timing {
@@ -246,7 +259,7 @@ pub fn coarse_timing(step: &StepSettings, input_edge: f64, load: f64, largest_lo
     let settle = (step.settle_ns * load / largest_load).max(step.settle_floor_ps * 1e-3);
     let first_edge = step.lead_ps * 1e-3;
     let stop = first_edge + input_edge + settle;
-    Timing { input_edge, first_edge, stop, step: stop / step.coarse_divisions }
+    Timing { input_edge, first_edge, stop, step: stop / step.coarse_divisions, restart: None }
 }
 
 /// Step rule: the largest step is the output edge's 20 to 80 % time over
@@ -262,24 +275,77 @@ pub fn rule_step(step: &StepSettings, coarse: &Coarse) -> f64 {
     limit.max(step.min_step_ps * 1e-3)
 }
 
+/// The fine pass restarts an edge only where this many of its largest steps
+/// lie between the start of the input edge and the restart: the run to the
+/// restart costs about 40 time points of its own.
+pub const RESTART_MIN_STEPS: f64 = 50.0;
+
+/// The run to a restart takes steps of at most this many of the rule's.
+pub const BRIDGE_STEPS: f64 = 10.0;
+
+/// Time from which the held nodes run free after a restart, in ns.
+pub const RELEASE: f64 = 1e-6;
+
 /// Fine pass: the step from the rule, or a fixed one, and a stop
 /// `settle_margin` output edges past the coarse pass's settling time. An edge
-/// that measures the pin charge also waits for the input edge to end.
-pub fn fine_timing(step: &StepSettings, coarse_timing: &Timing, coarse: &Coarse, charge: bool, fixed: Option<f64>) -> Timing {
+/// that measures the pin charge also waits for the input edge to end. The
+/// circuit sits at its DC state until the input edge starts, so the fine
+/// pass starts its edge after `fine_lead_steps` of its own largest steps
+/// rather than the coarse pass's lead, and its window moves earlier by the
+/// difference.
+///
+/// An edge of the rule (no fixed step, no pin charge) restarts
+/// `restart_margin` output edges before the earlier of the coarse output
+/// leaving its rail and the input crossing its threshold
+/// (`input_crossing` ns after the input edge starts), where that leaves at
+/// least `RESTART_MIN_STEPS` steps out.
+pub fn fine_timing(step: &StepSettings, coarse_timing: &Timing, coarse: &Coarse, charge: bool, fixed: Option<f64>, input_crossing: f64) -> Timing {
+    let max_step = fixed.unwrap_or_else(|| rule_step(step, coarse));
+    let first_edge = coarse_timing.first_edge.min(step.fine_lead_steps * max_step);
+    let shift = coarse_timing.first_edge - first_edge;
     let input_end = coarse_timing.first_edge + coarse_timing.input_edge;
     let settled = if charge { coarse.settle.max(input_end) } else { coarse.settle };
+    let moves = coarse.leave.min(coarse_timing.first_edge + input_crossing) - shift;
+    let restart = moves - step.restart_margin * coarse.edge;
+    let restarts = fixed.is_none() && !charge && restart - first_edge >= RESTART_MIN_STEPS * max_step;
     Timing {
         input_edge: coarse_timing.input_edge,
-        first_edge: coarse_timing.first_edge,
-        stop: settled + step.settle_margin * coarse.edge,
-        step: fixed.unwrap_or_else(|| rule_step(step, coarse)),
+        first_edge,
+        stop: settled - shift + step.settle_margin * coarse.edge,
+        step: max_step,
+        restart: restarts.then_some(restart),
     }
+}
+
+/// The value of a piecewise-linear wave at `time`, held beyond its ends.
+pub fn pwl_at(points: &[(f64, f64)], time: f64) -> f64 {
+    let Some(first) = points.first() else { return f64::NAN };
+    if time <= first.0 {
+        return first.1;
+    }
+    for pair in points.windows(2) {
+        let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+        if time <= t1 {
+            return if t1 > t0 { v0 + (v1 - v0) * (time - t0) / (t1 - t0) } else { v1 };
+        }
+    }
+    points[points.len() - 1].1
+}
+
+/// The input wave of a restarted edge: its value at the restart held until
+/// `RELEASE`, then the rest of the wave moved to follow on.
+pub fn restart_points(points: &[(f64, f64)], restart: f64) -> Vec<(f64, f64)> {
+    let held = pwl_at(points, restart);
+    let mut out = vec![(0.0, held), (RELEASE, held)];
+    out.extend(points.iter().filter(|(time, _)| *time > restart).map(|(time, volts)| (time - restart + RELEASE, *volts)));
+    out
 }
 
 /// Everything needed to write decks for one cell at one corner.
 pub struct CellSetup<'a> {
     pub cell: &'a KitCell,
-    pub subcircuit: &'a Subcircuit,
+    /// the cell's subcircuit with its parallel devices merged, as the decks carry it
+    pub subcircuit: Subcircuit,
     pub corner: &'a Corner,
     pub thresholds: &'a Thresholds,
     pub step: &'a StepSettings,
@@ -287,6 +353,8 @@ pub struct CellSetup<'a> {
     pub decks: &'a Decks,
     pub shapes: &'a EdgeShapes,
     pub sides: BTreeMap<String, BTreeMap<String, bool>>,
+    /// count each fine edge's time points before, across and after its output edge
+    pub count_steps: bool,
 }
 
 impl<'a> CellSetup<'a> {
@@ -314,7 +382,8 @@ impl<'a> CellSetup<'a> {
                 return Err(Error::Input(format!("{}: subcircuit port {port} is neither a pin nor a supply", cell.name)));
             }
         }
-        Ok(CellSetup { cell, subcircuit, corner, thresholds, step, models, decks, shapes, sides })
+        let subcircuit = merge_parallel(subcircuit)?;
+        Ok(CellSetup { cell, subcircuit, corner, thresholds, step, models, decks, shapes, sides, count_steps: false })
     }
 
     fn largest_load(&self) -> f64 {
@@ -368,6 +437,13 @@ impl<'a> CellSetup<'a> {
             other => other.to_string(),
         };
 
+        // a fine deck with a restarted edge holds the output and the internal
+        // nodes through switches, closed only for a restart's DC state
+        let holds = pass == Pass::Fine && edges.iter().any(|(_, timing)| timing.restart.is_some());
+        let internal = internal_nodes(&self.subcircuit);
+        let mut held = vec![self.cell.output.clone()];
+        held.extend((0..internal.len()).map(|k| format!("xint{k}")));
+
         let mut blocks = String::new();
         let mut expect = Vec::new();
         for (index, (edge, timing)) in edges.iter().enumerate() {
@@ -380,13 +456,9 @@ impl<'a> CellSetup<'a> {
                 InputEdge::Rise => (0.0, vdd),
                 InputEdge::Fall => (vdd, 0.0),
             };
-            let shaped: Vec<String> = self
-                .shape(edge.input)
-                .pwl(timing.first_edge, self.span(edge.slew), start, end)
-                .iter()
-                .map(|(time, volts)| format!("{}n {volts:.6}", ns(*time)))
-                .collect();
-            let points = format!("0 {start} {}", shaped.join(" "));
+            let mut wave = vec![(0.0, start)];
+            wave.extend(self.shape(edge.input).pwl(timing.first_edge, self.span(edge.slew), start, end));
+            let points = pwl_text(&wave);
             let side: Vec<String> = sides
                 .iter()
                 .map(|(pin, high)| {
@@ -434,7 +506,8 @@ impl<'a> CellSetup<'a> {
                 Pass::Coarse => {
                     put("step", ns(timing.step));
                     put("settle_level", level(settle_level));
-                    for suffix in ["delay", "edge", "settle"] {
+                    put("leave_level", level(100.0 - settle_level));
+                    for suffix in ["delay", "edge", "settle", "leave"] {
                         expect.push(format!("{id}_{suffix}"));
                     }
                     &self.decks.coarse
@@ -442,6 +515,27 @@ impl<'a> CellSetup<'a> {
                 Pass::Fine => {
                     put("max_step", ns(timing.step));
                     put("end", ns(timing.end()));
+                    put("hold", if holds { "alter @vhold[pwl] = [ 0 0 1n 0 ]".to_string() } else { String::new() });
+                    if let Some(restart) = timing.restart {
+                        let capture: Vec<String> = held
+                            .iter()
+                            .enumerate()
+                            .map(|(k, node)| format!("let v_{id}_hold{k} = v({node})[length(time)-1]"))
+                            .collect();
+                        let release: Vec<String> =
+                            (0..held.len()).map(|k| format!("alter vhold{k} dc = v_{id}_hold{k}")).collect();
+                        put("restart", ns(restart));
+                        put("bridge_step", ns(restart / 50.0));
+                        put("bridge_max", ns(restart.min(BRIDGE_STEPS * timing.step)));
+                        put("capture", capture.join("\n"));
+                        put("release", release.join("\n"));
+                        put("half_release", format!("{:.9}", RELEASE / 2.0));
+                        put("release_time", format!("{:.9}", RELEASE));
+                        put("restart_points", pwl_text(&restart_points(&wave, restart)));
+                        put("stop", ns(timing.stop - restart + RELEASE));
+                        put("end", ns(timing.end() - restart + RELEASE));
+                        expect.push(format!("{id}_bridge"));
+                    }
                     let charge = if edge.charge {
                         let mut charge_values = BTreeMap::new();
                         charge_values.insert("edge".to_string(), id.clone());
@@ -456,10 +550,39 @@ impl<'a> CellSetup<'a> {
                         String::new()
                     };
                     put("charge", charge.trim_end().to_string());
+                    let steps = if self.count_steps {
+                        let (leave, arrive) = match edge.input {
+                            InputEdge::Rise => (99.0, 1.0),
+                            InputEdge::Fall => (1.0, 99.0),
+                        };
+                        let mut step_values = BTreeMap::new();
+                        step_values.insert("edge".to_string(), id.clone());
+                        step_values.insert("output".to_string(), self.cell.output.clone());
+                        step_values.insert("output_dir".to_string(), edge.input.output_word().to_string());
+                        step_values.insert("leave_level".to_string(), level(leave));
+                        step_values.insert("arrive_level".to_string(), level(arrive));
+                        for suffix in ["points", "before", "after"] {
+                            expect.push(format!("{id}_{suffix}"));
+                        }
+                        self.decks.steps.render(&step_values)?
+                    } else {
+                        String::new()
+                    };
+                    put("steps", steps.trim_end().to_string());
                     for suffix in ["delay", "transition", "settled"] {
                         expect.push(format!("{id}_{suffix}"));
                     }
-                    &self.decks.edge
+                    if timing.restart.is_some() {
+                        // the restart template holds its own switch line and measures no charge
+                        values.remove("hold");
+                        values.remove("charge");
+                        if edge.charge {
+                            return Err(Error::Input(format!("{name}: edge {id} measures the pin charge and cannot restart")));
+                        }
+                        &self.decks.restart
+                    } else {
+                        &self.decks.edge
+                    }
                 }
             };
             blocks.push_str(&template.render(&values)?);
@@ -467,7 +590,20 @@ impl<'a> CellSetup<'a> {
         }
 
         let drivers: Vec<String> = self.cell.inputs.iter().map(|pin| format!("v{pin} {pin} vgnd pwl(0 0 1n 0)")).collect();
-        let ports: Vec<String> = self.subcircuit.ports.iter().map(|port| node(port)).collect();
+        let mut ports: Vec<String> = self.subcircuit.ports.iter().map(|port| node(port)).collect();
+        let mut subckt = self.subcircuit.text.trim_end().to_string();
+        let mut hold = String::new();
+        if holds {
+            // the internal nodes become ports so that the switches reach them
+            let (first, rest) = subckt.split_once('\n').ok_or_else(|| Error::Input(format!("{}: empty subcircuit", self.cell.name)))?;
+            subckt = format!("{first} {}\n{rest}", internal.join(" "));
+            ports.extend(held[1..].iter().cloned());
+            hold.push_str("* hold switches: closed for the DC state of a restarted edge, open from 1 fs\n");
+            hold.push_str(".model imdel_hold sw vt=0.5 vh=0 ron=1m roff=1e15\nvhold hold vgnd pwl(0 0 1n 0)\n");
+            for (k, node) in held.iter().enumerate() {
+                hold.push_str(&format!("vhold{k} hold{k} vgnd 0\nshold{k} {node} hold{k} hold vgnd imdel_hold\n"));
+            }
+        }
         let mut values = BTreeMap::new();
         values.insert("cell".to_string(), self.cell.name.clone());
         values.insert("corner".to_string(), self.corner.name.clone());
@@ -475,7 +611,8 @@ impl<'a> CellSetup<'a> {
         values.insert("models".to_string(), self.models.deck_lines());
         values.insert("temp".to_string(), format!("{}", self.corner.temp));
         values.insert("options".to_string(), format!("nopage reltol={}", self.step.reltol));
-        values.insert("subckt".to_string(), self.subcircuit.text.trim_end().to_string());
+        values.insert("subckt".to_string(), subckt);
+        values.insert("hold".to_string(), hold.trim_end().to_string());
         values.insert("vdd".to_string(), format!("{}", vdd));
         values.insert("drivers".to_string(), drivers.join("\n"));
         values.insert("ports".to_string(), ports.join(" "));
@@ -501,7 +638,8 @@ impl<'a> CellSetup<'a> {
     /// crossed fails the edge, so that no fine run is made for it.
     pub fn read_coarse(&self, job: &Job, index: usize, edge: &Edge, timing: &Timing, measurements: &Measurements) -> Result<Coarse> {
         let get = |suffix: &str| Self::value(job, index, edge, measurements, suffix);
-        let coarse = Coarse { delay: get("delay")? * 1e9, edge: get("edge")? * 1e9, settle: get("settle")? * 1e9 };
+        let coarse =
+            Coarse { delay: get("delay")? * 1e9, edge: get("edge")? * 1e9, settle: get("settle")? * 1e9, leave: get("leave")? * 1e9 };
         if coarse.edge <= 0.0 {
             return Err(Error::Measure(format!("{}: the coarse output edge is not positive", Self::place(job, index, edge))));
         }
@@ -566,6 +704,41 @@ fn ns(value: f64) -> String {
     format!("{value:.6}")
 }
 
+/// A piecewise-linear wave as a deck's `pwl` list, times in ns.
+fn pwl_text(points: &[(f64, f64)]) -> String {
+    let mut words = Vec::new();
+    for (index, (time, volts)) in points.iter().enumerate() {
+        // the first point is at 0, as the source's own definition has it
+        if index == 0 && *time == 0.0 {
+            words.push(format!("0 {volts}"));
+        } else {
+            words.push(format!("{}n {volts:.6}", ns(*time)));
+        }
+    }
+    words.join(" ")
+}
+
+/// The nodes of a subcircuit's instance lines that are not its ports, in
+/// the order they first appear. An instance line's nodes are its words
+/// between the name and the model, which is the last word before the
+/// first `key=value`.
+pub fn internal_nodes(subcircuit: &Subcircuit) -> Vec<String> {
+    let mut nodes: Vec<String> = Vec::new();
+    for line in subcircuit.text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if !words.first().is_some_and(|word| word.starts_with(['X', 'x', 'M', 'm'])) {
+            continue;
+        }
+        let last = words.iter().position(|word| word.contains('=')).unwrap_or(words.len());
+        for word in words.get(1..last.saturating_sub(1)).unwrap_or(&[]) {
+            if !subcircuit.ports.iter().any(|port| port == word) && !nodes.iter().any(|node| node == word) {
+                nodes.push(word.to_string());
+            }
+        }
+    }
+    nodes
+}
+
 /// Cut the edges of several groups (cells at a corner) into decks. A deck
 /// holds edges of one group in their given order and closes once its
 /// estimated cost reaches `target`. The decks come back largest first.
@@ -606,6 +779,8 @@ mod tests {
             min_step_ps: 0.1,
             coarse_divisions: 50.0,
             lead_ps: 20.0,
+            fine_lead_steps: 5.0,
+            restart_margin: 2.0,
             settle_ns: 10.0,
             settle_floor_ps: 100.0,
             settle_level_pct: 1.0,
@@ -615,7 +790,7 @@ mod tests {
     }
 
     fn coarse(delay_ps: f64, edge_ps: f64) -> Coarse {
-        Coarse { delay: delay_ps * 1e-3, edge: edge_ps * 1e-3, settle: 1.0 }
+        Coarse { delay: delay_ps * 1e-3, edge: edge_ps * 1e-3, settle: 1.0, leave: 0.5 }
     }
 
     #[test]
@@ -668,18 +843,108 @@ mod tests {
     #[test]
     fn fine_window_ends_an_output_edge_past_the_settling_time() {
         let coarse_window = coarse_timing(&step(), 0.1, 0.01, 0.1);
-        let fast = Coarse { delay: 0.05, edge: 0.1, settle: 0.52 };
-        let timing = fine_timing(&step(), &coarse_window, &fast, false, None);
-        assert!((timing.stop - (0.52 + 0.1)).abs() < 1e-12);
+        let fast = Coarse { delay: 0.05, edge: 0.1, settle: 0.52, leave: 0.02 };
+        let timing = fine_timing(&step(), &coarse_window, &fast, false, None, 0.01);
+        // a 2.5 ps step: a lead of five steps, 12.5 ps, so the window moves 7.5 ps earlier; it stops one output edge past the settling time
         assert!((timing.step - 0.1 / 40.0).abs() < 1e-12);
+        assert!((timing.first_edge - 0.0125).abs() < 1e-12, "{timing:?}");
+        assert!((timing.stop - (0.52 - 0.0075 + 0.1)).abs() < 1e-12, "{timing:?}");
 
         // an output that settles before the input edge ends waits for it only when the pin charge is measured
-        let early = Coarse { delay: 0.01, edge: 0.02, settle: 0.07 };
-        let timing = fine_timing(&step(), &coarse_window, &early, false, Some(0.05e-3));
-        assert!((timing.stop - (0.07 + 0.02)).abs() < 1e-12);
+        let early = Coarse { delay: 0.01, edge: 0.02, settle: 0.07, leave: 0.02 };
+        let timing = fine_timing(&step(), &coarse_window, &early, false, Some(0.05e-3), 0.01);
         assert_eq!(timing.step, 0.05e-3);
-        let timing = fine_timing(&step(), &coarse_window, &early, true, None);
-        assert!((timing.stop - (0.12 + 0.02)).abs() < 1e-12);
+        assert!((timing.first_edge - 0.25e-3).abs() < 1e-15);
+        assert!((timing.stop - (0.07 - (0.02 - 0.25e-3) + 0.02)).abs() < 1e-12, "{timing:?}");
+        let timing = fine_timing(&step(), &coarse_window, &early, true, None, 0.01);
+        assert!((timing.stop - (0.12 - (0.02 - 2.5e-3) + 0.02)).abs() < 1e-12, "{timing:?}");
+    }
+
+    #[test]
+    fn fine_lead_is_the_coarse_lead_when_five_steps_are_longer() {
+        // a 200 ps edge gives a 5 ps step; five of them pass the 20 ps lead, so the lead stays
+        let coarse_window = coarse_timing(&step(), 0.1, 0.01, 0.1);
+        let slow = Coarse { delay: 0.3, edge: 0.2, settle: 0.9, leave: 0.02 };
+        let timing = fine_timing(&step(), &coarse_window, &slow, false, None, 0.01);
+        assert!((timing.step - 0.005).abs() < 1e-12);
+        assert_eq!(timing.first_edge, coarse_window.first_edge);
+        assert!((timing.stop - (0.9 + 0.2)).abs() < 1e-12);
+        // just under: a 159.9 ps edge gives five steps of 19.99 ps in all
+        let under = Coarse { delay: 0.3, edge: 0.1599, settle: 0.9, leave: 0.02 };
+        let timing = fine_timing(&step(), &coarse_window, &under, false, None, 0.01);
+        assert!((timing.first_edge - 5.0 * 0.1599 / 40.0).abs() < 1e-12);
+    }
+
+    /// A slow edge whose output leaves its rail at `leave` ns and whose input
+    /// crosses its threshold `crossing` ns after it starts.
+    fn restart_of(leave: f64, crossing: f64, charge: bool, fixed: Option<f64>) -> Timing {
+        let coarse_window = coarse_timing(&step(), 3.0, 0.001, 0.1);
+        // a 100 ps output edge: a 2.5 ps step and a 12.5 ps fine lead, 7.5 ps earlier than the coarse one
+        let slow = Coarse { delay: 0.2, edge: 0.1, settle: 2.5, leave };
+        fine_timing(&step(), &coarse_window, &slow, charge, fixed, crossing)
+    }
+
+    #[test]
+    fn a_slow_edge_restarts_two_output_edges_before_it_moves() {
+        // the output leaves first: 1.5 ns less the 7.5 ps shift less two 100 ps edges
+        let timing = restart_of(1.5, 2.0, false, None);
+        assert!((timing.restart.unwrap() - (1.5 - 0.0075 - 0.2)).abs() < 1e-12, "{timing:?}");
+        // the input crosses first: 0.02 + 1.0 ns, the same way
+        let timing = restart_of(1.5, 1.0, false, None);
+        assert!((timing.restart.unwrap() - (1.02 - 0.0075 - 0.2)).abs() < 1e-12, "{timing:?}");
+        // the stop and the step are those of the whole fine pass
+        assert_eq!(Timing { restart: None, ..timing }, restart_of(0.0, 0.0, false, None));
+    }
+
+    #[test]
+    fn an_edge_restarts_only_past_fifty_steps() {
+        // fifty 2.5 ps steps after the 12.5 ps lead end at 137.5 ps, so a restart there needs the output to leave at 337.5 ps
+        let at = 0.1375 + 0.0075 + 0.2;
+        let just_past = restart_of(at + 1e-6, 2.0, false, None);
+        assert!(just_past.restart.is_some(), "{just_past:?}");
+        let just_short = restart_of(at - 1e-6, 2.0, false, None);
+        assert_eq!(just_short.restart, None);
+    }
+
+    #[test]
+    fn a_charge_edge_or_a_fixed_step_never_restarts() {
+        assert_eq!(restart_of(1.5, 2.0, true, None).restart, None);
+        assert_eq!(restart_of(1.5, 2.0, false, Some(0.05e-3)).restart, None);
+    }
+
+    #[test]
+    fn a_restarted_wave_continues_where_it_was() {
+        // corners at unequal steps; the restart falls inside the second segment
+        let wave = [(0.0, 0.0), (0.02, 0.0), (0.05, 0.9), (0.09, 1.7), (0.15, 1.8)];
+        assert!((pwl_at(&wave, 0.06) - (0.9 + 0.8 * 0.25)).abs() < 1e-12);
+        // in the last segment, and beyond both ends
+        assert!((pwl_at(&wave, 0.12) - 1.75).abs() < 1e-12);
+        assert_eq!(pwl_at(&wave, 0.5), 1.8);
+        assert_eq!(pwl_at(&wave, -1.0), 0.0);
+        assert!(pwl_at(&[], 0.1).is_nan());
+
+        let restarted = restart_points(&wave, 0.06);
+        assert_eq!(restarted.len(), 4);
+        assert!(restarted[0].0 == 0.0 && (restarted[0].1 - 1.1).abs() < 1e-12);
+        assert!(restarted[1].0 == RELEASE && restarted[1].1 == restarted[0].1);
+        assert!((restarted[2].0 - (0.03 + RELEASE)).abs() < 1e-15 && restarted[2].1 == 1.7);
+        assert!((restarted[3].0 - (0.09 + RELEASE)).abs() < 1e-15 && restarted[3].1 == 1.8);
+        // every later point is where the original wave has it, moved by the restart
+        for (time, volts) in &restarted[1..] {
+            assert!((pwl_at(&wave, time - RELEASE + 0.06) - volts).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn internal_nodes_are_the_instance_nodes_that_are_not_ports() {
+        let subcircuit = Subcircuit {
+            name: "cell_x".into(),
+            ports: ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+            text: ".subckt cell_x A B VGND VNB VPB VPWR Y\nX0 Y A n2 VNB nfet w=1 l=1 m=2\nX1 n2 B n1# VNB nfet w=1 l=1\nX2 n1# B VGND VNB nfet\n* X9 comment n9 n9 n9 nfet\n.ends\n".into(),
+        };
+        assert_eq!(internal_nodes(&subcircuit), ["n2", "n1#"]);
+        let none = Subcircuit { text: ".subckt cell_x A Y\nX0 Y A VGND VNB nfet w=1\n.ends\n".into(), ..subcircuit };
+        assert!(internal_nodes(&none).is_empty());
     }
 
     fn check_cut(groups: &[usize], costs: &[f64], target: f64) -> Vec<Vec<usize>> {

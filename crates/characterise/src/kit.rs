@@ -206,6 +206,60 @@ pub fn subcircuit(spice: &str, cell: &str) -> Result<Subcircuit> {
     Err(Error::Input(format!("subcircuit {cell} is not in the kit's SPICE")))
 }
 
+/// Merge parallel devices: instance lines of one model, one gate, one bulk,
+/// the same sizes and the same two channel nodes (in either order) become
+/// the first of them with `m=` set to their count. A device's drain and
+/// source are interchangeable here because the kit's lines give no
+/// asymmetric parameter (areas, perimeters or contact distances) and the
+/// models default them alike; a line that gives one, or any other line,
+/// is kept as it is. The merged circuit is the same circuit to ngspice
+/// with fewer instances to evaluate, which the characterisation decks run
+/// (`tests/restart.rs` compares a merged and an unmerged deck at one point
+/// of every cell).
+pub fn merge_parallel(subcircuit: &Subcircuit) -> Result<Subcircuit> {
+    const ASYMMETRIC: [&str; 10] = ["ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult"];
+    let mut lines: Vec<String> = Vec::new();
+    // merge key, then the line's index in `lines` and its count
+    let mut merged: Vec<(String, usize, u32)> = Vec::new();
+    for line in subcircuit.text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let is_instance = words.first().is_some_and(|word| word.starts_with(['X', 'x']));
+        let params = words.get(6..).unwrap_or(&[]);
+        let sized = params.iter().all(|param| {
+            param.split_once('=').is_some_and(|(key, value)| {
+                !key.is_empty() && !value.is_empty() && !ASYMMETRIC.contains(&key.to_ascii_lowercase().as_str()) && key.to_ascii_lowercase() != "m"
+            })
+        });
+        if !is_instance || words.len() < 6 || !sized {
+            lines.push(line.to_string());
+            continue;
+        }
+        let (drain, gate, source, bulk, model) = (words[1], words[2], words[3], words[4], words[5]);
+        let (first, second) = if drain <= source { (drain, source) } else { (source, drain) };
+        let mut sizes: Vec<&str> = params.to_vec();
+        sizes.sort_unstable();
+        let key = format!("{model} {gate} {bulk} {first} {second} {}", sizes.join(" "));
+        match merged.iter_mut().find(|(other, _, _)| *other == key) {
+            Some((_, _, count)) => *count += 1,
+            None => {
+                merged.push((key, lines.len(), 1));
+                lines.push(line.to_string());
+            }
+        }
+    }
+    for (_, index, count) in &merged {
+        if *count > 1 {
+            lines[*index] = format!("{} m={count}", lines[*index].trim_end());
+        }
+    }
+    if merged.is_empty() {
+        return Err(Error::Input(format!("subcircuit {} has no device line to merge", subcircuit.name)));
+    }
+    let mut text = lines.join("\n");
+    text.push('\n');
+    Ok(Subcircuit { name: subcircuit.name.clone(), ports: subcircuit.ports.clone(), text })
+}
+
 /// Cell area from the LEF macro's SIZE, in square microns.
 pub fn lef_area(lef: &str, cell: &str) -> Result<f64> {
     let mut inside = false;
@@ -236,6 +290,51 @@ mod tests {
         assert!((lef_area(lef, "cell_x").unwrap() - 3.7536).abs() < 1e-12);
         assert!(lef_area(lef, "cell_y").is_err());
         assert!(lef_area("MACRO cell_x\n SIZE 1.3x BY 2 ;\n", "cell_x").is_err());
+    }
+
+    #[test]
+    fn parallel_devices_merge_in_either_channel_order() {
+        let spice = ".subckt cell_x A B VGND VNB VPB VPWR Y\n\
+X0 Y A VPWR VPB pfet w=1e+06u l=150000u\n\
+X1 VGND B n1 VNB nfet w=650000u l=150000u\n\
+X2 VPWR A Y VPB pfet w=1e+06u l=150000u\n\
+X3 Y A VPWR VPB pfet l=150000u w=1e+06u\n\
+X4 Y A VPWR VPB pfet w=1e+06u l=350000u\n\
+X5 Y A VPWR VPB pfet_lvt w=1e+06u l=150000u\n\
+X6 Y B VPWR VPB pfet w=1e+06u l=150000u\n\
+X7 Y A VPWR VNB pfet w=1e+06u l=150000u\n\
+X8 Y A VPWR VPB pfet w=1e+06u l=150000u ad=1\n\
+X9 Y A VPWR VPB pfet w=1e+06u l=150000u ad=1\n\
+X10 n1 B VGND VNB nfet w=650000u l=150000u\n\
+.ends\n";
+        let kit = subcircuit(spice, "cell_x").unwrap();
+        let merged = merge_parallel(&kit).unwrap();
+        let lines: Vec<&str> = merged.text.lines().collect();
+        assert_eq!(
+            lines,
+            [
+                ".subckt cell_x A B VGND VNB VPB VPWR Y",
+                // X0, X2 (channel nodes swapped) and X3 (sizes in the other order)
+                "X0 Y A VPWR VPB pfet w=1e+06u l=150000u m=3",
+                "X1 VGND B n1 VNB nfet w=650000u l=150000u m=2",
+                // another length, another model, another gate, another bulk: each its own
+                "X4 Y A VPWR VPB pfet w=1e+06u l=350000u",
+                "X5 Y A VPWR VPB pfet_lvt w=1e+06u l=150000u",
+                "X6 Y B VPWR VPB pfet w=1e+06u l=150000u",
+                "X7 Y A VPWR VNB pfet w=1e+06u l=150000u",
+                // a drain area makes the ends unequal, so it is left alone
+                "X8 Y A VPWR VPB pfet w=1e+06u l=150000u ad=1",
+                "X9 Y A VPWR VPB pfet w=1e+06u l=150000u ad=1",
+                ".ends",
+            ]
+        );
+        assert_eq!(merged.ports, kit.ports);
+        assert_eq!(merged.devices(), 8);
+        // merging again changes nothing
+        assert_eq!(merge_parallel(&merged).unwrap().text, merged.text);
+        // a subcircuit with no device line is an error
+        let empty = subcircuit(".subckt cell_y A Y\n.ends\n", "cell_y").unwrap();
+        assert!(merge_parallel(&empty).is_err());
     }
 
     #[test]

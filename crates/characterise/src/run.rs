@@ -125,7 +125,7 @@ impl Project {
         Ok(cells)
     }
 
-    /// Write each cell's netlist, exactly the subcircuit its decks carry,
+    /// Write each cell's netlist, exactly the merged subcircuit its decks carry,
     /// and the resize record of the derived cells beside them.
     pub fn write_netlists(&self, cells: &[Cell]) -> Result<()> {
         let folder = self.path(&self.config.paths.netlists);
@@ -141,7 +141,14 @@ impl Project {
                     cell.resizes.len()
                 ),
             };
-            let text = format!("* {} {origin}\n{}", cell.kit.name, cell.subcircuit.text);
+            let merged = kit::merge_parallel(&cell.subcircuit)?;
+            let text = format!(
+                "* {} {origin}, parallel devices merged ({} of {} instance lines)\n{}",
+                cell.kit.name,
+                merged.devices(),
+                cell.subcircuit.devices(),
+                merged.text
+            );
             std::fs::write(&path, text).map_err(|error| Error::file(&path, error))?;
             resizes.extend(cell.resizes.iter().cloned());
         }
@@ -308,7 +315,9 @@ pub fn measure(project: &Project, pool: &Pool, label: &str, work: &[Work]) -> Re
     let mut ready = Vec::new();
     for (index, value) in coarse.iter().enumerate() {
         if let Some(Ok(values)) = value {
-            fine_timings[index] = fine_timing(step, &coarse_timings[index], values, tasks[index].edge.charge, tasks[index].fixed);
+            let task = &tasks[index];
+            let crossing = setups[task.item].input_crossing(&task.edge);
+            fine_timings[index] = fine_timing(step, &coarse_timings[index], values, task.edge.charge, task.fixed, crossing);
             ready.push(index);
         }
     }
@@ -482,7 +491,7 @@ mod tests {
 
     #[test]
     fn a_coarse_retry_grows_the_settling_window_and_a_fine_one_keeps_it() {
-        let timing = Timing { input_edge: 0.0225, first_edge: 0.02, stop: 0.2925, step: 0.00585 };
+        let timing = Timing { input_edge: 0.0225, first_edge: 0.02, stop: 0.2925, step: 0.00585, restart: None };
 
         // coarse: settling part 0.25 ns doubled, then quadrupled, step in proportion
         let first = retry_timing(&timing, Pass::Coarse, 1, 0.99);

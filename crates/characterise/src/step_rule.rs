@@ -214,7 +214,7 @@ mod tests {
 
     #[test]
     fn nearest_zero_takes_the_smallest_share_of_the_edge_in_either_order() {
-        let coarse = |delay: f64, edge: f64| Coarse { delay, edge, settle: 1.0 };
+        let coarse = |delay: f64, edge: f64| Coarse { delay, edge, settle: 1.0, leave: 0.5 };
         let points = [Point::new("A", 1.5, 0.0005), Point::new("A", 1.5, 0.001)];
         let far = [coarse(0.05, 0.1), coarse(0.2, 0.3)];
         let near = [coarse(0.08, 0.2), coarse(-0.004, 0.1)];

@@ -45,7 +45,13 @@ fn fixture() -> Fixture {
         subcircuit: Subcircuit {
             name: "nokit__nand2_1".into(),
             ports: ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|s| s.to_string()).collect(),
-            text: ".subckt nokit__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n".into(),
+            text: ".subckt nokit__nand2_1 A B VGND VNB VPB VPWR Y\n\
+X0 VPWR A Y VPB nokit_pfet w=1 l=0.15\n\
+X1 Y B VPWR VPB nokit_pfet w=1 l=0.15\n\
+X2 n1 B VGND VNB nokit_nfet w=0.65 l=0.15\n\
+X3 Y A n1 VNB nokit_nfet w=0.65 l=0.15\n\
+.ends\n"
+                .into(),
         },
         corner: Corner { name: "tt_025C_1v80".into(), vdd: 1.8, temp: 25.0 },
         thresholds: Thresholds {
@@ -67,6 +73,8 @@ fn fixture() -> Fixture {
             min_step_ps: 0.1,
             coarse_divisions: 50.0,
             lead_ps: 20.0,
+            fine_lead_steps: 5.0,
+            restart_margin: 2.0,
             settle_ns: 10.0,
             settle_floor_ps: 250.0,
             settle_level_pct: 1.0,
@@ -79,7 +87,7 @@ fn fixture() -> Fixture {
     }
 }
 
-const TIMING: Timing = Timing { input_edge: 0.0167, first_edge: 0.02, stop: 0.3, step: 0.001 };
+const TIMING: Timing = Timing { input_edge: 0.0167, first_edge: 0.02, stop: 0.3, step: 0.001, restart: None };
 
 fn edge(pin: &str, input: InputEdge, charge: bool) -> Edge {
     let mut edge = Point::new(pin, 0.01, 0.001).edges()[match input {
@@ -107,7 +115,7 @@ fn fine(settled: f64, charge: Option<f64>) -> Measurements {
 
 fn coarse(delay: f64, edge: f64, settle: f64) -> Measurements {
     let mut m = Measurements::default();
-    for (name, value) in [("e0_delay", delay), ("e0_edge", edge), ("e0_settle", settle)] {
+    for (name, value) in [("e0_delay", delay), ("e0_edge", edge), ("e0_settle", settle), ("e0_leave", settle / 2.0)] {
         m.values.insert(name.into(), value);
     }
     m
@@ -138,7 +146,9 @@ fn deck_sets_the_side_input_and_names_every_value() {
     assert!(job.deck.contains("alter @vA[pwl] = [ 0 1.8 1n 1.8 ]"));
     assert!(job.deck.contains("tran 0.001000n 0.300000n\n"));
     assert!(job.deck.contains("when v(Y)=1.782000 rise=1"));
-    assert_eq!(job.expect.len(), 3);
+    // the output leaves its low rail at 1 %
+    assert!(job.deck.contains("meas tran v_e0_leave when v(Y)=0.018000 rise=1"), "{}", job.deck);
+    assert_eq!(job.expect.len(), 4);
     assert!(setup.job("nand", Pass::Fine, &[(edge("C", InputEdge::Rise, false), TIMING)]).is_err());
 }
 
@@ -216,6 +226,47 @@ fn coarse_values_are_checked() {
     missing.missing.insert("e0_edge".into(), "no value (the measurement failed)".into());
     let error = read(missing).unwrap_err();
     assert!(matches!(error, characterise::Error::Missing(_)), "{error}");
+
+    // the time the output leaves its rail is read too, and its loss is a lost edge
+    assert!((good.leave - 0.05).abs() < 1e-12);
+    let mut no_leave = coarse(5e-12, 30e-12, 0.1e-9);
+    no_leave.values.remove("e0_leave");
+    no_leave.missing.insert("e0_leave".into(), "no value (the measurement failed)".into());
+    assert!(matches!(read(no_leave), Err(characterise::Error::Missing(_))));
+}
+
+#[test]
+fn a_restarted_edge_holds_the_output_and_the_stack_node() {
+    let f = fixture();
+    let setup = CellSetup::new(&f.cell, &f.subcircuit, &f.corner, &f.thresholds, &f.step, &f.models, &f.decks, &f.shapes).unwrap();
+    let rising = edge("A", InputEdge::Rise, false);
+    let falling = edge("A", InputEdge::Fall, false);
+    let restarted = Timing { restart: Some(0.025), ..TIMING };
+
+    // a deck with no restart has no switch
+    let plain = setup.job("nand", Pass::Fine, &[(rising.clone(), TIMING)]).unwrap();
+    assert!(!plain.deck.contains("imdel_hold") && !plain.deck.contains("vhold"), "{}", plain.deck);
+    assert!(plain.deck.contains(".subckt nokit__nand2_1 A B VGND VNB VPB VPWR Y\n"));
+
+    let job = setup.job("nand", Pass::Fine, &[(falling.clone(), TIMING), (rising.clone(), restarted)]).unwrap();
+    let deck = &job.deck;
+    // the stack node is a port, and a switch holds it and the output
+    assert!(deck.contains(".subckt nokit__nand2_1 A B VGND VNB VPB VPWR Y n1\n"), "{deck}");
+    assert!(deck.contains("xdut A B vgnd vgnd vpwr vpwr Y xint0 nokit__nand2_1"), "{deck}");
+    assert!(deck.contains("shold0 Y hold0 hold vgnd imdel_hold") && deck.contains("shold1 xint0 hold1 hold vgnd imdel_hold"), "{deck}");
+    // the edge from DC keeps its switches open; the restarted one runs to 25 ps, then from there
+    let (first, second) = deck.split_once("* edge e1:").unwrap();
+    assert!(first.contains("alter @vhold[pwl] = [ 0 0 1n 0 ]\ntran "), "{first}");
+    assert!(second.contains("tran 0.000500n 0.025000n 0 0.010000n"), "{second}");
+    assert!(second.contains("alter vhold0 dc = v_e1_hold0") && second.contains("let v_e1_hold1 = v(xint0)[length(time)-1]"), "{second}");
+    // the stop and the settled check move with the restart
+    assert!(second.contains(&format!("tran 0.001000n {:.6}n 0 0.001000n", 0.3 - 0.025 + 1e-6)), "{second}");
+    assert!(second.contains(&format!("find v(Y) at={:.6}n", 0.299 - 0.025 + 1e-6)), "{second}");
+    assert!(job.expect.contains(&"e1_bridge".to_string()) && !job.expect.contains(&"e0_bridge".to_string()));
+
+    // a pin-charge edge cannot restart
+    let charge = edge("A", InputEdge::Rise, true);
+    assert!(setup.job("nand", Pass::Fine, &[(charge, restarted)]).is_err());
 }
 
 #[test]

@@ -1,0 +1,120 @@
+// The fine pass's two cuts against the deck they replace, one point of every
+// cell: a restarted edge against the same edge run whole from DC, and the
+// merged subcircuit against the kit's own
+
+use characterise::deck::{fine_timing, CellSetup, Edge, EdgeValues, Pass, Point, Timing};
+use characterise::run::Project;
+use characterise::step_rule::{STEP_BOUND_PCT, STEP_BOUND_PS};
+use spice::{Pool, PoolConfig};
+use std::path::{Path, PathBuf};
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+/// A pool with its own empty cache, so that every deck runs in ngspice.
+fn fresh_pool(project: &Project, name: &str) -> (Pool, PathBuf) {
+    let folder = std::env::temp_dir().join(format!("imdel-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    let config = PoolConfig { workers: 2, runs: folder.join("runs"), cache: folder.join("cache"), ngspice: "ngspice".into() };
+    (Pool::new(config, project.models.clone()).unwrap(), folder)
+}
+
+/// The change as a share of the step study's bound.
+fn of_bound(value: f64, reference: f64) -> f64 {
+    let allowed_ns = (STEP_BOUND_PCT / 100.0 * reference.abs()).max(STEP_BOUND_PS * 1e-3);
+    (value - reference).abs() / allowed_ns
+}
+
+/// Read both edges of a fine deck.
+fn read(setup: &CellSetup, job: &spice::Job, edges: &[(Edge, Timing)], values: &spice::Measurements) -> Vec<EdgeValues> {
+    edges.iter().enumerate().map(|(index, (edge, timing))| setup.read_fine(job, index, edge, timing, values).unwrap()).collect()
+}
+
+#[test]
+fn restarted_and_merged_edges_agree_with_the_whole_run_on_every_cell() {
+    let project = Project::load(&root().join("imdel.toml")).unwrap();
+    let (pool, folder) = fresh_pool(&project, "restart");
+    let corner = project.config.corner("tt_025C_1v80").unwrap();
+    let cells = project.cells().unwrap();
+    assert_eq!(cells.len(), 12, "both flavours of the six cells");
+
+    // the slowest slew at the smallest load of the first arc: the longest quiet window
+    let setups: Vec<CellSetup> = cells.iter().map(|cell| project.setup(cell, corner).unwrap()).collect();
+    let edges: Vec<Vec<Edge>> = cells
+        .iter()
+        .map(|cell| Point::new(&cell.kit.inputs[0], *cell.index.slews.last().unwrap(), cell.index.loads[0]).edges().to_vec())
+        .collect();
+    let coarse_jobs: Vec<(spice::Job, Vec<(Edge, Timing)>)> = setups
+        .iter()
+        .zip(&edges)
+        .zip(&cells)
+        .map(|((setup, edges), cell)| {
+            let timed: Vec<(Edge, Timing)> = edges.iter().map(|edge| (edge.clone(), setup.coarse_timing(edge))).collect();
+            (setup.job(&format!("restart_{}_coarse", cell.kit.name), Pass::Coarse, &timed).unwrap(), timed)
+        })
+        .collect();
+    let jobs: Vec<spice::Job> = coarse_jobs.iter().map(|(job, _)| job.clone()).collect();
+    eprintln!("running the coarse pass of 12 cells");
+    let coarse_runs = pool.run("restart, coarse", &jobs).unwrap();
+
+    // each cell: the rule's fine edges with their restarts, the same edges whole, and whole on the kit's subcircuit
+    let mut fine_jobs = Vec::new();
+    let mut fine_edges = Vec::new();
+    for ((setup, cell), ((coarse_job, timed), run)) in setups.iter().zip(&cells).zip(coarse_jobs.iter().zip(coarse_runs)) {
+        let values = run.unwrap();
+        let restarted: Vec<(Edge, Timing)> = timed
+            .iter()
+            .enumerate()
+            .map(|(index, (edge, timing))| {
+                let coarse = setup.read_coarse(coarse_job, index, edge, timing, &values).unwrap();
+                (edge.clone(), fine_timing(setup.step, timing, &coarse, false, None, setup.input_crossing(edge)))
+            })
+            .collect();
+        let count = restarted.iter().filter(|(_, timing)| timing.restart.is_some()).count();
+        assert!(count > 0, "{}: no edge of the slowest slew and smallest load restarts", cell.kit.name);
+        let whole: Vec<(Edge, Timing)> = restarted.iter().map(|(edge, timing)| (edge.clone(), Timing { restart: None, ..*timing })).collect();
+        let mut kit = project.setup(cell, corner).unwrap();
+        kit.subcircuit = cell.subcircuit.clone();
+        let name = &cell.kit.name;
+        fine_jobs.push(setup.job(&format!("restart_{name}_fine"), Pass::Fine, &restarted).unwrap());
+        fine_jobs.push(setup.job(&format!("restart_{name}_whole"), Pass::Fine, &whole).unwrap());
+        fine_jobs.push(kit.job(&format!("restart_{name}_kit"), Pass::Fine, &whole).unwrap());
+        fine_edges.push((restarted, whole, kit));
+    }
+    eprintln!("running 36 fine decks");
+    let runs: Vec<spice::Measurements> = pool.run("restart, fine", &fine_jobs).unwrap().into_iter().map(|run| run.unwrap()).collect();
+
+    let mut misses = Vec::new();
+    for (number, ((setup, cell), (restarted, whole, kit))) in setups.iter().zip(&cells).zip(&fine_edges).enumerate() {
+        let restart = read(setup, &fine_jobs[3 * number], restarted, &runs[3 * number]);
+        let from_dc = read(setup, &fine_jobs[3 * number + 1], whole, &runs[3 * number + 1]);
+        let unmerged = read(kit, &fine_jobs[3 * number + 2], whole, &runs[3 * number + 2]);
+        for (index, ((restart, from_dc), unmerged)) in restart.iter().zip(&from_dc).zip(&unmerged).enumerate() {
+            let word = whole[index].0.input.word();
+            for (what, value, reference, kit_value) in [
+                ("delay", restart.delay, from_dc.delay, unmerged.delay),
+                ("slew", restart.transition, from_dc.transition, unmerged.transition),
+            ] {
+                let share = of_bound(value, reference);
+                eprintln!(
+                    "{}: input {word}, {what}: restarted {:.4} ps at {:?} ns, whole {:.4} ps ({share:.3} of the step bound), kit subcircuit {:.4} ps",
+                    cell.kit.name,
+                    value * 1e3,
+                    restarted[index].1.restart,
+                    reference * 1e3,
+                    kit_value * 1e3
+                );
+                if share > 1.0 {
+                    misses.push(format!("{} input {word} {what}: restart {share:.2} of the bound", cell.kit.name));
+                }
+                // merging parallel devices leaves ngspice's figures as they were, to its printed digits
+                if (kit_value - reference).abs() > 1e-5 * reference.abs().max(1e-3) {
+                    misses.push(format!("{} input {word} {what}: merged {reference} against the kit's {kit_value}", cell.kit.name));
+                }
+            }
+        }
+    }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+    let _ = std::fs::remove_dir_all(folder);
+}
