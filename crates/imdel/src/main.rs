@@ -77,6 +77,10 @@ enum Command {
     Cost {
         #[arg(long, num_args = 1.., required = true)]
         cells: Vec<String>,
+        /// Also run each cell's fine edges with no fixed largest step, under
+        /// ngspice's truncation-error control at these `trtol` values
+        #[arg(long, num_args = 1..)]
+        trtol: Vec<f64>,
     },
     /// Run SPICE decks through the job pool and the cache and print the values they echo
     Simulate {
@@ -201,9 +205,9 @@ fn run_project(cli: Cli) -> Result<()> {
             study(&project, &pool, &cells, &report)
         }
         Command::Flavours { lib, report } => flavours(&cli.config, lib, &report),
-        Command::Cost { cells } => {
+        Command::Cost { cells, trtol } => {
             let project = Project::load(&cli.config)?;
-            cost(&project, &cells)
+            cost(&project, &cells, &trtol)
         }
         Command::Simulate { decks, values } => simulate(&cli.config, cli.jobs, &decks, &values),
         Command::Paths { no_noise, lib, baseline, report } => {
@@ -618,7 +622,7 @@ fn study(project: &Project, pool: &spice::Pool, names: &[String], report: &Path)
 /// Time a deck that only loads the models, then a 3 by 3 sample of the first
 /// arc in one coarse and one fine deck, one run at a time and with no cache,
 /// and print the CPU seconds a point without the model loads.
-fn cost(project: &Project, names: &[String]) -> Result<()> {
+fn cost(project: &Project, names: &[String], trtols: &[f64]) -> Result<()> {
     use characterise::deck::{fine_timing, Edge, Pass, Point, Timing};
     use characterise::step_rule;
     let corner = project.config.corners.first().ok_or("no corner")?;
@@ -638,6 +642,7 @@ fn cost(project: &Project, names: &[String]) -> Result<()> {
 
     println!("| cell | model load (s) | points | coarse pass a point (s) | fine pass a point (s) | CPU a point, both edges (s) | fine steps an edge | before the output leaves 1 % | across | after it is within 1 % | edges restarted | largest change against no restart, of the step bound |");
     println!("|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let mut truncation = Vec::new();
     for name in names {
         let cell = project.cell(name)?;
         let mut setup = project.setup(&cell, corner)?;
@@ -708,6 +713,30 @@ fn cost(project: &Project, names: &[String]) -> Result<()> {
             split[1] += all - before - after;
             split[2] += after;
         }
+        // the whole edges again with the largest step lifted to each edge's
+        // window, so that only ngspice's truncation-error control sets the step
+        for trtol in trtols {
+            if !(*trtol > 0.0 && trtol.is_finite()) {
+                return Err(format!("trtol must be above 0, not {trtol}").into());
+            }
+            let mut job = whole_job.clone();
+            job.name = format!("cost_{name}_trtol{trtol}");
+            job.deck = truncation_deck(&whole_job.deck, *trtol)?;
+            let (lifted, _) = run(&job)?;
+            let mut worst = 0.0_f64;
+            let mut steps = 0.0;
+            for (index, (edge, timing)) in whole_edges.iter().enumerate() {
+                let values = setup.read_fine(&job, index, edge, timing, &lifted)?;
+                let whole = setup.read_fine(&whole_job, index, edge, timing, &whole_values)?;
+                for (value, reference) in [(values.delay, whole.delay), (values.transition, whole.transition)] {
+                    let allowed = (step_rule::STEP_BOUND_PCT / 100.0 * reference.abs()).max(step_rule::STEP_BOUND_PS * 1e-3);
+                    worst = worst.max((value - reference).abs() / allowed);
+                }
+                steps += lifted.get(&format!("e{index}_points")).ok_or_else(|| format!("{}: no step count e{index}_points", job.name))?;
+            }
+            truncation.push(format!("| {name} | {trtol} | {:.0} | {worst:.3} |", steps / whole_edges.len() as f64));
+        }
+
         let edges_run = fine_edges.len() as f64;
         let all: f64 = split.iter().sum();
         let share = |part: f64| format!("{:.0} ({:.0} %)", part / edges_run, 100.0 * part / all);
@@ -724,7 +753,41 @@ fn cost(project: &Project, names: &[String]) -> Result<()> {
             fine_edges.len()
         );
     }
+    if !truncation.is_empty() {
+        println!();
+        println!("| cell | trtol | fine steps an edge, no fixed largest step | largest change against the rule's whole edges, of the step bound |");
+        println!("|---|---|---|---|");
+        for row in truncation {
+            println!("{row}");
+        }
+    }
     Ok(())
+}
+
+/// A fine deck with every transient's largest step lifted to its stop time
+/// and ngspice's `trtol` set, for measuring truncation-error control alone.
+fn truncation_deck(deck: &str, trtol: f64) -> Result<String> {
+    let mut lines = Vec::new();
+    let (mut options, mut transients) = (0, 0);
+    for line in deck.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.first() == Some(&".option") {
+            options += 1;
+            lines.push(format!("{line} trtol={trtol}"));
+        } else if words.first() == Some(&"tran") {
+            let [_, step, stop, start, _] = words.as_slice() else {
+                return Err(format!("unexpected transient line {line:?}").into());
+            };
+            transients += 1;
+            lines.push(format!("tran {step} {stop} {start} {stop}"));
+        } else {
+            lines.push(line.to_string());
+        }
+    }
+    if options != 1 || transients == 0 {
+        return Err(format!("a fine deck needs one .option line and a transient, not {options} and {transients}").into());
+    }
+    Ok(lines.join("\n") + "\n")
 }
 
 /// The checked-out commit, for reports that name their run.
@@ -848,4 +911,22 @@ fn save(path: &Path, preamble: &str, library: &liberty::Group) -> Result<()> {
     liberty::write_file(path, preamble, library)?;
     eprintln!("wrote {}", path.display());
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::truncation_deck;
+
+    #[test]
+    fn truncation_deck_lifts_every_largest_step_to_its_stop() {
+        let deck = "* deck\n.option nopage reltol=0.0001\n.control\ntran 0.001000n 0.300000n 0 0.001000n\nmeas tran x find v(y) at=0.2n\ntran 0.002000n 0.500000n 0 0.002000n\n.endc\n";
+        let lifted = truncation_deck(deck, 1.0).unwrap();
+        assert!(lifted.contains(".option nopage reltol=0.0001 trtol=1\n"), "{lifted}");
+        assert!(lifted.contains("tran 0.001000n 0.300000n 0 0.300000n\n") && lifted.contains("tran 0.002000n 0.500000n 0 0.500000n\n"), "{lifted}");
+        assert!(lifted.contains("meas tran x find v(y) at=0.2n\n"));
+        // a transient line of another form, no option line or no transient fails
+        assert!(truncation_deck(&deck.replace("tran 0.001000n 0.300000n 0 0.001000n", "tran 0.001000n 0.300000n"), 1.0).is_err());
+        assert!(truncation_deck(&deck.replace(".option nopage reltol=0.0001\n", ""), 1.0).is_err());
+        assert!(truncation_deck("* deck\n.option nopage\n", 1.0).is_err());
+    }
 }
