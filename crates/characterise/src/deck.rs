@@ -780,7 +780,7 @@ mod tests {
             coarse_divisions: 50.0,
             lead_ps: 20.0,
             fine_lead_steps: 5.0,
-            restart_margin: 2.0,
+            restart_margin: 4.0,
             settle_ns: 10.0,
             settle_floor_ps: 100.0,
             settle_level_pct: 1.0,
@@ -885,21 +885,21 @@ mod tests {
     }
 
     #[test]
-    fn a_slow_edge_restarts_two_output_edges_before_it_moves() {
-        // the output leaves first: 1.5 ns less the 7.5 ps shift less two 100 ps edges
+    fn a_slow_edge_restarts_four_output_edges_before_it_moves() {
+        // the output leaves first: 1.5 ns less the 7.5 ps shift less four 100 ps edges
         let timing = restart_of(1.5, 2.0, false, None);
-        assert!((timing.restart.unwrap() - (1.5 - 0.0075 - 0.2)).abs() < 1e-12, "{timing:?}");
+        assert!((timing.restart.unwrap() - (1.5 - 0.0075 - 0.4)).abs() < 1e-12, "{timing:?}");
         // the input crosses first: 0.02 + 1.0 ns, the same way
         let timing = restart_of(1.5, 1.0, false, None);
-        assert!((timing.restart.unwrap() - (1.02 - 0.0075 - 0.2)).abs() < 1e-12, "{timing:?}");
+        assert!((timing.restart.unwrap() - (1.02 - 0.0075 - 0.4)).abs() < 1e-12, "{timing:?}");
         // the stop and the step are those of the whole fine pass
         assert_eq!(Timing { restart: None, ..timing }, restart_of(0.0, 0.0, false, None));
     }
 
     #[test]
     fn an_edge_restarts_only_past_fifty_steps() {
-        // fifty 2.5 ps steps after the 12.5 ps lead end at 137.5 ps, so a restart there needs the output to leave at 337.5 ps
-        let at = 0.1375 + 0.0075 + 0.2;
+        // fifty 2.5 ps steps after the 12.5 ps lead end at 137.5 ps, so a restart there needs the output to leave at 537.5 ps
+        let at = 0.1375 + 0.0075 + 0.4;
         let just_past = restart_of(at + 1e-6, 2.0, false, None);
         assert!(just_past.restart.is_some(), "{just_past:?}");
         let just_short = restart_of(at - 1e-6, 2.0, false, None);
