@@ -31,7 +31,13 @@ Each arc is driven with the other input at its non-controlling level (1 for NAND
 
 A point drives its input with the measured edge of a real gate at the point's slew (see Driver waveform below). Each of its two edges is a transient of its own that starts from the settled DC state before the edge (see below). Delays run from 50 % of the input swing to 50 % of the output swing. Slews are the 20 to 80 % time divided by ``slew_derate_from_library``. The load is a capacitor on the output, and the wells are tied to their rails.
 
-Every edge runs twice. The coarse pass lets ngspice choose its own steps and measures the delay, the output's 20 to 80 % time and the time at which the output comes within 1 % of its final rail. The fine pass then runs the edge with a largest step taken from that output edge, and ends soon after the output has settled.
+Every edge runs twice. The coarse pass lets ngspice choose its own steps and measures the delay, the output's 20 to 80 % time, the time at which the output leaves its first rail by 1 % and the time at which it comes within 1 % of its final rail. The fine pass then runs the edge with a largest step taken from that output edge, and ends soon after the output has settled.
+
+Both passes run the cell's subcircuit with its parallel devices merged: like devices (one model, gate, bulk and size) between the same two channel nodes, in either order, become one instance line with ``m=`` set to their count, so nand2_8's 32 device lines become 4. ngspice evaluates the merged circuit as the same circuit, and ``crates/characterise/tests/restart.rs`` finds the same delay and slew to ngspice's printed digits with and without merging at one point of every cell. ``build/netlists/`` holds the merged subcircuits that the decks carry.
+
+Most fine steps fall where the output does not move. The cell sits at its DC state until the input edge starts, so the fine pass starts its input edge after five of its own largest steps rather than the coarse pass's 20 ps.
+
+A restart from the state shortly before the output moves was measured and is not used. ``imdel cost --restart-margin M`` runs it: a first transient goes from DC to a time M output edges (20 to 80 % times) before the earlier of the coarse output leaving its rail and the input crossing its threshold, with steps of at most ten fine steps; the output and the nodes inside the cell are then held by switches at the voltages it ended with, the DC state is solved with the input at its value there, the switches open 1 fs later and the input edge continues with the fine step. Node voltages alone do not carry the whole state of an edge in motion, and ngspice's own ``.ic`` gives the same result as the switches: restarted two output edges before it moves, imdel_lvt__nor2_8's B to Y fall at 122 ps and 0.5 fF came out 0.039 ps short, and the step study missed on it. At four output edges the study passes, but the restart then saved no CPU time in the characterisation of the twelve cells. ``reports/budget.md`` holds the measurements.
 
 .. list-table:: Time-step rule (``[step]`` in ``imdel.toml``)
    :header-rows: 1
@@ -49,7 +55,7 @@ Every edge runs twice. The coarse pass lets ngspice choose its own steps and mea
    * - smallest fine step
      - 0.1 ps
    * - fine window
-     - until half an output edge after the coarse settling time, and for the edge that measures pin charge, at least until the input edge ends
+     - the input edge starts after five largest fine steps (or 20 ps, whichever is shorter); until half an output edge after the coarse settling time, and for the edge that measures pin charge, at least until the input edge ends
    * - settled output
      - within 2 % of the rail at the end of the fine window, or the edge fails
    * - Newton tolerance
@@ -343,7 +349,7 @@ The first characterises every cell of ``imdel.toml`` and copies ``build/lib/imde
    imdel characterise --corner tt_025C_1v80 --jobs 4
    imdel grid
    imdel step-rule
-   imdel cost --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_8
+   imdel cost --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_8 --trtol 1
    imdel paths --no-noise --jobs 2
    imdel lib show lib/imdel_tt_025C_1v80.lib
    signoff run signoff/imdel.toml

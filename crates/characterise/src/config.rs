@@ -81,9 +81,11 @@ pub struct StepSettings {
     pub lead_ps: f64,
     /// the fine pass's lead before its input edge, in its own largest steps
     pub fine_lead_steps: f64,
-    /// a fine edge restarts this many output edges (20 to 80 % times) before
-    /// its output or input starts to move
-    pub restart_margin: f64,
+    /// where set, a fine edge restarts this many output edges (20 to 80 %
+    /// times) before its output or input starts to move; characterisation
+    /// leaves it unset, and `imdel cost --restart-margin` measures it
+    #[serde(default)]
+    pub restart_margin: Option<f64>,
     pub settle_ns: f64,
     pub settle_floor_ps: f64,
     pub settle_level_pct: f64,
@@ -103,13 +105,17 @@ impl StepSettings {
             ("coarse_divisions", self.coarse_divisions),
             ("lead_ps", self.lead_ps),
             ("fine_lead_steps", self.fine_lead_steps),
-            ("restart_margin", self.restart_margin),
             ("settle_floor_ps", self.settle_floor_ps),
             ("settle_margin", self.settle_margin),
         ];
         for (name, value) in positive {
             if !(value > 0.0 && value.is_finite()) {
                 return Err(format!("{name} must be above 0, not {value}"));
+            }
+        }
+        if let Some(margin) = self.restart_margin {
+            if !(margin > 0.0 && margin.is_finite()) {
+                return Err(format!("restart_margin must be above 0, not {margin}"));
             }
         }
         if !(self.settle_ns >= 0.0 && self.settle_ns.is_finite()) {

@@ -294,11 +294,14 @@ pub const RELEASE: f64 = 1e-6;
 /// rather than the coarse pass's lead, and its window moves earlier by the
 /// difference.
 ///
-/// An edge of the rule (no fixed step, no pin charge) restarts
-/// `restart_margin` output edges before the earlier of the coarse output
-/// leaving its rail and the input crossing its threshold
+/// Where `restart_margin` is set, an edge of the rule (no fixed step, no
+/// pin charge) restarts that many output edges before the earlier of the
+/// coarse output leaving its rail and the input crossing its threshold
 /// (`input_crossing` ns after the input edge starts), where that leaves at
-/// least `RESTART_MIN_STEPS` steps out.
+/// least `RESTART_MIN_STEPS` steps out. Characterisation does not restart:
+/// node voltages alone do not carry the whole state of an edge in motion,
+/// and at a margin that the step study accepts the restart saved no CPU
+/// time (`reports/budget.md`); `imdel cost --restart-margin` measures it.
 pub fn fine_timing(step: &StepSettings, coarse_timing: &Timing, coarse: &Coarse, charge: bool, fixed: Option<f64>, input_crossing: f64) -> Timing {
     let max_step = fixed.unwrap_or_else(|| rule_step(step, coarse));
     let first_edge = coarse_timing.first_edge.min(step.fine_lead_steps * max_step);
@@ -306,14 +309,14 @@ pub fn fine_timing(step: &StepSettings, coarse_timing: &Timing, coarse: &Coarse,
     let input_end = coarse_timing.first_edge + coarse_timing.input_edge;
     let settled = if charge { coarse.settle.max(input_end) } else { coarse.settle };
     let moves = coarse.leave.min(coarse_timing.first_edge + input_crossing) - shift;
-    let restart = moves - step.restart_margin * coarse.edge;
-    let restarts = fixed.is_none() && !charge && restart - first_edge >= RESTART_MIN_STEPS * max_step;
+    let restart = step.restart_margin.map(|margin| moves - margin * coarse.edge);
+    let restarts = fixed.is_none() && !charge && restart.is_some_and(|time| time - first_edge >= RESTART_MIN_STEPS * max_step);
     Timing {
         input_edge: coarse_timing.input_edge,
         first_edge,
         stop: settled - shift + step.settle_margin * coarse.edge,
         step: max_step,
-        restart: restarts.then_some(restart),
+        restart: restart.filter(|_| restarts),
     }
 }
 
@@ -780,7 +783,7 @@ mod tests {
             coarse_divisions: 50.0,
             lead_ps: 20.0,
             fine_lead_steps: 5.0,
-            restart_margin: 4.0,
+            restart_margin: Some(4.0),
             settle_ns: 10.0,
             settle_floor_ps: 100.0,
             settle_level_pct: 1.0,
@@ -904,6 +907,15 @@ mod tests {
         assert!(just_past.restart.is_some(), "{just_past:?}");
         let just_short = restart_of(at - 1e-6, 2.0, false, None);
         assert_eq!(just_short.restart, None);
+    }
+
+    #[test]
+    fn no_margin_no_restart() {
+        let coarse_window = coarse_timing(&step(), 3.0, 0.001, 0.1);
+        let slow = Coarse { delay: 0.2, edge: 0.1, settle: 2.5, leave: 1.5 };
+        let unset = StepSettings { restart_margin: None, ..step() };
+        assert_eq!(fine_timing(&unset, &coarse_window, &slow, false, None, 2.0).restart, None);
+        assert!(fine_timing(&step(), &coarse_window, &slow, false, None, 2.0).restart.is_some());
     }
 
     #[test]

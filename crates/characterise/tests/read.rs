@@ -74,7 +74,7 @@ X3 Y A n1 VNB nokit_nfet w=0.65 l=0.15\n\
             coarse_divisions: 50.0,
             lead_ps: 20.0,
             fine_lead_steps: 5.0,
-            restart_margin: 4.0,
+            restart_margin: None,
             settle_ns: 10.0,
             settle_floor_ps: 250.0,
             settle_level_pct: 1.0,

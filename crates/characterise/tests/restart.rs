@@ -1,6 +1,7 @@
-// The fine pass's two cuts against the deck they replace, one point of every
-// cell: a restarted edge against the same edge run whole from DC, and the
-// merged subcircuit against the kit's own
+// The fine pass's restart, which `imdel cost` measures, and the merged
+// subcircuit that every deck carries, against the decks they replace, at one
+// point of every cell: a restarted edge against the same edge run whole from
+// DC, and the merged subcircuit against the kit's own
 
 use characterise::deck::{fine_timing, CellSetup, Edge, EdgeValues, Pass, Point, Timing};
 use characterise::run::Project;
@@ -59,6 +60,8 @@ fn restarted_and_merged_edges_agree_with_the_whole_run_on_every_cell() {
     let coarse_runs = pool.run("restart, coarse", &jobs).unwrap();
 
     // each cell: the rule's fine edges with their restarts, the same edges whole, and whole on the kit's subcircuit
+    // characterisation does not restart; the test sets the margin that `imdel cost --restart-margin 4` measures
+    let step = characterise::config::StepSettings { restart_margin: Some(4.0), ..project.config.step.clone() };
     let mut fine_jobs = Vec::new();
     let mut fine_edges = Vec::new();
     for ((setup, cell), ((coarse_job, timed), run)) in setups.iter().zip(&cells).zip(coarse_jobs.iter().zip(coarse_runs)) {
@@ -68,7 +71,7 @@ fn restarted_and_merged_edges_agree_with_the_whole_run_on_every_cell() {
             .enumerate()
             .map(|(index, (edge, timing))| {
                 let coarse = setup.read_coarse(coarse_job, index, edge, timing, &values).unwrap();
-                (edge.clone(), fine_timing(setup.step, timing, &coarse, false, None, setup.input_crossing(edge)))
+                (edge.clone(), fine_timing(&step, timing, &coarse, false, None, setup.input_crossing(edge)))
             })
             .collect();
         let count = restarted.iter().filter(|(_, timing)| timing.restart.is_some()).count();

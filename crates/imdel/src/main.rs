@@ -81,6 +81,10 @@ enum Command {
         /// ngspice's truncation-error control at these `trtol` values
         #[arg(long, num_args = 1..)]
         trtol: Vec<f64>,
+        /// Restart slow fine edges this many output edges before they move,
+        /// and compare them with the same edges run whole
+        #[arg(long)]
+        restart_margin: Option<f64>,
     },
     /// Run SPICE decks through the job pool and the cache and print the values they echo
     Simulate {
@@ -205,9 +209,9 @@ fn run_project(cli: Cli) -> Result<()> {
             study(&project, &pool, &cells, &report)
         }
         Command::Flavours { lib, report } => flavours(&cli.config, lib, &report),
-        Command::Cost { cells, trtol } => {
+        Command::Cost { cells, trtol, restart_margin } => {
             let project = Project::load(&cli.config)?;
-            cost(&project, &cells, &trtol)
+            cost(&project, &cells, &trtol, restart_margin)
         }
         Command::Simulate { decks, values } => simulate(&cli.config, cli.jobs, &decks, &values),
         Command::Paths { no_noise, lib, baseline, report } => {
@@ -622,10 +626,12 @@ fn study(project: &Project, pool: &spice::Pool, names: &[String], report: &Path)
 /// Time a deck that only loads the models, then a 3 by 3 sample of the first
 /// arc in one coarse and one fine deck, one run at a time and with no cache,
 /// and print the CPU seconds a point without the model loads.
-fn cost(project: &Project, names: &[String], trtols: &[f64]) -> Result<()> {
+fn cost(project: &Project, names: &[String], trtols: &[f64], restart_margin: Option<f64>) -> Result<()> {
     use characterise::deck::{fine_timing, Edge, Pass, Point, Timing};
     use characterise::step_rule;
     let corner = project.config.corners.first().ok_or("no corner")?;
+    let step = characterise::config::StepSettings { restart_margin, ..project.config.step.clone() };
+    step.check()?;
     let folder = project.path(Path::new("build/cost"));
     let _ = std::fs::remove_dir_all(&folder);
     let config = spice::PoolConfig { workers: 1, runs: folder.join("runs"), cache: folder.join("cache"), ngspice: "ngspice".into() };
@@ -665,7 +671,7 @@ fn cost(project: &Project, names: &[String], trtols: &[f64]) -> Result<()> {
         for (index, (edge, timing)) in coarse_edges.iter().enumerate() {
             let coarse = setup.read_coarse(&coarse_job, index, edge, timing, &values)?;
             let crossing = setup.input_crossing(edge);
-            fine_edges.push((edge.clone(), fine_timing(&project.config.step, timing, &coarse, edge.charge, None, crossing)));
+            fine_edges.push((edge.clone(), fine_timing(&step, timing, &coarse, edge.charge, None, crossing)));
         }
         let fine_job = setup.job(&format!("cost_{name}_fine"), Pass::Fine, &fine_edges)?;
         let (values, fine_cpu) = run(&fine_job)?;
