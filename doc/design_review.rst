@@ -16,7 +16,7 @@ The plan was read by three reviewers, each looking for one kind of failure: ordi
      - The CI budget costed every cell as inv_1 (0.18 s a point, against 1.47 s for nand2_8), and its fallback dropped the locked 1.65 V supply.
      - high
      - One deck a cell and supply with the pin charge inside it, a time-step rule from a convergence study, and a measured budget. The CI sample of cells at every supply comes with the supply grid.
-     - ``imdel step-rule`` writes ``reports/step_rule.md`` (worst change 0.181 % at commit 49abf2a). ``reports/budget.md`` holds the measured point costs and CI steps, and shows that the plan's example sample with an x8 cell of each flavour at every supply does not fit the 4,800 CPU seconds. The CI sample stays open under ``plan:supplies/*``.
+     - ``imdel step-rule`` writes ``reports/step_rule.md`` (all twelve cells within 0.57 of its bound at commit 5a2e14f). ``reports/budget.md`` holds the measured point costs and CI steps. Since the cost step (merged parallel devices and a shorter fine lead) a point costs 0.029 CPU seconds on two workers, and the whole set of twelve cells at five supplies is estimated at about 650 CPU seconds, so CI can characterise every cell afresh and needs no sample. The supply grid stays open under ``plan:supplies/*``.
    * - R2
      - The low flavour is not faster at every entry: inv_1 at a 1.5 ns slew and 0.5 fF falls later than the high flavour.
      - high
@@ -141,7 +141,7 @@ A reading of the plan's edge tables, budgets and stage model found R20 to R24, a
      - With the droop reference costed, CI came to about 7,700 CPU seconds, over 60 minutes on two cores, and its fallback saved nothing.
      - high
      - A 2 ps path step from a study, 8 peak times in CI, measured costs, and the fixed CI sample with the edge data carried in the committed libraries as the fallback.
-     - Not built. The point cost and the budget table come with the cost step, and the path step with the droop reference, under ``plan:supplies/*`` and ``plan:droop/*``.
+     - In part. The cost step is built: ``reports/budget.md`` measures a point at 0.028 CPU seconds on nand2_8 and 0.049 on nor2_8 with ``imdel cost``, and 0.029 on average over the twelve cells on two workers (commit 5a2e14f), and brings the plan's table up to date; the droop reference and the edge tables are still the plan's estimates. The 2 ps path step comes with the droop reference under ``plan:droop/*``.
    * - R21
      - Measuring the settled input charge in the fine pass holds every fine window open until the input ends (33,700 steps instead of 13,200 on nor2_8 at 1.5 ns and 0.5 fF).
      - high
