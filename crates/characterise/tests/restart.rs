@@ -1,7 +1,8 @@
 // The fine pass's restart, which `imdel cost` measures, and the merged
 // subcircuit that every deck carries, against the decks they replace, at one
 // point of every cell: a restarted edge against the same edge run whole from
-// DC, and the merged subcircuit against the kit's own
+// DC, and the merged subcircuit against the kit's own. And the step counts
+// of `imdel cost` against the time points that ngspice writes.
 
 use characterise::deck::{fine_timing, CellSetup, Edge, EdgeValues, Pass, Point, Timing};
 use characterise::run::Project;
@@ -119,5 +120,76 @@ fn restarted_and_merged_edges_agree_with_the_whole_run_on_every_cell() {
         }
     }
     assert!(misses.is_empty(), "{}", misses.join("\n"));
+    let _ = std::fs::remove_dir_all(folder);
+}
+
+/// The time points of a `wrdata` file: time and one node voltage a line.
+fn waveform(path: &Path) -> Vec<(f64, f64)> {
+    std::fs::read_to_string(path)
+        .unwrap()
+        .lines()
+        .map(|line| {
+            let words: Vec<f64> = line.split_whitespace().map(|word| word.parse().unwrap()).collect();
+            (words[0], words[1])
+        })
+        .collect()
+}
+
+/// The first time the wave crosses `level` in the given sense, between points.
+fn crossing(wave: &[(f64, f64)], level: f64, falling: bool) -> f64 {
+    wave.windows(2)
+        .find(|pair| if falling { pair[0].1 > level && pair[1].1 <= level } else { pair[0].1 < level && pair[1].1 >= level })
+        .map(|pair| pair[0].0 + (level - pair[0].1) * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
+        .unwrap()
+}
+
+#[test]
+fn step_counts_agree_with_the_time_points_ngspice_writes() {
+    let project = Project::load(&root().join("imdel.toml")).unwrap();
+    let (pool, folder) = fresh_pool(&project, "steps");
+    let corner = project.config.corner("tt_025C_1v80").unwrap();
+    let cell = project.cell("sky130_fd_sc_hd__nor2_1").unwrap();
+    let mut setup = project.setup(&cell, corner).unwrap();
+    setup.count_steps = true;
+    // the slowest slew at the smallest load: most steps before the output moves
+    let edges = Point::new("A", *cell.index.slews.last().unwrap(), cell.index.loads[0]).edges().to_vec();
+    let timed: Vec<(Edge, Timing)> = edges.iter().map(|edge| (edge.clone(), setup.coarse_timing(edge))).collect();
+    let coarse_job = setup.job("steps_coarse", Pass::Coarse, &timed).unwrap();
+    let values = pool.run("steps, coarse", std::slice::from_ref(&coarse_job)).unwrap().remove(0).unwrap();
+    let fine: Vec<(Edge, Timing)> = timed
+        .iter()
+        .enumerate()
+        .map(|(index, (edge, timing))| {
+            let coarse = setup.read_coarse(&coarse_job, index, edge, timing, &values).unwrap();
+            (edge.clone(), fine_timing(setup.step, timing, &coarse, false, None, setup.input_crossing(edge)))
+        })
+        .collect();
+    let mut job = setup.job("steps_fine", Pass::Fine, &fine).unwrap();
+
+    // the same deck also writes each edge's output wave, counted here a second way
+    let waves = folder.join("waves");
+    std::fs::create_dir_all(&waves).unwrap();
+    for index in 0..fine.len() {
+        let echo = format!("echo \"e{index}_after = $&v_e{index}_after\"\n");
+        assert!(job.deck.contains(&echo), "{}", job.deck);
+        job.deck = job.deck.replace(&echo, &format!("{echo}wrdata {} v(Y)\n", waves.join(format!("e{index}.txt")).display()));
+    }
+    let counted = pool.run("steps, fine", std::slice::from_ref(&job)).unwrap().remove(0).unwrap();
+    for (index, (edge, _)) in fine.iter().enumerate() {
+        let wave = waveform(&waves.join(format!("e{index}.txt")));
+        let falling = edge.input == characterise::deck::InputEdge::Rise;
+        let (leave, arrive) = if falling { (0.99 * 1.8, 0.01 * 1.8) } else { (0.01 * 1.8, 0.99 * 1.8) };
+        let (leave, arrive) = (crossing(&wave, leave, falling), crossing(&wave, arrive, falling));
+        let before = wave.iter().filter(|(time, _)| *time < leave).count() as f64;
+        let after = wave.iter().filter(|(time, _)| *time > arrive).count() as f64;
+        let get = |suffix: &str| counted.get(&format!("e{index}_{suffix}")).unwrap();
+        eprintln!("edge {index}: {} points, {before} before and {after} after, against {}, {} and {}", wave.len(), get("points"), get("before"), get("after"));
+        assert_eq!(get("points"), wave.len() as f64);
+        // ngspice's mean over the points carries a rounding of well under one point
+        assert!((get("before") - before).abs() < 0.01, "{} against {before}", get("before"));
+        assert!((get("after") - after).abs() < 0.01, "{} against {after}", get("after"));
+        // the window has points on both sides of the edge
+        assert!(before > 50.0 && after > 5.0);
+    }
     let _ = std::fs::remove_dir_all(folder);
 }

@@ -47,7 +47,7 @@ The program is built from these crates:
 | `imdel grid` | refines each cell's index grid and writes `grids/hd.toml` |
 | `imdel step-rule` | compares the time-step rule with a 0.05 ps step on every cell and writes `reports/step_rule.md` |
 | `imdel flavours [--lib FILE]` | checks that each flavour's netlists use only its two device models and that the low flavour is at least 5 % faster where drive decides, and writes `reports/flavours.md` |
-| `imdel cost --cells ... [--trtol ...]` | measures the model load, the CPU seconds of one table point, one deck at a time, and where the fine steps fall; compares restarted edges with whole ones, and with `--trtol` the same edges under truncation-error control alone |
+| `imdel cost --cells ... [--trtol ...] [--restart-margin M]` | measures the model load, the CPU seconds of one table point, one deck at a time, and where the fine steps fall; with `--trtol` the same fine edges under truncation-error control alone, and with `--restart-margin` edges restarted from the state shortly before they move, each against the rule's whole edges |
 | `imdel paths --no-noise [--lib FILE] [--baseline FILE]` | times 20 random paths of both flavours from a library and in ngspice and writes `reports/paths_no_noise.md` |
 | `imdel simulate DECK... --values NAME...` | runs SPICE decks through the job pool and the cache, in the order given, and prints each deck's named values as tab-separated lines |
 | `imdel lib show FILE` | parses a Liberty file and lists its cells |

@@ -46,7 +46,7 @@ After: commit 5a2e14f, `taskset -c 7 imdel cost --trtol 7 1 0.1 --cells` (the tw
 
 ### The cuts
 
-**Parallel devices merged.** Both passes now carry each cell's subcircuit with like devices between the same two channel nodes merged into one instance line with `m=` (nand2_8's and nor2_8's 32 lines become 4, inv_8's 16 become 2). ngspice solves the same circuit with fewer instances: `crates/characterise/tests/restart.rs` finds every delay and slew of one point of every cell equal to ngspice's printed digits with and without merging, and the step counts are unchanged. This is where the x8 cells' cost went: nand2_8's model load about halved, and its coarse and fine passes fell 4.3 and 6.2 times. It was not among the issue's suggestions, and it was measured like them.
+**Parallel devices merged.** Both passes now carry each cell's subcircuit with like devices between the same two channel nodes merged into one instance line with `m=` (nand2_8's and nor2_8's 32 lines become 4, inv_8's 16 become 2). ngspice solves the same circuit with fewer instances: `crates/characterise/tests/restart.rs` finds every delay and slew of one point of every cell equal to ngspice's printed digits with and without merging, and the step counts are unchanged. This is where the x8 cells' cost went: nand2_8's model load about halved, and its coarse and fine passes fell 4.3 and 6.2 times. The plan's cost table names other cuts (a restart from the coarse state, truncation-error control); this one was measured the same way.
 
 **Fine lead.** The cell sits at its DC state until the input edge starts, so the fine pass starts the edge after five of its own largest steps instead of after 20 ps. That removed 11 to 30 steps an edge (inv_1's 320 to 304, nor2_8's 864 to 843) and nothing else.
 
@@ -193,7 +193,7 @@ Before, at commit 49abf2a, a deck loaded the whole tt section of the combined mo
 
 The clock of `/proc` counts in 0.01 s, so a figure a point is good to about 0.002 s. The load of an x8 cell includes its larger operating point.
 
-The targets of the issue were a model load of at most 0.5 s (met, 0.13 to 0.27 s) and a nand2_8 point of at most 0.1 CPU seconds (missed, 0.189 s). The probe behind the target measured 44 times; the rule as built saves 13 times on nand2_8. The reason found is the length of the fine window in steps. The fine deck of nand2_8 that `imdel cost` wrote at fa6e6fb, run again alone with ngspice's `rusage`, accepted 4,937 time points for its 18 edges in 1.27 CPU seconds after the model load: about 0.26 ms a step and 550 steps a point. About 40 of them cross each output edge. The rest lie where the output does not move: before the output starts at slow input slews (at 1.5 ns, two thirds of the steps of a small-load edge), and in the settling after it, which the deck must see to check that the output settled. A step tied to the output edge cannot grow there, because ngspice takes one largest step for the whole transient. Edges whose delay is near zero are dearer still: the near-zero term's 0.1 ps floor over a 1.5 ns ramp is about 12,000 steps.
+The targets of that step were a model load of at most 0.5 s (met, 0.13 to 0.27 s) and a nand2_8 point of at most 0.1 CPU seconds (missed, 0.189 s). The probe behind the target measured 44 times; the rule as built saves 13 times on nand2_8. The reason found is the length of the fine window in steps. The fine deck of nand2_8 that `imdel cost` wrote at fa6e6fb, run again alone with ngspice's `rusage`, accepted 4,937 time points for its 18 edges in 1.27 CPU seconds after the model load: about 0.26 ms a step and 550 steps a point. About 40 of them cross each output edge. The rest lie where the output does not move: before the output starts at slow input slews (at 1.5 ns, two thirds of the steps of a small-load edge), and in the settling after it, which the deck must see to check that the output settled. A step tied to the output edge cannot grow there, because ngspice takes one largest step for the whole transient. Edges whose delay is near zero are dearer still: the near-zero term's 0.1 ps floor over a 1.5 ns ramp is about 12,000 steps.
 
 ### Characterisation of the six cells at one supply
 
