@@ -303,4 +303,4 @@ That leaves about 2,070 CPU seconds for characterisation at every supply. The wh
 | point cost nor2_8 (s) | 0.049 | the same run; 0.049 to 0.052 in four runs |
 | mean point cost, two workers (s) | 0.029 | `taskset -c 0,1 imdel --jobs 2 characterise` from an empty cache in a clean clone of 5a2e14f: 129.4 CPU seconds over 4,500 points |
 | whole set estimate (CPU s) | 650 | 0.0288 s times 22,500 points of twelve cells at five supplies |
-| ci two cores (s) | CI2 | CI2RUN |
+| ci two cores (s) | 369 | `taskset -c 0,1 .ci/run` in a clean clone of 594f744 with an empty HOME and `CI=true`: 369.2 s wall and 671.9 CPU seconds, make test 369 s, 245 tests passed, CI's library byte-identical to `lib/` (688 s at 03aa508) |
