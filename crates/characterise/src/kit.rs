@@ -211,8 +211,9 @@ pub fn subcircuit(spice: &str, cell: &str) -> Result<Subcircuit> {
 /// the first of them with `m=` set to their count. A device's drain and
 /// source are interchangeable here because the kit's lines give no
 /// asymmetric parameter (areas, perimeters or contact distances) and the
-/// models default them alike; a line that gives one, or any other line,
-/// is kept as it is. The merged circuit is the same circuit to ngspice
+/// models default them alike; a line that gives one, a line continued on
+/// the next (`+`), or any other line, is kept as it is. The merged circuit
+/// is the same circuit to ngspice
 /// with fewer instances to evaluate, which the characterisation decks run
 /// (`tests/restart.rs` compares a merged and an unmerged deck at one point
 /// of every cell).
@@ -221,9 +222,11 @@ pub fn merge_parallel(subcircuit: &Subcircuit) -> Result<Subcircuit> {
     let mut lines: Vec<String> = Vec::new();
     // merge key, then the line's index in `lines` and its count
     let mut merged: Vec<(String, usize, u32)> = Vec::new();
-    for line in subcircuit.text.lines() {
+    let text: Vec<&str> = subcircuit.text.lines().collect();
+    for (number, line) in text.iter().enumerate() {
         let words: Vec<&str> = line.split_whitespace().collect();
-        let is_instance = words.first().is_some_and(|word| word.starts_with(['X', 'x']));
+        let continued = text.get(number + 1).is_some_and(|next| next.trim_start().starts_with('+'));
+        let is_instance = words.first().is_some_and(|word| word.starts_with(['X', 'x'])) && !continued;
         let params = words.get(6..).unwrap_or(&[]);
         let sized = params.iter().all(|param| {
             param.split_once('=').is_some_and(|(key, value)| {
@@ -252,8 +255,8 @@ pub fn merge_parallel(subcircuit: &Subcircuit) -> Result<Subcircuit> {
             lines[*index] = format!("{} m={count}", lines[*index].trim_end());
         }
     }
-    if merged.is_empty() {
-        return Err(Error::Input(format!("subcircuit {} has no device line to merge", subcircuit.name)));
+    if subcircuit.devices() == 0 {
+        return Err(Error::Input(format!("subcircuit {} has no device line", subcircuit.name)));
     }
     let mut text = lines.join("\n");
     text.push('\n');
@@ -335,6 +338,21 @@ X10 n1 B VGND VNB nfet w=650000u l=150000u\n\
         // a subcircuit with no device line is an error
         let empty = subcircuit(".subckt cell_y A Y\n.ends\n", "cell_y").unwrap();
         assert!(merge_parallel(&empty).is_err());
+        // devices of which none can merge are kept, not refused
+        let unmergeable = subcircuit(".subckt cell_z A Y\nX0 Y A VGND VNB nfet w=1 ad=1\nX1 Y A VGND VNB nfet w=1 ad=1\n.ends\n", "cell_z").unwrap();
+        assert_eq!(merge_parallel(&unmergeable).unwrap().text, unmergeable.text);
+    }
+
+    #[test]
+    fn a_continued_device_line_is_not_merged() {
+        // the sizes of X0 and X1 stand on their continuation lines, which merging must not orphan
+        let spice = ".subckt cell_c A Y\nX0 Y A VGND VNB nfet\n+ w=1 l=1\nX1 Y A VGND VNB nfet\n+ w=2 l=1\nX2 Y A VGND VNB nfet w=1 l=1\nX3 VGND A Y VNB nfet w=1 l=1\n.ends\n";
+        let kit = subcircuit(spice, "cell_c").unwrap();
+        let merged = merge_parallel(&kit).unwrap();
+        assert_eq!(
+            merged.text,
+            ".subckt cell_c A Y\nX0 Y A VGND VNB nfet\n+ w=1 l=1\nX1 Y A VGND VNB nfet\n+ w=2 l=1\nX2 Y A VGND VNB nfet w=1 l=1 m=2\n.ends\n"
+        );
     }
 
     #[test]

@@ -40,13 +40,24 @@ impl StudyRow {
     /// The allowed change in ps: the percentage of the reference or the
     /// absolute bound, whichever is larger.
     pub fn allowed_ps(&self) -> f64 {
-        (STEP_BOUND_PCT / 100.0 * self.reference.abs() * 1e3).max(STEP_BOUND_PS)
+        allowed_ps(self.reference)
     }
 
     /// The change as a share of what is allowed; over 1 misses.
     pub fn ratio(&self) -> f64 {
-        self.change_ps() / self.allowed_ps()
+        bound_share(self.rule, self.reference)
     }
+}
+
+/// The change the study allows against a reference value in ns, in ps.
+pub fn allowed_ps(reference: f64) -> f64 {
+    (STEP_BOUND_PCT / 100.0 * reference.abs() * 1e3).max(STEP_BOUND_PS)
+}
+
+/// A value's change against a reference, both in ns, as a share of what
+/// the study allows; over 1 misses.
+pub fn bound_share(value: f64, reference: f64) -> f64 {
+    1e3 * (value - reference).abs() / allowed_ps(reference)
 }
 
 /// The corners and middle of a cell's index, on every arc: the fastest,

@@ -3,20 +3,11 @@
 use characterise::flavour::Flavour;
 use characterise::deck::Point;
 use characterise::run::{measure, Project};
-use spice::{Job, Pool, PoolConfig};
-use std::path::{Path, PathBuf};
+use common::{fresh_pool, root};
+use spice::Job;
+use std::path::PathBuf;
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
-
-/// A pool with its own empty cache, so that every deck runs in ngspice.
-fn fresh_pool(project: &Project, name: &str) -> (Pool, PathBuf) {
-    let folder = std::env::temp_dir().join(format!("imdel-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    let config = PoolConfig { workers: 2, runs: folder.join("runs"), cache: folder.join("cache"), ngspice: "ngspice".into() };
-    (Pool::new(config, project.models.clone()).unwrap(), folder)
-}
+mod common;
 
 fn pdk_root() -> String {
     std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the ngspice tests")

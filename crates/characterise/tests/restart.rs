@@ -6,27 +6,12 @@
 
 use characterise::deck::{fine_timing, CellSetup, Edge, EdgeValues, Pass, Point, Timing};
 use characterise::run::Project;
-use characterise::step_rule::{STEP_BOUND_PCT, STEP_BOUND_PS};
-use spice::{Pool, PoolConfig};
-use std::path::{Path, PathBuf};
+use characterise::step_rule::bound_share;
+use common::{fresh_pool, root};
+use std::path::Path;
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
+mod common;
 
-/// A pool with its own empty cache, so that every deck runs in ngspice.
-fn fresh_pool(project: &Project, name: &str) -> (Pool, PathBuf) {
-    let folder = std::env::temp_dir().join(format!("imdel-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    let config = PoolConfig { workers: 2, runs: folder.join("runs"), cache: folder.join("cache"), ngspice: "ngspice".into() };
-    (Pool::new(config, project.models.clone()).unwrap(), folder)
-}
-
-/// The change as a share of the step study's bound.
-fn of_bound(value: f64, reference: f64) -> f64 {
-    let allowed_ns = (STEP_BOUND_PCT / 100.0 * reference.abs()).max(STEP_BOUND_PS * 1e-3);
-    (value - reference).abs() / allowed_ns
-}
 
 /// Read both edges of a fine deck.
 fn read(setup: &CellSetup, job: &spice::Job, edges: &[(Edge, Timing)], values: &spice::Measurements) -> Vec<EdgeValues> {
@@ -100,7 +85,7 @@ fn restarted_and_merged_edges_agree_with_the_whole_run_on_every_cell() {
                 ("delay", restart.delay, from_dc.delay, unmerged.delay),
                 ("slew", restart.transition, from_dc.transition, unmerged.transition),
             ] {
-                let share = of_bound(value, reference);
+                let share = bound_share(value, reference);
                 eprintln!(
                     "{}: input {word}, {what}: restarted {:.4} ps at {:?} ns, whole {:.4} ps ({share:.3} of the step bound), kit subcircuit {:.4} ps",
                     cell.kit.name,

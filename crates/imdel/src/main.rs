@@ -687,8 +687,7 @@ fn cost(project: &Project, names: &[String], trtols: &[f64], restart_margin: Opt
             let restart = setup.read_fine(&fine_job, index, edge, timing, &values)?;
             let whole = setup.read_fine(&whole_job, index, edge, &whole_edges[index].1, &whole_values)?;
             for (value, reference) in [(restart.delay, whole.delay), (restart.transition, whole.transition)] {
-                let allowed = (step_rule::STEP_BOUND_PCT / 100.0 * reference.abs()).max(step_rule::STEP_BOUND_PS * 1e-3);
-                let ratio = (value - reference).abs() / allowed;
+                let ratio = step_rule::bound_share(value, reference);
                 if ratio > 0.5 {
                     eprintln!(
                         "{name}: e{index} ({} {} at {} ns, {} pF, restart {:?}): {:.4} ps against {:.4} ps without a restart, {ratio:.2} of the step bound",
@@ -735,8 +734,7 @@ fn cost(project: &Project, names: &[String], trtols: &[f64], restart_margin: Opt
                 let values = setup.read_fine(&job, index, edge, timing, &lifted)?;
                 let whole = setup.read_fine(&whole_job, index, edge, timing, &whole_values)?;
                 for (value, reference) in [(values.delay, whole.delay), (values.transition, whole.transition)] {
-                    let allowed = (step_rule::STEP_BOUND_PCT / 100.0 * reference.abs()).max(step_rule::STEP_BOUND_PS * 1e-3);
-                    worst = worst.max((value - reference).abs() / allowed);
+                    worst = worst.max(step_rule::bound_share(value, reference));
                 }
                 steps += lifted.get(&format!("e{index}_points")).ok_or_else(|| format!("{}: no step count e{index}_points", job.name))?;
             }
