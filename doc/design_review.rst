@@ -30,8 +30,8 @@ The plan was read by three reviewers, each looking for one kind of failure: ordi
    * - R4
      - Charge over the whole swing and a 1 kOhm delay match measure different pin capacitances (1 to 2 fF apart on x8 pins).
      - high
-     - Both routes measure the charge of one edge from settled state to settled state. The ramp route is built: ``decks/cell_charge.sp`` integrates the input source's current from the start of the edge until the output has settled.
-     - ``pin_capacitance_matches_the_gate_oxide`` compares inv_1 pin A with its gate-oxide capacitance from the model's ``toxe`` and the device sizes. The second route, through a resistor, comes with the supply grid under ``plan:supplies/*``.
+     - Both routes measure one definition, the charge that the input takes from the start of its edge until the pin crosses 50 %, over half the swing. The library's route is built: ``decks/edge_charge.sp`` integrates the shaped input source's current in the edge deck at the arc's middle slew and middle load, and also reports the whole edge's charge, which is not a library value. The second route is a real inverter of the pin's flavour and drive.
+     - ``pin_capacitance_matches_the_gate_oxide`` holds inv_1 A's charge to 50 % between 0.6 and 1.1 times its gate-oxide capacitance from the model's ``toxe`` and the device sizes. ``pin_charge_agrees_with_a_real_driver`` and ``low_flavour_pin_charge_agrees_with_a_real_driver`` hold the two routes within 0.25 fF, the README's bound, on inv_1 A of each flavour. The other pins come with the supply grid under ``plan:supplies/*``.
    * - R5
      - The cache key left out the netlist and model contents, so a swapped-model fault hit clean results.
      - high
@@ -191,3 +191,6 @@ Later cases
    * - S1
      - The isolated charge-change run droops the driving stage's supply, which also slows that stage's output edge, so the receiving stage sees a slower input. Taking the whole delay increase as the gate-voltage term counts the slew effect twice, because method (d) already looks up the delay by the propagated slew.
      - Holds. ``tests/cases/droop/isolated_run.sp`` drives an inv_1 with an inv_1 into 10 fF at tt_025C_1v80 (run with ``ngspice -b`` after putting ``$PDK_ROOT`` in place of ``PDK_ROOT``; no test runs it). Lowering the driver's supply to 1.6 V raises the receiving stage's 0.9 V to 0.9 V fall delay from 53.3 ps to 64.0 ps (10.7 ps). The receiving stage alone, driven at the nominal driver's slope through 0.9 V to a settled 1.8 V or 1.6 V, goes from 51.9 ps to 58.3 ps (6.4 ps). The plan's isolated run would therefore see about 1.65 times the gate-voltage term, past the 25 % bound. The droop estimator must run the stage alone twice with the same input slope through 0.9 V, changing only the settled high level, and must define the slew of the gate-voltage data the same way. The case stays open under ``plan:droop/*``.
+   * - S2
+     - One pin figure serves every slew, yet the charge to 50 % moves with the slew, most on x8 rising edges, and the second route moves with its driver's input.
+     - The README states these conditions. No test measures them.

@@ -227,9 +227,9 @@ Every library carries the shapes as ``normalized_driver_waveform`` groups named 
 Pin capacitance
 ---------------
 
-``rise_capacitance`` and ``fall_capacitance`` are the charge that the input source delivers from the start of the edge until the pin crosses 50 %, divided by half the swing. This is the charge that a driver must deliver by the time its own delay is measured, and the convention of the first receiver capacitance of CCS. They are measured with the shaped edge at the arc's middle slew and middle load, and ``capacitance`` is their mean. The charge of the whole edge from one settled state to the next adds the Miller charge that arrives after the 50 % crossing. It is written to ``reports/pins_CORNER.md`` beside the library values and is not a library value.
+``rise_capacitance`` and ``fall_capacitance`` are the charge that the input source delivers from the start of the edge until the pin crosses 50 %, divided by half the swing. They are measured with the shaped edge at the arc's middle slew and middle load, and ``capacitance`` is their mean. At that slew this is the charge that a driver must deliver by the time its own delay is measured, and the convention of the first receiver capacitance of CCS. The README states the figure's one bound and the conditions under which it is stated. The charge of the whole edge from one settled state to the next adds the Miller charge that arrives after the 50 % crossing. It is written to ``reports/pins_CORNER.md`` beside the library values and is not a library value.
 
-Two tests guard the definition. ``pin_capacitance_matches_the_gate_oxide`` computes inv_1 A's gate capacitance from the device sizes and the models' oxide thickness and requires the 50 % values to lie between 0.6 and 1.1 times it, and the whole-edge values between 0.9 and 1.35 times it, so that a factor of two fails. ``pin_charge_agrees_with_a_real_driver`` drives inv_1 A from a real inv_1 whose added load brings its output edge within 10 % of the middle slew (``tests/cases/characterise/inv_1_pin_driver.sp``), integrates the current into the pin until the pin crosses 50 %, and requires the product's shaped edge at the same slew to agree within 0.25 fF on both edges. At commit 65c585b the two routes gave 1.938 and 1.938 fF for the rising pin and 1.639 and 1.640 fF for the falling one, against 2.04 fF from the oxide and 2.056 fF for the whole edge in ``reports/pins_tt_025C_1v80.md``. ``shaped_edges_agree_with_a_separate_deck`` drives inv_1 at 122 ps and 9.5 fF through the shapes in ``tests/cases/characterise/inv_1_shaped_edge.sp`` and requires agreement within 0.1 ps. At the same commit the product and that deck differ by at most 0.03 ps, while swapping the rise and fall shapes moves the delays by 2.9 and 7.3 ps.
+Two tests guard the definition. ``pin_capacitance_matches_the_gate_oxide`` computes inv_1 A's gate capacitance from the device sizes and the models' oxide thickness and requires the 50 % values to lie between 0.6 and 1.1 times it, and the whole-edge values between 0.9 and 1.35 times it, so that a factor of two fails. ``pin_charge_agrees_with_a_real_driver`` drives inv_1 A from a real inv_1 whose added load brings its output edge within 10 % of the middle slew (``tests/cases/characterise/inv_1_pin_driver.sp``), integrates the current into the pin until the pin crosses 50 %, and requires the product's shaped edge at the same slew to agree within the README's bound on both edges. In the run of these tests at commit c8fc53f the two routes gave 1.938 and 1.938 fF for the rising pin and 1.639 and 1.640 fF for the falling one, against 2.04 fF from the oxide and 2.056 fF for the whole edge in ``reports/pins_tt_025C_1v80.md``. ``shaped_edges_agree_with_a_separate_deck`` drives inv_1 at 122 ps and 9.5 fF through the shapes in ``tests/cases/characterise/inv_1_shaped_edge.sp`` and requires agreement within 0.1 ps. At commit 65c585b the product and that deck differed by at most 0.03 ps, while swapping the rise and fall shapes moved the delays by 2.9 and 7.3 ps.
 
 Index grids
 -----------

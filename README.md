@@ -72,6 +72,14 @@ Two proofs run in `make test`. The round trip parses each of the 18 Liberty file
 
 `bench/parse_speed.sh` times `imdel lib show` against OpenSTA's `read_liberty`, liberty-parser and the byte scanner that the nom grammar replaced (built from commit 6c18e93 into `build/scanner-target`), and writes `reports/parse_speed.md`. It is a benchmark and does not run in CI.
 
+## Pin capacitance
+
+`rise_capacitance` and `fall_capacitance` are the charge that the input takes from the start of its edge until the pin crosses 50 %, over half the swing. They are measured with the library's shaped edge at the arc's middle slew and middle load, and `capacitance` is their mean.
+
+Pin capacitance has one absolute bound for the class, 0.25 fF, between that route and a second one. The second route drives the pin from a real inverter of the pin's flavour and drive, whose added load brings the edge at the pin within 10 % of the middle slew. That inverter is itself fed by a straight ramp that crosses the whole swing in 200 ps. The current into the pin is integrated until the pin crosses 50 %, and the result must lie within 0.25 fF of the shaped edge's charge at the slew that the inverter gave. This is shown on inv_1 A of each flavour at tt_025C_1v80 by `pin_charge_agrees_with_a_real_driver` and `low_flavour_pin_charge_agrees_with_a_real_driver`, and the user guide gives their figures. The other pins, with a driver sized to x8 pins, come with the supply grid and stand open under `plan:supplies/*` in `signoff/pending`.
+
+The bound is stated for these conditions only. At other input slews, or from a driver that is itself fed by a slower or shaped edge, the charge to 50 % can differ from the library's figure by more than the bound, most on the rising edges of x8 pins. A timing tool still uses the one figure at every slew.
+
 ## Source layout
 
 | Crate | Contents |
