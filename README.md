@@ -78,7 +78,7 @@ Two proofs run in `make test`. The round trip parses each of the 18 Liberty file
 
 Pin capacitance has one absolute bound for the class, 0.25 fF, between that route and a second one. The second route drives the pin from a real inverter of the pin's flavour and drive, whose added load brings the edge at the pin within 10 % of the middle slew. That inverter is itself fed by a straight ramp that crosses the whole swing in 200 ps. The current into the pin is integrated until the pin crosses 50 %, and the result must lie within 0.25 fF of the shaped edge's charge at the slew that the inverter gave. This is shown on inv_1 A of each flavour at tt_025C_1v80 by `pin_charge_agrees_with_a_real_driver` and `low_flavour_pin_charge_agrees_with_a_real_driver`, and the user guide gives their figures. The other pins, with a driver sized to x8 pins, come with the supply grid and stand open under `plan:supplies/*` in `signoff/pending`.
 
-The bound is stated for these conditions only. At other input slews, or from a driver that is itself fed by a slower or shaped edge, the charge to 50 % can differ from the library's figure by more than the bound, most on the rising edges of x8 pins. A timing tool still uses the one figure at every slew.
+The bound is stated for these conditions only. At other input slews, or from a driver that is itself fed by a slower or shaped edge, the charge to 50 % can differ from the library's figure by more than the bound, most on the rising edges of x8 pins. No test of the project measures this, and the design review lists it as case S2. A timing tool still uses the one figure at every slew.
 
 ## Source layout
 
